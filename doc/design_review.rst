@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was read by reviewers who had only the specification and the plan, and who worked concrete
+cases through it. A second reading of the plan added four cases (11 to 14). Each case that held is
+listed below with its fix and the bench or row that covers it. Rows named here are in
+``signoff/chroma_lb.toml`` or its locked limits file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - pd used as the sequencer's reset clamped a read launched just before it and left a write half done.
+     - serious
+     - pd acts through a rising-edge flop in the sequencer and a latch in control. An access launched at
+       the edge before power-down completes, and one presented at the power-down edge is refused. A
+       separate asynchronous rst_n puts the macro in power-down at power-up.
+     - sleep bench (write and read in the two cycles before the pd edge, write presented at the edge,
+       ``retention`` over 256 nodes)
+   * - 2
+     - The clock in power-down was undefined. A running clock into the sequencer's flops nearly used the
+       whole power-down current, and a stopped one left vddp floating instead of at 0 V.
+     - serious
+     - The sequencer gates its own clock except for the pd flop, and the header discharges vddp to 0 V
+       break-before-make.
+     - standby bench with clk at 100 MHz (``powerdown_current``), sleep bench at every corner
+       (``wakeup_time`` from vddp at 0 V)
+   * - 3
+     - No row held the keeper against fifteen leaking stacks, so a weak keeper passed while a grey picture
+       area would be misread.
+     - serious
+     - rw starts every row at the complement word and first reads the probable word from one row, so every
+       column holds its probable value against fifteen leaking stacks.
+     - rw bench at ff_1v98_125 and fs_1v98_125 (``function_corners``)
+   * - 4
+     - The CPU budget left out the sleep bench's microsecond of power-down.
+     - serious
+     - The sleep bench stops the bench clock through the quiet microsecond with a 1 ns maximum step, and
+       the power-down current comes from a separate 300 ns standby run at the fast corner.
+     - CPU time of each bench in the README
+   * - 5
+     - After release the output latches powered up at random and q showed that word until the first read.
+     - moderate
+     - The output latches are cleared while ready is low, so q stays 0 from power-down entry to the first
+       read after release.
+     - sleep bench (any q bit above vdd/2 in that interval voids ``wakeup_time``)
+   * - 6
+     - The first read after release was of the complement word, which an unprecharged bitline also gives.
+     - moderate
+     - The first read after release is of 0x807F.
+     - sleep bench (``wakeup_time``)
+   * - 7
+     - rw's addresses left addr[3] untested alone, so a predecoder that ignored it passed.
+     - moderate
+     - rw writes and reads addresses 0, 1, 2, 4, 8, 13, 14 and 15 over rows that hold the complement word.
+     - rw bench (``function_tt``, ``function_corners``)
+   * - 8
+     - The fixed part of the read energy was under-budgeted, which hid the true read energy ratio.
+     - moderate
+     - The fixed part is budgeted at 1.25 pJ and the ratio at 0.35. The d latches and the wwl gates stay
+       still in read cycles.
+     - energy bench (``read_energy_ratio``)
+   * - 9
+     - The model had no energy for a change of address.
+     - moderate
+     - The model adds each changed predecoder group's energy.
+     - model bench (``model_energy``), not built yet and listed in ``signoff/pending``
+   * - 10
+     - An output latch open through the whole high phase drove q to the probable value and back at every
+       non-probable bit.
+     - moderate
+     - The output latch opens once sn has settled, from a delay matched to the rbl fall, so q moves once
+       a read.
+     - rw bench (``single_q_edge``, counting q bits that move twice or move when they should hold)
+   * - 11
+     - A write presented at the power-down edge raced the fall of ready, and the wwl could get a runt pulse.
+     - serious
+     - Control latches pd beside en on the same clock and refuses the access itself.
+     - sleep bench (``retention``, the ignored write targets the row read first after release)
+   * - 12
+     - Input setup and hold were neither specified nor simulated, so inputs that moved at the falling edge
+       passed every row.
+     - moderate
+     - The datasheet gives setup and hold for every input, and rw drives each input to its value only
+       from setup before to hold after its edge, with the complement outside that window.
+     - rw bench at every corner (``function_corners``). The model's timing checks are not built yet
+       and are listed.
+   * - 13
+     - The energy model had no term for switching outputs, and its row compared only means.
+     - moderate
+     - The model is to add an energy per changed output bit and to report the largest error of any word.
+     - not built yet, listed in ``signoff/pending`` under the model
+   * - 14
+     - Half of the sixteen rows were never selected by rw, so a miswired row decoder passed.
+     - moderate
+     - A decoder bench steps all sixteen addresses for read and write through the top netlist's own
+       ``row_decoder`` and fails unless exactly the addressed wordline rises.
+     - decoder bench (``decoder_select``) at every corner
+
+One more case, the clamps fighting a wordline driver, was judged safe. Accesses are qualified by ready
+at the rising edge, ready rises only at a falling edge when every wordline is low, and it falls just
+after the edge at which pd is sampled high, when control refuses the access.

@@ -1,0 +1,147 @@
+import re
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT / "cells"), str(ROOT / "benches")]
+import generate  # noqa: E402
+from generate import PERIOD, idle, read, write  # noqa: E402
+
+VOLTS = 1.8
+
+
+def source(name, points):
+    return f"v{name} {name} 0 " + generate.piecewise(points)
+
+
+def q_sources(times, moves):
+    """moves: {bit: [(time, level), ...]} on top of q = 0."""
+    return [source(f"q{bit}", [(0.0, 0), *moves.get(bit, [])]) for bit in range(generate.BITS)]
+
+
+def simulate(lines, stop, measures, printed):
+    deck = ["measure test", f".param vdd={VOLTS}", f"vbench bench 0 {VOLTS}", *lines, ".control",
+            f"tran 20p {generate.ns(stop)} 0 0.2n", "meas tran level find v(bench) at=1n", "let half = level/2",
+            *measures, "print " + " ".join(printed), ".endc", ".end"]
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder, "deck.sp")
+        path.write_text("\n".join(deck) + "\n")
+        done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=120, cwd=folder)
+    values = {}
+    for name, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", done.stdout):
+        try:
+            values[name] = float(value)
+        except ValueError:
+            values[name] = value
+    return values, done.stdout
+
+
+class ReadChecks(unittest.TestCase):
+    def run_reads(self, cycles, moves):
+        times = generate.edges(cycles)
+        lines = [source("clk", generate.clock_points(times)), *q_sources(times, moves)]
+        measures = generate.read_checks(cycles, times)
+        return simulate(lines, times[-1] + PERIOD, measures, ["bit_errors", "access_ns", "extra_edges"]), times
+
+    def test_known_access(self):
+        cycles = [idle(), read(0, 0x0009), idle()]
+        times = generate.edges(cycles)
+        (values, _), _ = self.run_reads(cycles, {0: [(times[1] + 1.25, 1)], 3: [(times[1] + 2.45, 1)]})
+        # each ramp ends at its time, so the 50% crossing is half an edge earlier
+        self.assertAlmostEqual(values["access_ns"], 2.45 - generate.EDGE / 2, delta=0.02)
+        self.assertEqual(values["bit_errors"], 0)
+        self.assertEqual(values["extra_edges"], 0)
+
+    def test_worst_in_either_order(self):
+        for slow_first in (True, False):
+            with self.subTest(slow_first=slow_first):
+                cycles = [idle(), read(0, 0x0001), read(0, 0x0000), idle()]
+                times = generate.edges(cycles)
+                first, second = (3.0, 1.0) if slow_first else (1.0, 3.0)
+                (values, _), _ = self.run_reads(cycles, {0: [(times[1] + first, 1), (times[2] + second, 0)]})
+                self.assertAlmostEqual(values["access_ns"], 3.0 - generate.EDGE / 2, delta=0.02)
+
+    def test_wrong_bit_and_double_edge(self):
+        cycles = [idle(), read(0, 0x0003), idle()]
+        times = generate.edges(cycles)
+        edge = times[1]
+        # bit 1 never rises, bit 2 glitches, bit 0 rises, falls and rises again
+        moves = {0: [(edge + 1.0, 1), (edge + 2.0, 0), (edge + 3.0, 1)], 2: [(edge + 1.0, 1), (edge + 1.5, 0)]}
+        (values, text), _ = self.run_reads(cycles, moves)
+        self.assertEqual(values["extra_edges"], 2)
+        self.assertIn("failed", text)
+
+    def test_q_that_never_moves_leaves_no_access(self):
+        cycles = [idle(), read(0, 0x0001), idle()]
+        (values, text), _ = self.run_reads(cycles, {})
+        self.assertIn("first1_0", text)
+        self.assertRegex(text, r"first1_0.*failed|failed.*first1_0|Error")
+
+
+class Energy(unittest.TestCase):
+    def test_known_ratio_and_power(self):
+        cycles = [idle()] * 18
+        times = generate.edges(cycles)
+        # 1 mA while the probable word is read, 4 mA for its complement, 2 mA in the active cycles
+        steps = [(0.0, 0), (times[3] - 1, 1e-3), (times[5] - 1, 0), (times[7] - 1, 4e-3), (times[9] - 1, 2e-3),
+                 (times[17] - 1, 0)]
+        corners = [(0.0, 0)]
+        for (time, level), (_, before) in zip(steps[1:], steps):
+            corners += [(time - 0.01, before), (time, level)]
+        current = "iload feed 0 pwl(" + " ".join(f"{generate.ns(time)} {level}" for time, level in corners) + ")"
+        lines = ["vfeed feed 0 1.8", current]
+        values, _ = simulate(lines, times[-1] + PERIOD, generate.energy_measures(times),
+                             ["read_ratio", "active_mw", "probable_pj", "complement_pj"])
+        self.assertAlmostEqual(values["probable_pj"], 1e-3 * VOLTS * PERIOD * 1e-9 * 1e12, delta=0.05)
+        self.assertAlmostEqual(values["read_ratio"], 0.25, delta=0.01)
+        self.assertAlmostEqual(values["active_mw"], 2e-3 * VOLTS * 1e3, delta=0.05)
+
+
+class Wake(unittest.TestCase):
+    word = 0x0005
+
+    def run_wake(self, raise_early=False, settle=2.0):
+        cycles = [idle(), idle(), idle(), idle(pd=1), idle(pd=1), idle(), read(0, self.word), idle()]
+        times = generate.edges(cycles)
+        entry, release, first_read = times[3], times[5], times[6]
+        moves = {0: [(first_read + 1.0, 1)], 2: [(first_read + settle, 1)]}
+        if raise_early:
+            moves[4] = [(entry + 20.0, 1), (entry + 21.0, 0)]
+        lines = [source("clk", generate.clock_points(times)), *q_sources(times, moves),
+                 source("pd", [(0.0, 0), (entry - 1, 1), (release - 1, 0)])]
+        measures = ["let bit_errors = 0", *generate.wake_measures(entry, release, first_read, self.word)]
+        values, text = simulate(lines, times[-1] + PERIOD, measures, ["q_raised"])
+        return values, text, release, first_read
+
+    def test_known_wake(self):
+        values, _, release, first_read = self.run_wake()
+        expected = first_read + 2.0 - generate.EDGE / 2 - (release - 1 - generate.EDGE / 2)
+        self.assertAlmostEqual(values["wake_ns"], expected, delta=0.02)
+
+    def test_q_raised_in_power_down_leaves_no_wake_time(self):
+        values, _, _, _ = self.run_wake(raise_early=True)
+        self.assertEqual(values["q_raised"], 1)
+        self.assertEqual(values["wake_ns"], "failed")
+
+
+class Retention(unittest.TestCase):
+    def test_counts_each_storage_node(self):
+        types = {bit: int(bit in (7, 15)) for bit in range(16)}
+        expected = [0x8080] * 16
+        lines = []
+        for row in range(16):
+            for bit in range(16):
+                level = generate.storage_value(types, expected[row], bit)
+                # three cells lost their bit
+                if (row, bit) in ((0, 0), (5, 7), (15, 15)):
+                    level ^= 1
+                lines.append(f"vcell{row}_{bit} xdut.xcolumn{bit}.xcell{row}.q 0 {VOLTS * level}")
+        values, _ = simulate(lines, 5.0, generate.retention_measures(types, expected, 4.0), ["bits_retained"])
+        self.assertEqual(values["bits_retained"], 253)
+
+
+if __name__ == "__main__":
+    unittest.main()
