@@ -96,7 +96,7 @@ def storage_value(types, word, bit):
     return (word >> bit & 1) ^ types[bit]
 
 
-def harness(title, cycles, contents, stop, step, wake_cycles=1, reset_until=2.0, hold=1.0, setup=None):
+def harness(title, cycles, contents, stop, step, wake_cycles=1, reset_until=2.0, hold=1.0, setup=None, saves=()):
     types = top_netlist.column_types(top_netlist.netlist())
     times = edges(cycles)
     lines = [
@@ -138,7 +138,8 @@ def harness(title, cycles, contents, stop, step, wake_cycles=1, reset_until=2.0,
             level = storage_value(types, contents[row], bit)
             node = f"xdut.xcolumn{bit}.xcell{row}"
             lines.append(f".ic v({node}.q)={{{'vdd' if level else '0'}}} v({node}.qb)={{{'0' if level else 'vdd'}}}")
-    lines += ["", ".control", f"tran 20p {ns(stop)} 0 {ns(step)}", "meas tran level find v(bench) at=1n", "let half = level/2"]
+    lines += ["", ".control", "save bench clk pd " + " ".join(f"q{bit}" for bit in range(BITS)) + "".join(f" {node}" for node in saves),
+              f"tran 20p {ns(stop)} 0 {ns(step)}", "meas tran level find v(bench) at=1n", "let half = level/2"]
     return lines, times, types
 
 
@@ -215,7 +216,7 @@ def energy():
     cycles.append(idle())
     times = edges(cycles)
     stop = times[-1] + PERIOD / 2
-    lines, times, _ = harness("chroma_lb energy bench", cycles, contents, stop, 0.2)
+    lines, times, _ = harness("chroma_lb energy bench", cycles, contents, stop, 0.2, saves=["vfeed#branch"])
     lines += read_checks(cycles, times) + energy_measures(times)
     lines += ["print read_ratio active_mw probable_pj complement_pj bit_errors", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -263,7 +264,8 @@ def sleep():
     times = edges(cycles)
     stop = times[-1] + PERIOD / 2
     # inputs change 1 ns before each edge, so pd falls 1 ns before the release edge
-    lines, times, types = harness("chroma_lb sleep bench", cycles, contents, stop, 1.0, hold=PERIOD - 1)
+    storage = [f"xdut.xcolumn{bit}.xcell{row}.q" for row in range(WORDS) for bit in range(BITS)]
+    lines, times, types = harness("chroma_lb sleep bench", cycles, contents, stop, 1.0, hold=PERIOD - 1, saves=storage)
     expected = list(contents)
     expected[address] = word
     lines += read_checks(cycles, times) + wake_measures(times[3], times[5], times[6], word)
@@ -274,7 +276,8 @@ def sleep():
 
 def standby():
     cycles = [idle(pd=1) for _ in range(30)]
-    lines, times, _ = harness("chroma_lb standby bench", cycles, sleep_contents(), 300.0, 0.5, reset_until=2.0)
+    lines, times, _ = harness("chroma_lb standby bench", cycles, sleep_contents(), 300.0, 0.5, reset_until=2.0,
+                              saves=["vfeed#branch"])
     lines += ["meas tran current avg i(vfeed) from=100n to=300n", "let pd_current_ua = -current * 1e6",
               "print pd_current_ua", ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -24,3 +24,58 @@ Sense trip point when cold
 A wider sense pfet (up to 3 um) or a longer nfet (up to 1 um) did not raise the skewed inverter's trip
 point above 0.42 to 0.49 of vddp at 1.62 V -40 C, because both devices work near threshold there. The
 plain 1.26/0.42 um inverter was kept, since rwl to sn is 374 ps at that corner against the 1.0 ns budget.
+
+Stuck read and write pulses
+---------------------------
+
+In the first control netlist two internal nodes of the pulse logic shared one name, so the read and
+write pulses did not end at the falling edge. Each node was given its own name, and the decoder bench
+then showed one pulse on exactly the addressed line at each edge.
+
+Precharge ahead of the wordline
+-------------------------------
+
+pchb first fell straight from the falling clock while the selected rwl was still high, so precharge
+fought the read stack. pchb now falls four stages after read_pulse, one of them slow, so every rwl and
+the sample pulse are low before the precharge opens.
+
+Late sample pulse
+-----------------
+
+The first delay from read_pulse to sample was longer than the high phase allows at ss 1.62 V -40 C.
+It is now set by long-channel inverters, sized to cover the slowest rbl fall and sense trip with
+0.3 ns to spare. Read pulse to sample is 1.11 ns at tt and 1.67 ns at ss in the control deck.
+
+Header leakage at minimum length
+--------------------------------
+
+At l = 0.15 um the header pfet leaks about 0.17 uA per um of width at ff 1.98 V 125 C, far above the
+4 uA budget for a header of 1500 um. At l = 0.25 um it leaks about 5 pA per um.
+
+Header width without a model bin
+--------------------------------
+
+A single header pfet of w = 1500 um lies outside the kit's model bins. The header is 150 fingers of
+w = 10 um, l = 0.25 um, written with m on the kit device.
+
+Break-before-make order
+-----------------------
+
+The first header driver let the discharge nfet and the header conduct together for a moment at
+release. The discharge gate is now a NOR of enable and a sense of the header gate,
+and the header gate a NAND of enable and the inverted discharge gate, so each turns on only once
+the other is off.
+
+Inrush on release
+-----------------
+
+With a fast header gate, vdd dipped 8.3 % at the bench supply of 1 ohm and 1 nH when vddp was charged.
+The gate is now pulled down through a two-nfet stack that sets its ramp, which gave a 4.48 % dip at
+tt in the header deck, and vddp still reaches 95 % of vdd in 2.81 ns at ss.
+
+Sequencer netlist without pin directions
+----------------------------------------
+
+Yosys's write_spice, run without the Liberty read as a library, guessed the standard cells' pin order.
+The sequencer's SPICE netlist is now written by synth/spice_netlist.py from the kit's own subcircuit
+headers, by pin name.

@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
-"""Turn the synthesised Verilog netlist into a SPICE subcircuit on sky130_fd_sc_hd cells.
 
-Pins are connected by name from the kit's own .subckt headers, because Yosys's
-write_spice follows the Liberty pin order, which differs from the kit's SPICE.
-"""
+# Pins are connected by name from the kit's own .subckt headers, because Yosys's
+# write_spice follows the Liberty pin order, which differs from the kit's SPICE.
 
 import argparse
 import os
