@@ -283,9 +283,10 @@ def standby():
     return "\n".join(lines) + "\n"
 
 
-# input timing of the rw bench: each input valid from RW_SETUP before to RW_HOLD after its edge
-RW_SETUP = 2.0
-RW_HOLD = 0.5
+# The datasheet's input setup and hold, in ns at the bench's sources. A hold of 0.1 ns is met
+# by a flop on the same clock, and rw drives the complement outside the window.
+RW_SETUP = 1.0
+RW_HOLD = 0.1
 
 BENCHES = {"rw": rw, "energy": energy, "sleep": sleep, "standby": standby}
 

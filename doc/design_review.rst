@@ -87,8 +87,9 @@ listed below with its fix and the bench or row that covers it. Rows named here a
      - Input setup and hold were neither specified nor simulated, so inputs that moved at the falling edge
        passed every row.
      - moderate
-     - The datasheet gives setup and hold for every input, and rw drives each input to its value only
-       from setup before to hold after its edge, with the complement outside that window.
+     - The README gives a setup of 1.0 ns and a hold of 0.1 ns for every input, and rw drives each input
+       to its value only from setup before to hold after its edge, with the complement outside that
+       window.
      - rw bench at every corner (``function_corners``). The model's timing checks are not built yet
        and are listed.
    * - 13

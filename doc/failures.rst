@@ -79,3 +79,13 @@ Sequencer netlist without pin directions
 Yosys's write_spice, run without the Liberty read as a library, guessed the standard cells' pin order.
 The sequencer's SPICE netlist is now written by synth/spice_netlist.py from the kit's own subcircuit
 headers, by pin name.
+
+Write data setup
+----------------
+
+With the rw bench's inputs valid only from 0.5 ns before each rising edge, the first write at
+ss 1.62 V -40 C stored the old data in every column, and 128 of 144 read bits were wrong. The d
+latches open only while clk is low and the latched we is high, so a late we leaves them closed
+through the edge. A deck of control and one write_driver at that corner stored the new data with a
+setup of 0.75 ns and not with 0.5 ns. The specified setup is 1.0 ns for every input, and rw drives
+the inputs at exactly that limit.

@@ -1,0 +1,118 @@
+# chroma_lb
+
+chroma_lb is a 16-word by 16-bit line buffer hard macro for the chroma samples of a mobile video
+decoder, on SKY130 at 1.62 to 1.98 V and -40 to 125 C. Each word holds one Cr byte (bits 15 to 8)
+and one Cb byte (bits 7 to 0). The array is made of 8T cells with a decoupled read port, and its read
+is data-aware. Each column's read stack is gated so that reading the column's probable value leaves
+the precharged read bitline charged. Bits 15 and 7 are type-1 (probable value 1) and the other
+fourteen bits are type-0, so reading the probable word 0x8080 discharges no bitline. A PMOS header
+gates the periphery in power-down while the array keeps its data on vdd, and a synthesised wake-up
+sequencer raises ready a pin-set number of clock cycles after release.
+
+The circuits are hand-written SPICE on the kit's nfet_01v8 and pfet_01v8, one block a file under
+cells/. The top netlist and the array benches are typed out by short scripts, which are committed
+beside their output.
+
+## Block diagram
+
+```
+              vdd                                                      vdd
+               |                                                        |
+  pd, rst_n  +-+-----------------+   ready, clamp   +-------------------+-+
+  wake_cycles| wake_sequencer    |----------------->| data_out x16        |--> q[15:0]
+  clk ------>| (sky130_fd_sc_hd) |---+              | polarity, latch,    |
+             +-------------------+   |              | isolation NOR (vdd) |
+                                     | header_enable+---------^-----------+
+                                     v                        | sn
+             +-------------------+  vddp  +-----------------+ | +-----------------------+
+  vdd ------>| header            |------->| control         | | | read_column x16       |
+             | PMOS and discharge|        | latches, pchb,  |-+-| 16 bitcells, precharge|
+             +-------------------+        | pulses, sample  |   | and keeper, sense     |
+                                          +--------+--------+   +-----------^-----------+
+  clk, en, we, addr[3:0], d[15:0], pd ------------>|                        | rwl, wwl, wbl, wblb
+                                          +--------v--------+   +-----------+-----------+
+                                          | predecoder and  |-->| write_driver x16      |
+                                          | wordline_driver |   | (wbl, wblb swapped on |
+                                          | with clamps     |   | bits 15 and 7)        |
+                                          +-----------------+   +-----------------------+
+```
+
+The array, the isolation NORs, the header and the sequencer are on vdd. The control, decoders, write
+drivers, precharge, sense and the polarity stage are on vddp, which the header gates.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | an access starts at the rising edge, and clk may stop in power-down |
+| en | input | access enable |
+| we | input | 1 writes, 0 reads |
+| addr[3:0] | input | word address |
+| d[15:0] | input | write data |
+| q[15:0] | output | read data, held through writes until the next read, and low from power-down entry until the first read after release |
+| pd | input | power-down request |
+| wake_cycles[2:0] | input | static, clock cycles from release to ready, 1 to 7 (0 acts as 1) |
+| ready | output | accesses are taken while it is high |
+| rst_n | input | asynchronous reset, low at power-up, which puts the macro in power-down |
+| vdd, vss | supply | 1.62 to 1.98 V |
+
+en, we, addr, d and pd are taken into latches that close at the rising edge of clk. They must be
+stable from the setup time before that edge to the hold time after it. The rw bench drives every
+input only inside that window and its complement outside it.
+
+| Input timing | Value used in the rw bench |
+|---|---|
+| setup to the rising edge of clk | 1.0 ns |
+| hold after the rising edge of clk | 0.1 ns |
+
+## Operation
+
+An access is taken at a rising edge when en is high, pd is low and ready is high. While clk is high
+the selected read or write wordline is high and the precharge is off. While clk is low every wordline
+is low and the read bitlines are precharged. In a read the output latch opens once the sense output
+has settled and closes at the falling edge, so q changes once per read.
+
+Power-down is entered at the rising edge at which pd is sampled high. An access launched at the edge
+before completes, and an access presented at that edge is ignored, because control latches pd beside
+en. ready falls just after the edge, which clamps every wordline and holds q low. The header turns off
+at the following falling edge and vddp is discharged to 0 V. Power-down is released at the rising
+edge at which pd is sampled low. vddp ramps up and ready rises wake_cycles - 1/2 clock periods later.
+
+## Results
+
+Figures below are from `signoff sim signoff/chroma_lb.toml BENCH --corner CORNER` on the schematic
+(transistor-level netlists with estimated wire loads, and the synthesised sequencer as kit cells).
+No layout is drawn yet, so none is from an extracted layout. The limits are the specification's.
+
+| Row | Limit | Figure | Corner | Bench |
+|---|---|---|---|---|
+| function_tt, bits wrong | 0 | 0 | tt | rw |
+| read_access, clk to q | at most 5 ns | 1.72 ns | tt | rw |
+| single_q_edge, extra q edges | 0 | 0 | tt | rw |
+| decoder_select, wrong wordline pulses | 0 | 0 | tt | decoder |
+| hold_margin, mean minus 3 sigma of 30 samples | at least 150 mV | 536 mV | tt, 1.62 V, 125 C | hold |
+
+Every bench runs at every corner of its rows in `make check`, which prints the verdict and the open
+items of signoff/pending.
+
+## Benches
+
+| Bench | Deck | Prints | CPU time at one corner |
+|---|---|---|---|
+| rw | benches/rw.sp | bit_errors, access_ns, extra_edges | 15.6 min at tt |
+| decoder | benches/decoder.sp | wrong_lines, rwl_delay_ns | 9 s at tt |
+| hold | benches/hold.sp, benches/snm.py | snm_mv | 16 s for 30 samples at tt |
+
+## Use
+
+The project needs `signoff`, the sign-off command installed on this machine, besides ngspice,
+Yosys, Icarus Verilog and the sky130A kit under PDK_ROOT. Only a last line of SIGNOFF PASS from
+`signoff run` is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+
+```
+make          # build the sequencer netlist and run the rw bench at typical
+make check    # build, run the project's tests, then signoff run and print signoff/pending
+```
+
+`make generate` types out cells/chroma_lb.spice and the array benches again after their scripts
+change.
