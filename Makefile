@@ -26,8 +26,9 @@ generate:
 test: build
 	$(PYTHON) -m unittest discover -s tests -v
 
+# Each macro-level ngspice run holds about 3 GB, so six run at once on a 24 GB machine.
 check: build test
-	signoff run $(CONFIG); status=$$?; echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+	signoff run $(CONFIG) -j 6; status=$$?; echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build

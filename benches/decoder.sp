@@ -1,4 +1,5 @@
 * row decoder: one pulse on each wordline, rwl delay
+* measured CPU time 9 s at tt
 
 .param vdd=1.8
 .include ../cells/row_decoder.spice
