@@ -290,7 +290,7 @@ def standby():
 RW_SETUP = 1.0
 RW_HOLD = 0.1
 
-# one run alone at one corner, with signoff sim
+# one run at one corner, with signoff sim
 CPU_TIME = {"rw": "15.6 minutes at tt", "energy": "13.9 minutes at tt", "sleep": "12.9 minutes at tt",
             "standby": "10.4 minutes at ff_1v98_125"}
 

@@ -80,28 +80,48 @@ edge at which pd is sampled low. vddp ramps up and ready rises wake_cycles - 1/2
 
 ## Results
 
-Figures below are from `signoff sim signoff/chroma_lb.toml BENCH --corner CORNER` on the schematic
-(transistor-level netlists with estimated wire loads, and the synthesised sequencer as kit cells).
-No layout is drawn yet, so none is from an extracted layout. The limits are the specification's.
+Figures below are from single runs of `signoff sim signoff/chroma_lb.toml BENCH --corner CORNER`
+on the schematic, which is every block as transistors with estimated wire loads and the synthesised
+sequencer as kit cells. No layout is drawn yet, so no figure comes from an extracted layout. The
+limits are the specification's. read_access is held to its limit on the extracted column, so these
+schematic figures do not yet sign it off.
 
-| Row | Limit | Figure | Corner | Bench |
-|---|---|---|---|---|
-| function_tt, bits wrong | 0 | 0 | tt | rw |
-| read_access, clk to q | at most 5 ns | 1.72 ns | tt | rw |
-| single_q_edge, extra q edges | 0 | 0 | tt | rw |
-| decoder_select, wrong wordline pulses | 0 | 0 | tt | decoder |
-| hold_margin, mean minus 3 sigma of 30 samples | at least 150 mV | 536 mV | tt, 1.62 V, 125 C | hold |
+| Row | Limit | tt | ss_1v62_m40 | sf_1v62_m40 | ff_1v98_125 | fs_1v98_125 | Bench |
+|---|---|---|---|---|---|---|---|
+| function_tt, function_corners (bits wrong) | 0 | 0 | 0 | 0 | 0 | 0 | rw |
+| read_access, clk to q | at most 5 ns | 1.65 ns | 2.48 ns | 2.27 ns | 1.31 ns | 1.42 ns | rw |
+| single_q_edge (extra q edges) | 0 | 0 | 0 | 0 | 0 | 0 | rw |
+| read_energy_ratio | at most 0.5 | 0.41 | | | | | energy |
+| active_power | at most 0.6 mW | 0.25 mW | | | | | energy |
+| wakeup_time | at most 20 ns | 12.6 ns | 13.4 ns | SLEEP_SF | 12.3 ns | 12.5 ns | sleep |
+| retention (bits) | 256 | 256 | 256 | RETAIN_SF | 256 | 256 | sleep |
+| powerdown_current | at most 30 uA | | | | 2.55 uA | | standby |
+| hold_margin, mean minus 3 sigma of 30 samples at 1.62 V, 125 C | at least 150 mV | 536 mV | | | | | hold |
+| decoder_select (wrong wordline pulses) | 0 | 0 | | | | | decoder |
 
-Every bench runs at every corner of its rows in `make check`, which prints the verdict and the open
-items of signoff/pending.
+In the energy run at tt a read of the probable word 0x8080 took 1.02 pJ and a read of its complement
+2.50 pJ. The row decoder's rwl delay from the read pulse was 0.17 ns at tt. `make check` runs every
+bench at every corner of its rows and prints the verdict and the open items of signoff/pending.
 
 ## Benches
 
-| Bench | Deck | Prints | CPU time at one corner |
+| Bench | Deck | Prints | CPU time of one run at one corner |
 |---|---|---|---|
 | rw | benches/rw.sp | bit_errors, access_ns, extra_edges | 15.6 min at tt |
+| energy | benches/energy.sp | read_ratio, active_mw, probable_pj, complement_pj | 13.9 min at tt |
+| sleep | benches/sleep.sp | wake_ns, bits_retained, q_raised | 12.9 min at tt |
+| standby | benches/standby.sp | pd_current_ua | 10.4 min at ff_1v98_125 |
 | decoder | benches/decoder.sp | wrong_lines, rwl_delay_ns | 9 s at tt |
 | hold | benches/hold.sp, benches/snm.py | snm_mv | 16 s for 30 samples at tt |
+
+The rw time was taken with an earlier input timing (2.0 ns setup, 0.5 ns hold) and no other run on
+the machine. About 7 minutes of each macro-level run go to setting up the kit's binned device models
+before the transient starts, and each such run holds about 3 GB. With six runs at once, one rw run
+took 24 minutes at tt and 33 minutes at sf_1v62_m40.
+
+The rw, energy, sleep and standby decks are typed out by benches/generate.py, and the top netlist
+cells/chroma_lb.spice by cells/top_netlist.py. `make generate` writes them again after a change to
+either script.
 
 ## Use
 
@@ -113,6 +133,3 @@ Yosys, Icarus Verilog and the sky130A kit under PDK_ROOT. Only a last line of SI
 make          # build the sequencer netlist and run the rw bench at typical
 make check    # build, run the project's tests, then signoff run and print signoff/pending
 ```
-
-`make generate` types out cells/chroma_lb.spice and the array benches again after their scripts
-change.
