@@ -93,8 +93,8 @@ schematic figures do not yet sign it off.
 | single_q_edge (extra q edges) | 0 | 0 | 0 | 0 | 0 | 0 | rw |
 | read_energy_ratio | at most 0.5 | 0.41 | | | | | energy |
 | active_power | at most 0.6 mW | 0.25 mW | | | | | energy |
-| wakeup_time | at most 20 ns | 12.6 ns | 13.4 ns | SLEEP_SF | 12.3 ns | 12.5 ns | sleep |
-| retention (bits) | 256 | 256 | 256 | RETAIN_SF | 256 | 256 | sleep |
+| wakeup_time | at most 20 ns | 12.6 ns | 13.4 ns | 13.4 ns | 12.3 ns | 12.5 ns | sleep |
+| retention (bits) | 256 | 256 | 256 | 256 | 256 | 256 | sleep |
 | powerdown_current | at most 30 uA | | | | 2.55 uA | | standby |
 | hold_margin, mean minus 3 sigma of 30 samples at 1.62 V, 125 C | at least 150 mV | 536 mV | | | | | hold |
 | decoder_select (wrong wordline pulses) | 0 | 0 | | | | | decoder |
