@@ -239,7 +239,7 @@ def write_spice(module, kit_pins, output):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="Write the synthesised sequencer as a SPICE subcircuit on kit cells.")
     parser.add_argument("verilog", help="netlist from write_verilog -noattr")
     parser.add_argument("spice", help="subcircuit to write")
     parser.add_argument("--cells", help="kit SPICE library (default: under $PDK_ROOT)")
