@@ -96,8 +96,12 @@ schematic figures do not yet sign it off.
 | wakeup_time | at most 20 ns | 12.6 ns | 13.4 ns | 13.4 ns | 12.3 ns | 12.5 ns | sleep |
 | retention (bits) | 256 | 256 | 256 | 256 | 256 | 256 | sleep |
 | powerdown_current | at most 30 uA | | | | 2.55 uA | | standby |
-| hold_margin, mean minus 3 sigma of 30 samples at 1.62 V, 125 C | at least 150 mV | 536 mV | | | | | hold |
-| decoder_select (wrong wordline pulses) | 0 | 0 | | | | | decoder |
+| hold_margin, mean minus 3 sigma of 30 samples at 1.62 V, 125 C | at least 150 mV | 536 mV | | 461 mV (CI) | | | hold |
+| decoder_select (wrong wordline pulses) | 0 | 0 | 0 (CI) | 0 (CI) | 0 (CI) | 0 (CI) | decoder |
+
+Figures marked CI come from the `make check` run below, which prints only the worst hold margin
+over the five corners. For each other row, the worst figure that run printed is the one in the
+table.
 
 In the energy run at tt a read of the probable word 0x8080 took 1.02 pJ and a read of its complement
 2.50 pJ. The row decoder's rwl delay from the read pulse was 0.17 ns at tt. `make check` runs every
@@ -122,6 +126,13 @@ took 24 minutes at tt and 33 minutes at sf_1v62_m40.
 The rw, energy, sleep and standby decks are typed out by benches/generate.py, and the top netlist
 cells/chroma_lb.spice by cells/top_netlist.py. `make generate` writes them again after a change to
 either script.
+
+## Continuous integration
+
+`.ci/run` checks that the tools are present and runs `make check`. On a fresh clone with an empty
+HOME, on this 8-core machine with six runs at once, it took 2652 s (44 minutes) and ended in
+SIGNOFF OPEN, with every failing item on the pending list. The run time is over the 30 minutes aimed
+at, mostly because of the model set-up time and the memory of each macro-level run given above.
 
 ## Use
 
