@@ -9,9 +9,11 @@ fourteen bits are type-0, so reading the probable word 0x8080 discharges no bitl
 gates the periphery in power-down while the array keeps its data on vdd, and a synthesised wake-up
 sequencer raises ready a pin-set number of clock cycles after release.
 
-The circuits are hand-written SPICE on the kit's nfet_01v8 and pfet_01v8, one block a file under
-cells/. The top netlist and the array benches are typed out by short scripts, which are committed
-beside their output.
+The circuits are SPICE subcircuits on the kit's nfet_01v8 and pfet_01v8, one block a file under
+cells/. Every cell is hand-written except cells/control.spice, whose regular latch and gate groups
+were first typed out by a script that is not kept, and which is edited as source since. The top
+netlist and the array benches are typed out by short scripts, which are committed beside their
+output.
 
 ## Block diagram
 
