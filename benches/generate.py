@@ -285,7 +285,7 @@ def standby():
     return "\n".join(lines) + "\n"
 
 
-# The datasheet's input setup and hold, in ns at the bench's sources. A hold of 0.1 ns is met
+# The README's input setup and hold, in ns at the bench's sources. A hold of 0.1 ns is met
 # by a flop on the same clock, and rw drives the complement outside the window.
 RW_SETUP = 1.0
 RW_HOLD = 0.1
