@@ -26,9 +26,48 @@ generate:
 test: build
 	$(PYTHON) -m unittest discover -s tests -v
 
-# Each macro-level ngspice run holds about 3 GB, so six run at once on a 24 GB machine.
+# A macro-level ngspice run holds about 3 GB, so parallel runs are bounded by memory as well as cores.
+JOBS ?= $(shell cores=$$(nproc); memory=$$(awk '/MemAvailable/ {print int($$2 / 3145728)}' /proc/meminfo); \
+	jobs=$$(( cores < memory ? cores : memory )); echo $$(( jobs > 0 ? jobs : 1 )))
+
 check: build test
-	signoff run $(CONFIG) -j 6; status=$$?; echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+	status=0; for config in signoff/read_column.toml $(CONFIG); do \
+	  signoff run $$config -j $(JOBS) || status=1; echo; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build
+
+# Each block's shortest bench at the crossings of its corners with the supply and temperature
+# ranges, outside CI. A run is named PROCESS_SUPPLY_TEMPERATURE (ff_1v98_m40 is ff at 1.98 V and
+# -40 C), and the hold row fixes its supply at 1.62 V, so its tt runs are at 1.62 V.
+CROSSING_BENCHES := hold decoder column sleep
+CROSSINGS := ss_1v62_125 ff_1v62_125 ff_1v98_m40 tt_1v80_m40 tt_1v80_125
+crossings_hold := ss_1v62_125 ff_1v62_125 ff_1v98_m40 tt_1v62_m40 tt_1v62_125
+crossing_config_column := signoff/read_column.toml
+crossing_options_column := --samples 1
+crossing_corner_ss := ss_1v62_m40
+crossing_corner_ff := ff_1v98_125
+crossing_corner_tt := tt
+
+crossing_runs = $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(or $(crossings_$(bench)),$(CROSSINGS)),build/crossings/$(bench)/$(crossing).log))
+crossing_words = $(subst _, ,$(*F))
+crossing_command = signoff sim $(or $(crossing_config_$(*D)),$(CONFIG)) $(*D) -j 1 --out build/crossings/$* \
+	--corner $(crossing_corner_$(word 1,$(crossing_words))) \
+	--at vdd=$(subst v,.,$(word 2,$(crossing_words))) --at temp=$(subst m,-,$(word 3,$(crossing_words))) \
+	$(crossing_options_$(*D))
+
+.PHONY: crossings
+
+crossings: build
+	rm -rf build/crossings
+	$(MAKE) -j 2 $(crossing_runs)
+	$(PYTHON) benches/crossings.py $(crossing_runs)
+
+# A run that fails leaves its exit status in its log, so every run is made and judged.
+build/crossings/%.log:
+	@mkdir -p $(@D)
+	@echo "$(crossing_command)"
+	@echo "command: $(crossing_command)" > $@.part
+	@$(crossing_command) >> $@.part 2>&1; echo "exit status $$?" >> $@.part
+	@mv $@.part $@

@@ -26,6 +26,10 @@ XM18 bit sample_b hold_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 XM19 hold_down bit_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 $ feedback, minimum
 XM20 bit clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clears the latch while clamp is high
 
+* sense output hold
+* sn is low in power-down and would be coupled below vss as vddp discharges.
+XM25 sn clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min, sn is already low whenever clamp is high
+
 * isolation nor on vdd
 XM21 nor_up clamp vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.2436 pd=3.94 ps=1.97 $ long l keeps the power-down leakage of the isolation low
 XM22 q bit_b nor_up vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.1827 pd=3.1 ps=1.55 $ wide for the rise of q into buf_1 and 5 fF at ss

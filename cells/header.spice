@@ -1,12 +1,12 @@
-.subckt header enable vdd vddp vss
+.subckt header enable discharge vdd vddp vss
 
 * discharge gate, nor of enable and header on
 XMnor_p1 nor_mid enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58 $ series stack, slow rise is fine
-XMnor_p2 discharge_gate header_on nor_mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ series stack, slow rise is fine
-XMnor_n1 discharge_gate enable vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the discharge off first on wake
-XMnor_n2 discharge_gate header_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XMdis_inv_p discharge_off discharge_gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ off in power-down, l=0.25 cuts its hot leakage
-XMdis_inv_n discharge_off discharge_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small load
+XMnor_p2 discharge header_on nor_mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ series stack, slow rise is fine
+XMnor_n1 discharge enable vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the discharge off first on wake
+XMnor_n2 discharge header_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMdis_inv_p discharge_off discharge vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ off in power-down, l=0.25 cuts its hot leakage
+XMdis_inv_n discharge_off discharge vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small load
 
 * header gate, nand of enable and discharge off
 XMnand_p1 header_gate enable vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ header off within about 1 ns
@@ -20,7 +20,7 @@ XMsense_n header_on header_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.
 
 * header and discharge
 XMheader vddp header_gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=150 $ 1500 um, about 4.6 ohm at ss for 10 mA pulses, l=0.25 leaks 5 pA/um at ff 125 C where l=0.15 leaks 0.17 uA/um
-XMdischarge vddp discharge_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ empties vddp and its decap in tens of ns
+XMdischarge vddp discharge vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ empties vddp and its decap in tens of ns
 
 * decoupling
 * Source, drain and body sit at vss, so these gate capacitors carry no junction bias. Gate

@@ -32,10 +32,10 @@ def netlist():
         "xsequencer clk rst_n pd wake_cycles0 wake_cycles1 wake_cycles2 ready_raw clamp_raw header_enable vdd vss wake_sequencer",
         "xready_buffer ready_raw vss vss vdd vdd ready sky130_fd_sc_hd__buf_2",
         "xclamp_buffer clamp_raw vss vss vdd vdd clamp sky130_fd_sc_hd__buf_8",
-        "xheader header_enable vdd vddp vss header",
+        "xheader header_enable discharge vdd vddp vss header",
         "",
         "* control and decoders",
-        f"xcontrol clk en we pd {indexed('addr', 4)} ready {indexed('a', 4)} pchb read_pulse write_pulse "
+        f"xcontrol clk en we pd {indexed('addr', 4)} ready discharge {indexed('a', 4)} pchb read_pulse write_pulse "
         "data_gate data_gate_b sample vddp vss control",
         f"xdecoder {indexed('a', 4)} read_pulse write_pulse clamp {indexed('rwl', WORDS)} {indexed('wwl', WORDS)} "
         "vddp vss row_decoder",

@@ -81,23 +81,95 @@ class ReadChecks(unittest.TestCase):
         self.assertRegex(text, r"first1_0.*failed|failed.*first1_0|Error")
 
 
+def cycle_current(times, per_cycle):
+    """A load current that holds per_cycle[c] from 1 ns before edge c to 1 ns before edge c + 1."""
+    corners, before = [(0.0, 0)], 0
+    for index, level in enumerate(per_cycle):
+        corners += [(times[index] - 1.01, before), (times[index] - 1, level)]
+        before = level
+    return "iload feed 0 pwl(" + " ".join(f"{generate.ns(time)} {level}" for time, level in corners) + ")"
+
+
 class Energy(unittest.TestCase):
-    def test_known_ratio_and_power(self):
-        cycles = [idle()] * 18
+    middle = [2, 5, 8, 11, 14]
+    active = 16
+
+    def run_energy(self, read_currents):
+        cycles = [idle()] * 25
         times = generate.edges(cycles)
-        # 1 mA while the probable word is read, 4 mA for its complement, 2 mA in the active cycles
-        steps = [(0.0, 0), (times[3] - 1, 1e-3), (times[5] - 1, 0), (times[7] - 1, 4e-3), (times[9] - 1, 2e-3),
-                 (times[17] - 1, 0)]
-        corners = [(0.0, 0)]
-        for (time, level), (_, before) in zip(steps[1:], steps):
-            corners += [(time - 0.01, before), (time, level)]
-        current = "iload feed 0 pwl(" + " ".join(f"{generate.ns(time)} {level}" for time, level in corners) + ")"
-        lines = ["vfeed feed 0 1.8", current]
-        values, _ = simulate(lines, times[-1] + PERIOD, generate.energy_measures(times),
-                             ["read_ratio", "active_mw", "probable_pj", "complement_pj"])
-        self.assertAlmostEqual(values["probable_pj"], 1e-3 * VOLTS * PERIOD * 1e-9 * 1e12, delta=0.05)
+        # 10 mA in every cycle that must stay out of a read window, 2 mA in the active cycles
+        per_cycle = [10e-3] * 25
+        for index, level in zip(self.middle, read_currents):
+            per_cycle[index] = level
+        per_cycle[self.active:self.active + 8] = [2e-3] * 8
+        lines = ["vfeed feed 0 1.8", cycle_current(times, per_cycle)]
+        printed = ["read_ratio", "active_mw", *(f"read_k{k}_pj" for k in generate.FLIPPED_BITS)]
+        values, _ = simulate(lines, times[-1] + PERIOD, generate.energy_measures(times, self.middle, self.active), printed)
+        return values
+
+    def test_known_read_energies_and_power(self):
+        values = self.run_energy([1e-3, 1.5e-3, 2e-3, 2.5e-3, 4e-3])
+        for k, level in zip(generate.FLIPPED_BITS, [1e-3, 1.5e-3, 2e-3, 2.5e-3, 4e-3]):
+            expected = level * VOLTS * PERIOD * 1e-9 * 1e12
+            # the 10 ps ramp into the next cycle's 10 mA lies inside the window
+            self.assertAlmostEqual(values[f"read_k{k}_pj"], expected, delta=0.01 * expected)
         self.assertAlmostEqual(values["read_ratio"], 0.25, delta=0.01)
         self.assertAlmostEqual(values["active_mw"], 2e-3 * VOLTS * 1e3, delta=0.05)
+
+    def test_ratio_is_probable_over_complement(self):
+        values = self.run_energy([4e-3, 1.5e-3, 2e-3, 2.5e-3, 1e-3])
+        self.assertAlmostEqual(values["read_ratio"], 4.0, delta=0.1)
+
+    def test_words_flip_bits_of_both_bytes(self):
+        self.assertEqual(generate.energy_words(), [0x8080, 0x8383, 0x8F8F, 0xBFBF, 0x7F7F])
+        types = {bit: int(bit in (7, 15)) for bit in range(16)}
+        for k, word in zip(generate.FLIPPED_BITS, generate.energy_words()):
+            self.assertEqual(sum(generate.storage_value(types, word, bit) for bit in range(16)), k)
+
+
+class StartCheck(unittest.TestCase):
+    def run_start(self, lost):
+        types = {bit: int(bit in (7, 15)) for bit in range(16)}
+        words = [0x8080 if row % 2 else 0x7F7F for row in range(16)]
+        lines = []
+        for row in range(16):
+            for bit in range(16):
+                level = generate.storage_value(types, words[row], bit)
+                if (row, bit) in lost:
+                    level ^= 1
+                lines.append(f"vcell{row}_{bit} xdut.xcolumn{bit}.xcell{row}.q 0 {VOLTS * level}")
+        measures = [*generate.storage_errors(types, words, 2.0, "start_errors"), "let figure = 7",
+                    *generate.report(["figure"])]
+        return simulate(lines, 5.0, measures, [])
+
+    def test_held_contents_report_figures(self):
+        values, _ = self.run_start(())
+        self.assertEqual(values["start_errors"], 0)
+        self.assertEqual(values["figure"], 7)
+
+    def test_lost_bit_fails_the_figures(self):
+        values, _ = self.run_start(((3, 0), (12, 15)))
+        self.assertEqual(values["start_errors"], 2)
+        self.assertEqual(values["figure"], "failed")
+
+
+class Floor(unittest.TestCase):
+    def run_floor(self, dips):
+        lines = []
+        for index, node in enumerate(generate.FLOATING_NODES):
+            time, depth = dips.get(node, (5.0, 0.0))
+            lines.append(f"vnode{index} {node} 0 pwl(0 0 {time - 1}n 0 {time}n {depth} {time + 1}n 0)")
+        return simulate(lines, 40.0, generate.floor_measures(10.0, 30.0), ["floor_mv"])[0]
+
+    def test_lowest_node_in_either_order(self):
+        for first, second in ((-0.05, -0.3), (-0.3, -0.05)):
+            with self.subTest(first=first):
+                values = self.run_floor({"xdut.pchb": (15.0, first), "xdut.sn9": (25.0, second)})
+                self.assertAlmostEqual(values["floor_mv"], -300, delta=2)
+
+    def test_dip_outside_power_down_is_not_counted(self):
+        values = self.run_floor({"xdut.sample": (35.0, -0.5), "xdut.read_pulse": (20.0, -0.02)})
+        self.assertAlmostEqual(values["floor_mv"], -20, delta=2)
 
 
 class Wake(unittest.TestCase):
@@ -112,7 +184,7 @@ class Wake(unittest.TestCase):
             moves[4] = [(entry + 20.0, 1), (entry + 21.0, 0)]
         lines = [source("clk", generate.clock_points(times)), *q_sources(times, moves),
                  source("pd", [(0.0, 0), (entry - 1, 1), (release - 1, 0)])]
-        measures = ["let bit_errors = 0", *generate.wake_measures(entry, release, first_read, self.word)]
+        measures = ["let bit_errors = 0", "let start_errors = 0", *generate.wake_measures(entry, release, first_read, self.word)]
         values, text = simulate(lines, times[-1] + PERIOD, measures, ["q_raised"])
         return values, text, release, first_read
 
