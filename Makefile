@@ -1,14 +1,31 @@
 PYTHON ?= python3
+# the klayout module is in the tools' own Python
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/chroma_lb.toml
 SEQUENCER := build/synth/wake_sequencer.spice
+LAYOUT := build/layout/read_column.gds
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 GENERATED := cells/chroma_lb.spice benches/rw.sp benches/energy.sp benches/sleep.sp benches/standby.sp
 
-.PHONY: all build test check generate clean
+.PHONY: all build layout pictures test check generate clean
 
 all: build
 	signoff sim $(CONFIG) rw --corner tt
 
-build: $(SEQUENCER)
+build: $(SEQUENCER) $(LAYOUT)
+
+layout: $(LAYOUT)
+
+pictures: doc/read_column.png
+
+doc/read_column.png: $(LAYOUT) layout/picture.py
+	$(KLAYOUT_PYTHON) layout/picture.py $< $@
+
+$(LAYOUT): layout/read_column.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null > build/layout/magic.log 2>&1 || (cat build/layout/magic.log; exit 1)
+	test -s $@
 
 # yosys scripts cannot read PDK_ROOT, so the Liberty is linked into the build folder
 build/synth/wake_sequencer.v: rtl/wake_sequencer.sv synth/wake_sequencer.ys
@@ -38,9 +55,9 @@ check: build test
 clean:
 	rm -rf build
 
-# Each block's shortest bench at the crossings of its corners with the supply and temperature
-# ranges, outside CI. A run is named PROCESS_SUPPLY_TEMPERATURE (ff_1v98_m40 is ff at 1.98 V and
-# -40 C), and the hold row fixes its supply at 1.62 V, so its tt runs are at 1.62 V.
+# Each block's shortest bench at the crossings of the supply and temperature ranges with its
+# process corners, outside CI. A run is named PROCESS_SUPPLY_TEMPERATURE (ff_1v98_m40 is ff at
+# 1.98 V and -40 C). The hold row is at 1.62 V at every corner, so its typical runs stay at 1.62 V.
 CROSSING_BENCHES := hold decoder column sleep
 CROSSINGS := ss_1v62_125 ff_1v62_125 ff_1v98_m40 tt_1v80_m40 tt_1v80_125
 crossings_hold := ss_1v62_125 ff_1v62_125 ff_1v98_m40 tt_1v62_m40 tt_1v62_125
@@ -59,15 +76,18 @@ crossing_command = signoff sim $(or $(crossing_config_$(*D)),$(CONFIG)) $(*D) -j
 
 .PHONY: crossings
 
+# at most two runs at once, since a whole-macro run holds about 3 GB
 crossings: build
 	rm -rf build/crossings
-	$(MAKE) -j 2 $(crossing_runs)
-	$(PYTHON) benches/crossings.py $(crossing_runs)
+	-$(MAKE) -j 2 $(crossing_runs)
+	$(PYTHON) benches/crossings.py --page doc/crossings.rst $(crossing_runs)
 
-# A run that fails leaves its exit status in its log, so every run is made and judged.
+# A run that fails leaves its exit status in its log, so every run is made and judged. GNU time
+# adds the CPU time of signoff and its ngspice runs to the log.
 build/crossings/%.log:
 	@mkdir -p $(@D)
 	@echo "$(crossing_command)"
 	@echo "command: $(crossing_command)" > $@.part
-	@$(crossing_command) >> $@.part 2>&1; echo "exit status $$?" >> $@.part
+	@/usr/bin/time -f "cpu time: %U s user, %S s system, %M kB peak" $(crossing_command) >> $@.part 2>&1; \
+	  echo "exit status $$?" >> $@.part
 	@mv $@.part $@

@@ -96,8 +96,8 @@ def storage_value(types, word, bit):
     return (word >> bit & 1) ^ types[bit]
 
 
-def storage_node(row, bit):
-    return f"xdut.xcolumn{bit}.xcell{row}"
+def storage_node(row, bit, side="q"):
+    return f"xdut.xcolumn{bit}.xcell{row}_{side}"
 
 
 def harness(name, cycles, contents, stop, step, wake_cycles=1, reset_until=2.0, hold=1.0, setup=None, saves=()):
@@ -146,9 +146,9 @@ def harness(name, cycles, contents, stop, step, wake_cycles=1, reset_until=2.0, 
         for bit in range(BITS):
             level = storage_value(types, contents[row], bit)
             node = storage_node(row, bit)
-            lines.append(f".ic v({node}.q)={{{'vdd' if level else '0'}}} v({node}.qb)={{{'0' if level else 'vdd'}}}")
+            lines.append(f".ic v({node})={{{'vdd' if level else '0'}}} v({storage_node(row, bit, 'qb')})={{{'0' if level else 'vdd'}}}")
     lines.append(".ic v(vdd)={vdd} v(feed_inner)={vdd}")
-    storage = [f"{storage_node(row, bit)}.q" for row in range(WORDS) for bit in range(BITS)]
+    storage = [storage_node(row, bit) for row in range(WORDS) for bit in range(BITS)]
     lines += ["", ".control",
               "save bench clk pd " + " ".join(f"q{bit}" for bit in range(BITS)) + "".join(f" {node}" for node in [*storage, *saves]),
               f"tran 20p {ns(stop)} 0 {ns(step)} uic", "meas tran level find v(bench) at=1n", "let half = level/2"]
@@ -162,7 +162,7 @@ def storage_errors(types, words, at, name):
     for row in range(WORDS):
         for bit in range(BITS):
             level = storage_value(types, words[row], bit)
-            lines += [f"meas tran {name}{row}_{bit} find v({storage_node(row, bit)}.q) at={ns(at)}",
+            lines += [f"meas tran {name}{row}_{bit} find v({storage_node(row, bit)}) at={ns(at)}",
                       f"let {name} = {name} + ((({name}{row}_{bit}) gt half) ne {level})"]
     return lines
 

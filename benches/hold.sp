@@ -11,7 +11,7 @@ Vrbl rbl 0 {vdd}
 Vwwl wwl 0 0
 Vrwl rwl 0 0
 
-xcell wbl wblb wwl rwl rbl vdd vss bitcell
+xcell wbl wblb wwl rwl rbl q qb vdd vss bitcell
 
 * storage node forcing
 * Each node is forced through its own resistor. 1 mohm makes a force, 1 Tohm lets
@@ -19,8 +19,8 @@ xcell wbl wblb wwl rwl rbl vdd vss bitcell
 Vsweep sweep 0 0
 Eforce_q force_q 0 sweep 0 {vdd}
 Eforce_qb force_qb 0 sweep 0 {vdd}
-Rforce_q force_q xcell.q 1m
-Rforce_qb force_qb xcell.qb 1T
+Rforce_q force_q q 1m
+Rforce_qb force_qb qb 1T
 
 .control
 set wr_singlescale
@@ -28,11 +28,11 @@ set wr_vecnames
 option numdgt=7
 
 dc Vsweep 0 1 0.002
-wrdata hold_q.txt v(xcell.q) v(xcell.qb)
+wrdata hold_q.txt v(q) v(qb)
 
 alter Rforce_q resistance=1T
 alter Rforce_qb resistance=1m
 dc Vsweep 0 1 0.002
-wrdata hold_qb.txt v(xcell.qb) v(xcell.q)
+wrdata hold_qb.txt v(qb) v(q)
 .endc
 .end

@@ -1,4 +1,4 @@
-.subckt bitcell wbl wblb wwl rwl rbl vdd vss
+.subckt bitcell wbl wblb wwl rwl rbl q qb vdd vss
 
 * storage pair
 XM1 q qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pull-down, the read port is decoupled

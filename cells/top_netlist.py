@@ -7,8 +7,8 @@ BITS = 16
 # bits whose probable value is 1 (each byte's MSB); every other column is type-0
 TYPE_ONE_COLUMNS = (15, 7)
 
-# estimated wire loads, replaced by extraction once the array is drawn
-WORDLINE_WIRE = "8f"
+# The wordlines, bitlines and pchb run inside the drawn column, whose extraction carries them.
+# clk from the pin to control is not drawn, so it keeps an estimate.
 CLOCK_WIRE = "3f"
 
 
@@ -40,12 +40,7 @@ def netlist():
         f"xdecoder {indexed('a', 4)} read_pulse write_pulse clamp {indexed('rwl', WORDS)} {indexed('wwl', WORDS)} "
         "vddp vss row_decoder",
         f"cwire_clk clk vss {CLOCK_WIRE}",
-        "",
-        "* wordline wires across sixteen columns",
     ]
-    for row in range(WORDS):
-        lines.append(f"cwire_rwl{row} rwl{row} vss {WORDLINE_WIRE}")
-        lines.append(f"cwire_wwl{row} wwl{row} vss {WORDLINE_WIRE}")
 
     for bit in range(BITS):
         type_one = bit in TYPE_ONE_COLUMNS

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was read by reviewers who had only the specification and the plan, and who worked concrete
-cases through it. A second reading of the plan added four cases (11 to 14). Each case that held is
+cases through it. A second reading of the plan added four cases (11 to 14), and a reading of the
+first whole macro added seven more (15 to 21). Each case that held is
 listed below with its fix and the bench or row that covers it. Rows named here are in
 ``signoff/chroma_lb.toml`` or its locked limits file.
 
@@ -103,6 +104,52 @@ listed below with its fix and the bench or row that covers it. Rows named here a
      - A decoder bench steps all sixteen addresses for read and write through the top netlist's own
        ``row_decoder`` and fails unless exactly the addressed wordline rises.
      - decoder bench (``decoder_select``) at every corner
+   * - 15
+     - The macro benches solved an operating point with 512 ``.ic`` nodes, which took most of each run's
+       CPU time and left too little room in CI for corners and mismatch.
+     - moderate
+     - The benches start from their contents with ``uic`` and KLU, with vdd set on both sides of the
+       feed inductor, and count the storage nodes that lost their value by the first clock edge. Any
+       such node voids every figure of the run.
+     - ``start_errors`` in rw, energy, sleep and standby at every corner they run
+   * - 16
+     - Only the bitcell's hold margin saw mismatch. The read stack against the keeper, the sense trip
+       and the sample delay, which is timed by an inverter chain and not by the bitline, were never
+       sampled, so the sample margin under mismatch was unknown.
+     - serious
+     - A column bench holds one read column with control, the row decoder, a write driver and data_out,
+       and runs 30 fixed-seed mismatch samples at every corner.
+     - column bench (``column_sample_margin`` and the column rows of ``signoff/read_column.toml``)
+   * - 17
+     - The corners paired slow with cold and fast with hot only, so a block that fails slow and hot or
+       fast and cold at low supply was never seen.
+     - moderate
+     - Each block's shortest bench runs once at the crossings, outside CI.
+     - ``make crossings``, recorded in ``doc/crossings.rst``
+   * - 18
+     - At power-down entry the vddp-domain nodes that sit low were coupled below vss as vddp discharged
+       (pchb -0.71 V at ss_1v62_m40), forward-biasing junctions next to the array.
+     - moderate
+     - control holds pchb, read_pulse, write_pulse and sample at vss from the header's discharge gate,
+       and data_out holds sn from clamp.
+     - sleep bench at every corner (``floor_mv``, row ``powerdown_floor``)
+   * - 19
+     - The energy bench's read window took in the next access's input changes, so the read energy and
+       its ratio read high.
+     - moderate
+     - Each read is measured between reads of the same word, for words with 0, 4, 8, 12 and 16
+       non-probable bits.
+     - energy bench (``read_energy_ratio``, ``read_k*_pj``)
+   * - 20
+     - control typed out the same input latch eight times, so a fix to one could miss the others.
+     - minor
+     - The latch is one cell, ``input_latch``, placed eight times.
+     - every macro bench
+   * - 21
+     - Nothing said whether stability or start-up rows apply.
+     - minor
+     - The README states that the macro has no feedback amplifier and no self-biased block.
+     - README
 
 One more case, the clamps fighting a wordline driver, was judged safe. Accesses are qualified by ready
 at the rising edge, ready rises only at a falling edge when every wordline is low, and it falls just

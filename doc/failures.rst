@@ -89,3 +89,38 @@ latches open only while clk is low and the latched we is high, so a late we leav
 through the edge. A deck of control and one write_driver at that corner stored the new data with a
 setup of 0.75 ns and not with 0.5 ns. The specified setup is 1.0 ns for every input, and rw drives
 the inputs at exactly that limit.
+
+Periphery nodes below ground in power-down
+------------------------------------------
+
+When the header turned off and the discharge emptied vddp, the vddp-domain nodes that sit low lost
+their drivers, since those drivers' gates fall with vddp. The gates that they drive then coupled them
+below vss. At ss_1v62_m40 on the schematic pchb reached -0.71 V, sn -0.37 V, sample -0.28 V and
+read_pulse -0.24 V, forward-biasing junctions next to the array. The header now brings out its
+discharge gate, which is on the vdd domain and high exactly while vddp is discharged, and control
+holds pchb, read_pulse, write_pulse and sample at vss from it. data_out holds sn at vss while clamp is
+high. The sleep bench prints the lowest of these nodes in power-down as floor_mv, which was -111 mV
+(pchb, at the falling edge that turns the header off) in a `signoff sim` run at ss_1v62_m40 on the
+schematic, and -115 mV at sf_1v62_m40 on the extracted column.
+
+Read energy window
+------------------
+
+The energy bench measured two repeated reads of a word whose window ran to 1 ns before the next edge,
+and the next cycle was a write. The write's inputs (we and d) change 1 ns after the last read's edge,
+inside that window, so their drivers' charge was counted as read energy. That bench printed 1.02 pJ
+for 0x8080 and 2.50 pJ for 0x7F7F at tt on the schematic. The bench now presets five words with 0, 4,
+8, 12 and 16 non-probable bits and measures the middle one of three reads of each, so that no input
+moves inside the window. A `signoff sim` run at tt on the extracted column gave 0.898 pJ for 0x8080
+and 3.210 pJ for 0x7F7F (ratio 0.28).
+
+Slow start of the macro benches
+-------------------------------
+
+The macro benches first set their contents by .ic and solved an operating point. Without uic, ngspice
+clears the row of every .ic node against every node of the circuit at each Newton iteration, which
+took most of each run (13.9 CPU-minutes for energy and 12.9 for sleep at tt). The benches now start
+with uic and KLU, with vdd set on both sides of the 1 nH feed so that the supply does not ring, and
+each counts the storage nodes that no longer hold their contents at the first clock edge
+(start_errors). Any such node voids every figure of the run. With the extracted column, an energy run
+at tt then took 4.2 CPU-minutes and a sleep run at sf_1v62_m40 4.6.

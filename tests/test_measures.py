@@ -137,7 +137,7 @@ class StartCheck(unittest.TestCase):
                 level = generate.storage_value(types, words[row], bit)
                 if (row, bit) in lost:
                     level ^= 1
-                lines.append(f"vcell{row}_{bit} xdut.xcolumn{bit}.xcell{row}.q 0 {VOLTS * level}")
+                lines.append(f"vcell{row}_{bit} {generate.storage_node(row, bit)} 0 {VOLTS * level}")
         measures = [*generate.storage_errors(types, words, 2.0, "start_errors"), "let figure = 7",
                     *generate.report(["figure"])]
         return simulate(lines, 5.0, measures, [])
@@ -210,7 +210,7 @@ class Retention(unittest.TestCase):
                 # three cells lost their bit
                 if (row, bit) in ((0, 0), (5, 7), (15, 15)):
                     level ^= 1
-                lines.append(f"vcell{row}_{bit} xdut.xcolumn{bit}.xcell{row}.q 0 {VOLTS * level}")
+                lines.append(f"vcell{row}_{bit} {generate.storage_node(row, bit)} 0 {VOLTS * level}")
         values, _ = simulate(lines, 5.0, generate.retention_measures(types, expected, 4.0), ["bits_retained"])
         self.assertEqual(values["bits_retained"], 253)
 
