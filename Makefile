@@ -62,7 +62,6 @@ CROSSING_BENCHES := hold decoder column sleep
 CROSSINGS := ss_1v62_125 ff_1v62_125 ff_1v98_m40 tt_1v80_m40 tt_1v80_125
 crossings_hold := ss_1v62_125 ff_1v62_125 ff_1v98_m40 tt_1v62_m40 tt_1v62_125
 crossing_config_column := signoff/read_column.toml
-crossing_options_column := --samples 1
 crossing_corner_ss := ss_1v62_m40
 crossing_corner_ff := ff_1v98_125
 crossing_corner_tt := tt
@@ -71,8 +70,7 @@ crossing_runs = $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(or $(cr
 crossing_words = $(subst _, ,$(*F))
 crossing_command = signoff sim $(or $(crossing_config_$(*D)),$(CONFIG)) $(*D) -j 1 --out build/crossings/$* \
 	--corner $(crossing_corner_$(word 1,$(crossing_words))) \
-	--at vdd=$(subst v,.,$(word 2,$(crossing_words))) --at temp=$(subst m,-,$(word 3,$(crossing_words))) \
-	$(crossing_options_$(*D))
+	--at vdd=$(subst v,.,$(word 2,$(crossing_words))) --at temp=$(subst m,-,$(word 3,$(crossing_words)))
 
 .PHONY: crossings
 

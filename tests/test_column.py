@@ -1,0 +1,149 @@
+import importlib.util
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+SCRIPT = os.path.join(ROOT, "benches", "column.py")
+
+specification = importlib.util.spec_from_file_location("column", SCRIPT)
+column = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(column)
+
+
+def run_script(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=folder)
+    return subprocess.run([sys.executable, SCRIPT], env=environment, capture_output=True, text=True)
+
+
+def printed(output):
+    figures = {}
+    for line in output.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return figures
+
+
+def waves(case):
+    return column.read_waveforms(os.path.join(CASES, case, column.DATA_FILE))
+
+
+class KnownAnswer(unittest.TestCase):
+    # column_known is piecewise linear between its rows, so every crossing below is exact:
+    # wwl0 at 2.1 and 7.1 ns with the flip at 2.4 ns, rwl0 at 12.1 ns, sn through half vddp
+    # at 12.5 ns and through 90% of its swing at 12.66 ns, sample at 13.1 ns, and wwl0 at
+    # 22.1 and 27.1 ns with the flip at 22.3 ns.
+
+    def setUp(self):
+        self.figures = column.figures(waves("column_known"))
+
+    def test_read(self):
+        self.assertAlmostEqual(self.figures["read_ns"], 0.4, delta=1e-6)
+
+    def test_sample_margin(self):
+        self.assertAlmostEqual(self.figures["sample_margin_ns"], 0.44, delta=1e-6)
+
+    def test_writes(self):
+        self.assertAlmostEqual(self.figures["write_one_ns"], 0.3, delta=1e-6)
+        self.assertAlmostEqual(self.figures["write_zero_ns"], 0.2, delta=1e-6)
+
+    def test_probable_read_holds(self):
+        self.assertEqual(self.figures["probable_trips"], 0)
+
+    def test_script_prints_the_figures(self):
+        result = run_script(os.path.join(CASES, "column_known"))
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = printed(result.stdout)
+        self.assertAlmostEqual(figures["sample_margin_ns"], 0.44, delta=1e-4)
+        self.assertAlmostEqual(figures["write_margin_ns"], 4.7, delta=1e-4)
+        self.assertEqual(figures["probable_trips"], 0)
+
+
+class WorstWrite(unittest.TestCase):
+    # In column_known the write of 1 is the slower (0.3 against 0.2 ns) and leaves the
+    # smaller margin (4.7 against 4.8 ns). In column_slow_zero the write of 0 is (0.4
+    # against 0.1 ns, 4.6 against 4.9 ns).
+
+    def test_write_of_one_worse(self):
+        figures = column.figures(waves("column_known"))
+        self.assertAlmostEqual(figures["write_ns"], 0.3, delta=1e-6)
+        self.assertAlmostEqual(figures["write_margin_ns"], 4.7, delta=1e-6)
+
+    def test_write_of_zero_worse(self):
+        figures = column.figures(waves("column_slow_zero"))
+        self.assertAlmostEqual(figures["write_one_ns"], 0.1, delta=1e-6)
+        self.assertAlmostEqual(figures["write_zero_ns"], 0.4, delta=1e-6)
+        self.assertAlmostEqual(figures["write_ns"], 0.4, delta=1e-6)
+        self.assertAlmostEqual(figures["write_margin_ns"], 4.6, delta=1e-6)
+
+
+class Failures(unittest.TestCase):
+    def test_trips_are_counted_until_the_precharge_opens(self):
+        # one trip while rwl0 is high and one after it falls, before pchb does
+        self.assertEqual(column.figures(waves("column_trips"))["probable_trips"], 2)
+
+    def test_sample_before_sn_settles_is_negative(self):
+        data = waves("column_known")
+        # sample steps between the rows at 12.3 and 12.7 ns, so it crosses at 12.5 ns
+        data["sample"] = [1.8 if 12.7e-9 <= time <= 17.0e-9 else 0.0 for time in data["time"]]
+        self.assertAlmostEqual(column.figures(data)["sample_margin_ns"], -0.16, delta=1e-6)
+
+    def test_write_that_never_flips_fails(self):
+        data = waves("column_known")
+        data["q"], data["qb"] = [0.0] * len(data["time"]), [1.8] * len(data["time"])
+        with self.assertRaises(column.WaveformError):
+            column.figures(data)
+
+    def test_read_that_never_trips_fails(self):
+        data = waves("column_known")
+        data["sn"] = [0.0] * len(data["time"])
+        with self.assertRaises(column.WaveformError):
+            column.figures(data)
+
+
+class BadInput(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp(prefix="column_")
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def assertFails(self, folder):
+        result = run_script(folder)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+        self.assertIn("column:", result.stderr)
+
+    def test_missing_file(self):
+        self.assertFails(self.folder)
+
+    def test_garbled_number(self):
+        self.assertFails(os.path.join(CASES, "column_garbled"))
+
+    def test_missing_column(self):
+        self.assertFails(os.path.join(CASES, "column_no_sn"))
+
+    def test_cut_off_run(self):
+        with open(os.path.join(CASES, "column_known", column.DATA_FILE), encoding="utf-8") as handle:
+            lines = handle.read().splitlines()
+        with open(os.path.join(self.folder, column.DATA_FILE), "w", encoding="utf-8") as handle:
+            handle.write("\n".join(lines[:26]) + "\n")
+        self.assertFails(self.folder)
+
+    def test_empty_file(self):
+        open(os.path.join(self.folder, column.DATA_FILE), "w").close()
+        self.assertFails(self.folder)
+
+    def test_no_folder_given(self):
+        environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
+        result = subprocess.run([sys.executable, SCRIPT], env=environment, capture_output=True, text=True)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+
+
+if __name__ == "__main__":
+    unittest.main()

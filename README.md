@@ -9,6 +9,9 @@ fourteen bits are type-0, so reading the probable word 0x8080 discharges no bitl
 gates the periphery in power-down while the array keeps its data on vdd, and a synthesised wake-up
 sequencer raises ready a pin-set number of clock cycles after release.
 
+The macro has no feedback amplifier and no self-biased block, so no stability or start-up row
+applies to it.
+
 The circuits are SPICE subcircuits on the kit's nfet_01v8 and pfet_01v8, one block a file under
 cells/. Every cell is hand-written except cells/control.spice, whose regular latch and gate groups
 were first typed out by a script that is not kept, and which is edited as source since. The top
@@ -41,6 +44,35 @@ output.
 
 The array, the isolation NORs, the header and the sequencer are on vdd. The control, decoders, write
 drivers, precharge, sense and the polarity stage are on vddp, which the header gates.
+
+## Results
+
+Figures below are from single runs of `signoff sim signoff/chroma_lb.toml BENCH --corner CORNER`
+on the schematic, which is every block as transistors with estimated wire loads and the synthesised
+sequencer as kit cells. No layout is drawn yet, so no figure comes from an extracted layout. The
+limits are the specification's. read_access is held to its limit on the extracted column, so these
+schematic figures do not yet sign it off.
+
+| Row | Limit | tt | ss_1v62_m40 | sf_1v62_m40 | ff_1v98_125 | fs_1v98_125 | Bench |
+|---|---|---|---|---|---|---|---|
+| function_tt, function_corners (bits wrong) | 0 | 0 | 0 | 0 | 0 | 0 | rw |
+| read_access, clk to q | at most 5 ns | 1.65 ns | 2.48 ns | 2.27 ns | 1.31 ns | 1.42 ns | rw |
+| single_q_edge (extra q edges) | 0 | 0 | 0 | 0 | 0 | 0 | rw |
+| read_energy_ratio | at most 0.5 | 0.41 | | | | | energy |
+| active_power | at most 0.6 mW | 0.25 mW | | | | | energy |
+| wakeup_time | at most 20 ns | 12.6 ns | 13.4 ns | 13.4 ns | 12.3 ns | 12.5 ns | sleep |
+| retention (bits) | 256 | 256 | 256 | 256 | 256 | 256 | sleep |
+| powerdown_current | at most 30 uA | | | | 2.55 uA | | standby |
+| hold_margin, mean minus 3 sigma of 30 samples at 1.62 V, 125 C | at least 150 mV | 536 mV | | 461 mV (CI) | | | hold |
+| decoder_select (wrong wordline pulses) | 0 | 0 | 0 (CI) | 0 (CI) | 0 (CI) | 0 (CI) | decoder |
+
+Figures marked CI come from the `make check` run below, which prints only the worst hold margin
+over the five corners. For each other row, the worst figure that run printed is the one in the
+table.
+
+In the energy run at tt a read of the probable word 0x8080 took 1.02 pJ and a read of its complement
+2.50 pJ. The row decoder's rwl delay from the read pulse was 0.17 ns at tt. `make check` runs every
+bench at every corner of its rows and prints the verdict and the open items of signoff/pending.
 
 ## Ports
 
@@ -80,34 +112,31 @@ en. ready falls just after the edge, which clamps every wordline and holds q low
 at the following falling edge and vddp is discharged to 0 V. Power-down is released at the rising
 edge at which pd is sampled low. vddp ramps up and ready rises wake_cycles - 1/2 clock periods later.
 
-## Results
+## Read column layout
 
-Figures below are from single runs of `signoff sim signoff/chroma_lb.toml BENCH --corner CORNER`
-on the schematic, which is every block as transistors with estimated wire loads and the synthesised
-sequencer as kit cells. No layout is drawn yet, so no figure comes from an extracted layout. The
-limits are the specification's. read_access is held to its limit on the extracted column, so these
-schematic figures do not yet sign it off.
+The read column is drawn by layout/read_column.tcl in Magic from the kit's device generators, and
+`make layout` writes build/layout/read_column.gds. Sixteen instances of one bitcell are stacked with
+row 0 farthest from the periphery, and the precharge, the keeper and the sense inverter sit at the
+row 15 end on their own vddp well. The bitcell's two inverters and their access devices are placed
+mirror-symmetric about one vertical line, with equal sizes. rbl runs on metal3 over the cell, wbl, wblb and the supplies on metal2, and
+the wordlines across the column on metal1.
 
-| Row | Limit | tt | ss_1v62_m40 | sf_1v62_m40 | ff_1v98_125 | fs_1v98_125 | Bench |
-|---|---|---|---|---|---|---|---|
-| function_tt, function_corners (bits wrong) | 0 | 0 | 0 | 0 | 0 | 0 | rw |
-| read_access, clk to q | at most 5 ns | 1.65 ns | 2.48 ns | 2.27 ns | 1.31 ns | 1.42 ns | rw |
-| single_q_edge (extra q edges) | 0 | 0 | 0 | 0 | 0 | 0 | rw |
-| read_energy_ratio | at most 0.5 | 0.41 | | | | | energy |
-| active_power | at most 0.6 mW | 0.25 mW | | | | | energy |
-| wakeup_time | at most 20 ns | 12.6 ns | 13.4 ns | 13.4 ns | 12.3 ns | 12.5 ns | sleep |
-| retention (bits) | 256 | 256 | 256 | 256 | 256 | 256 | sleep |
-| powerdown_current | at most 30 uA | | | | 2.55 uA | | standby |
-| hold_margin, mean minus 3 sigma of 30 samples at 1.62 V, 125 C | at least 150 mV | 536 mV | | 461 mV (CI) | | | hold |
-| decoder_select (wrong wordline pulses) | 0 | 0 | 0 (CI) | 0 (CI) | 0 (CI) | 0 (CI) | decoder |
+signoff/read_column.toml holds the column alone. It passes the kit's KLayout DRC deck and Magic's
+rules, matches the schematic in LVS, and is extracted with capacitance only. The macro benches
+simulate that extraction in all sixteen columns, so the column's wire loads come from it and not
+from estimates.
 
-Figures marked CI come from the `make check` run below, which prints only the worst hold margin
-over the five corners. For each other row, the worst figure that run printed is the one in the
-table.
+| Figure | Value |
+|---|---|
+| size | 2.65 um by 72.41 um |
+| area | 191.9 um2 |
+| area per bit | 12.0 um2 |
+| bitcell pitch | 2.60 um by 4.22 um |
+| extracted rbl capacitance, to every net | 19.6 fF |
 
-In the energy run at tt a read of the probable word 0x8080 took 1.02 pJ and a read of its complement
-2.50 pJ. The row decoder's rwl delay from the read pulse was 0.17 ns at tt. `make check` runs every
-bench at every corner of its rows and prints the verdict and the open items of signoff/pending.
+![The sense end of the drawn column, rows 15 and 14 above the precharge, keeper and sense stage](doc/read_column.png)
+
+`make pictures` draws doc/read_column.png from the built GDS with layout/picture.py.
 
 ## Benches
 
