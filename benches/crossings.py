@@ -379,6 +379,11 @@ def table(runs):
         ]
         for index, cell in enumerate(cells):
             lines.append((("   * - " if index == 0 else "     - ") + escape(cell)).rstrip())
+
+    timed = [run["cpu_seconds"] for run in runs if run["cpu_seconds"] is not None]
+    failed = sum(1 for run in runs if run["failures"])
+    lines += ["", f"{len(runs)} runs, {failed} failed, {len(timed)} with a CPU time, "
+                  f"{sum(timed) / 60:.1f} CPU-minutes in all."]
     return "\n".join(lines)
 
 

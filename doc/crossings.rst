@@ -110,8 +110,9 @@ time of signoff and its ngspice runs, recorded in the log by GNU time.
 Results
 -------
 
-The table is written by ``benches/crossings.py`` from the run logs and is not edited by hand. Every
-run is listed, and failed runs stay in the table with their reasons.
+The table below records one run of ``make crossings`` with every bench at every crossing. It is
+written by ``benches/crossings.py`` from the run logs and is not edited by hand. Every run is listed,
+and a failed run stays in the table with its reasons.
 
 .. the table below is written by benches/crossings.py
 
@@ -131,42 +132,42 @@ run is listed, and failed runs stay in the table with their reasons.
      - snm_mv = 586.5 to 683.7, sigma 23
      - hold_margin = 569.1812 mV (at least 150), met
      - schematic
-     - 26
+     - 22
      - pass
    * - hold
      - ff_1v62_125 (ff, 1.62 V, 125 C)
      - snm_mv = 519.2 to 638.9, sigma 25.7
      - hold_margin = 498.8724 mV (at least 150), met
      - schematic
-     - 24
+     - 20
      - pass
    * - hold
      - ff_1v98_m40 (ff, 1.98 V, -40 C)
      - snm_mv = 639.1 to 784.1, sigma 29
      - hold_margin = 613.8782 mV (at least 150), met
      - schematic
-     - 25
+     - 21
      - pass
    * - hold
      - tt_1v62_m40 (tt, 1.62 V, -40 C)
      - snm_mv = 579.1 to 700.7, sigma 23.1
      - hold_margin = 558.5054 mV (at least 150), met
      - schematic
-     - 23
+     - 21
      - pass
    * - hold
      - tt_1v62_125 (tt, 1.62 V, 125 C)
      - snm_mv = 555.2 to 666.1, sigma 24.5
      - hold_margin = 536.4454 mV (at least 150), met
      - schematic
-     - 22
+     - 20
      - pass
    * - decoder
      - ss_1v62_125 (ss, 1.62 V, 125 C)
      - wrong_lines = 0; rwl_delay_ns = 0.245
      - decoder_select = 0 (at most 0), met
      - schematic
-     - 13
+     - 11
      - pass
    * - decoder
      - ff_1v62_125 (ff, 1.62 V, 125 C)
@@ -180,91 +181,93 @@ run is listed, and failed runs stay in the table with their reasons.
      - wrong_lines = 0; rwl_delay_ns = 0.12
      - decoder_select = 0 (at most 0), met
      - schematic
-     - 17
+     - 10
      - pass
    * - decoder
      - tt_1v80_m40 (tt, 1.80 V, -40 C)
      - wrong_lines = 0; rwl_delay_ns = 0.17
      - decoder_select = 0 (at most 0), met
      - schematic
-     - 17
+     - 9
      - pass
    * - decoder
      - tt_1v80_125 (tt, 1.80 V, 125 C)
      - wrong_lines = 0; rwl_delay_ns = 0.175
      - decoder_select = 0 (at most 0), met
      - schematic
-     - 15
+     - 9
      - pass
    * - column
      - ss_1v62_125 (ss, 1.62 V, 125 C)
-     -
-     -
-     -
-     -
-     - not run; build/crossings/column/ss_1v62_125.log is missing, so the run was not made
+     - write_one_ns = 0.1582 to 0.2406, sigma 0.0172; write_zero_ns = 0.3034 to 0.3875, sigma 0.021; write_ns = 0.3034 to 0.3875, sigma 0.021; write_margin_ns = 4.7066 to 4.8159, sigma 0.0256; read_ns = 0.5166 to 0.6287, sigma 0.0263; sample_margin_ns = 0.6529 to 0.7821, sigma 0.0343; probable_trips = 0
+     - column_sample_margin = 0.6529 ns (at least 0), met; column_probable_trips = 0 (at most 0), met; column_write_margin = 4.7066 ns (at least 0), met
+     - extracted read_column, schematic of the other cells
+     - 221
+     - pass
    * - column
      - ff_1v62_125 (ff, 1.62 V, 125 C)
-     -
-     -
-     -
-     -
-     - not run; build/crossings/column/ff_1v62_125.log is missing, so the run was not made
+     - write_one_ns = 0.0988 to 0.1564, sigma 0.0124; write_zero_ns = 0.1738 to 0.2457, sigma 0.0156; write_ns = 0.1738 to 0.2457, sigma 0.0156; write_margin_ns = 4.8211 to 4.8837, sigma 0.0161; read_ns = 0.3287 to 0.3903, sigma 0.0158; sample_margin_ns = 0.523 to 0.6106, sigma 0.0222; probable_trips = 0
+     - column_sample_margin = 0.523 ns (at least 0), met; column_probable_trips = 0 (at most 0), met; column_write_margin = 4.8211 ns (at least 0), met
+     - extracted read_column, schematic of the other cells
+     - 225
+     - pass
    * - column
      - ff_1v98_m40 (ff, 1.98 V, -40 C)
-     -
-     -
-     -
-     -
-     - not run; build/crossings/column/ff_1v98_m40.log is missing, so the run was not made
+     - write_one_ns = 0.0522 to 0.0978, sigma 0.00922; write_zero_ns = 0.1012 to 0.1313, sigma 0.00801; write_ns = 0.1012 to 0.1313, sigma 0.00801; write_margin_ns = 4.9382 to 4.9834, sigma 0.0106; read_ns = 0.2259 to 0.2633, sigma 0.00948; sample_margin_ns = 0.2788 to 0.3238, sigma 0.0125; probable_trips = 0
+     - column_sample_margin = 0.2788 ns (at least 0), met; column_probable_trips = 0 (at most 0), met; column_write_margin = 4.9382 ns (at least 0), met
+     - extracted read_column, schematic of the other cells
+     - 408
+     - pass
    * - column
      - tt_1v80_m40 (tt, 1.80 V, -40 C)
-     -
-     -
-     -
-     -
-     - not run; build/crossings/column/tt_1v80_m40.log is missing, so the run was not made
+     - write_one_ns = 0.0839 to 0.1506, sigma 0.0154; write_zero_ns = 0.1396 to 0.1845, sigma 0.0111; write_ns = 0.1396 to 0.1845, sigma 0.0111; write_margin_ns = 4.8859 to 4.9633, sigma 0.0167; read_ns = 0.3157 to 0.3769, sigma 0.014; sample_margin_ns = 0.4024 to 0.4847, sigma 0.023; probable_trips = 0
+     - column_sample_margin = 0.4024 ns (at least 0), met; column_probable_trips = 0 (at most 0), met; column_write_margin = 4.8859 ns (at least 0), met
+     - extracted read_column, schematic of the other cells
+     - 273
+     - pass
    * - column
      - tt_1v80_125 (tt, 1.80 V, 125 C)
-     -
-     -
-     -
-     -
-     - not run; build/crossings/column/tt_1v80_125.log is missing, so the run was not made
+     - write_one_ns = 0.1044 to 0.1525, sigma 0.00894; write_zero_ns = 0.2045 to 0.2604, sigma 0.0152; write_ns = 0.2045 to 0.2604, sigma 0.0152; write_margin_ns = 4.811 to 4.8849, sigma 0.0177; read_ns = 0.3516 to 0.414, sigma 0.0148; sample_margin_ns = 0.4622 to 0.5384, sigma 0.0177; probable_trips = 0
+     - column_sample_margin = 0.4622 ns (at least 0), met; column_probable_trips = 0 (at most 0), met; column_write_margin = 4.811 ns (at least 0), met
+     - extracted read_column, schematic of the other cells
+     - 256
+     - pass
    * - sleep
      - ss_1v62_125 (ss, 1.62 V, 125 C)
      - 646 figures, not all printed by signoff
-     - wakeup_time = 13.557 ns (at most 20), met; retention = 256 (at least 256), met
+     - wakeup_time = 13.557 ns (at most 20), met; retention = 256 (at least 256), met; powerdown_floor = -92.93055 mV (at least -200), met
      - extracted read_column, schematic of the other cells
-     - 192
+     - 172
      - pass
    * - sleep
      - ff_1v62_125 (ff, 1.62 V, 125 C)
      - 646 figures, not all printed by signoff
-     - wakeup_time = 12.665 ns (at most 20), met; retention = 256 (at least 256), met
+     - wakeup_time = 12.665 ns (at most 20), met; retention = 256 (at least 256), met; powerdown_floor = -39.63601 mV (at least -200), met
      - extracted read_column, schematic of the other cells
-     - 197
+     - 225
      - pass
    * - sleep
      - ff_1v98_m40 (ff, 1.98 V, -40 C)
      - 646 figures, not all printed by signoff
-     - wakeup_time = 12.123 ns (at most 20), met; retention = 256 (at least 256), met
+     - wakeup_time = 12.123 ns (at most 20), met; retention = 256 (at least 256), met; powerdown_floor = -27.54051 mV (at least -200), met
      - extracted read_column, schematic of the other cells
-     - 265
+     - 299
      - pass
    * - sleep
      - tt_1v80_m40 (tt, 1.80 V, -40 C)
      - 646 figures, not all printed by signoff
-     - wakeup_time = 12.554 ns (at most 20), met; retention = 256 (at least 256), met
+     - wakeup_time = 12.554 ns (at most 20), met; retention = 256 (at least 256), met; powerdown_floor = -60.60142 mV (at least -200), met
      - extracted read_column, schematic of the other cells
-     - 211
+     - 225
      - pass
    * - sleep
      - tt_1v80_125 (tt, 1.80 V, 125 C)
      - 646 figures, not all printed by signoff
-     - wakeup_time = 12.622 ns (at most 20), met; retention = 256 (at least 256), met
+     - wakeup_time = 12.622 ns (at most 20), met; retention = 256 (at least 256), met; powerdown_floor = -53.47944 mV (at least -200), met
      - extracted read_column, schematic of the other cells
-     - 204
+     - 203
      - pass
+
+20 runs, 0 failed, 20 with a CPU time, 44.3 CPU-minutes in all.
 
 .. end of the written table

@@ -109,12 +109,13 @@ class RecordedRuns(Case):
         self.assertEqual(run["left_out"], 616)
         self.assertEqual(len(run["figures"]), 30)
         self.assertEqual(run["figures"]["level"]["value"], 1.62)
-        wake, retention = run["rows"]
+        wake, retention, floor = run["rows"]
         self.assertEqual((wake["name"], wake["value"], wake["unit"]), ("wakeup_time", 13.557, "ns"))
         self.assertEqual((retention["name"], retention["value"], retention["bound"]),
                          ("retention", 256.0, "at least"))
+        self.assertEqual((floor["name"], floor["value"], floor["limit"]), ("powerdown_floor", -92.93055, -200.0))
         self.assertEqual(run["netlist"], "extracted read_column, schematic of the other cells")
-        self.assertAlmostEqual(run["cpu_seconds"], 192.07)
+        self.assertAlmostEqual(run["cpu_seconds"], 172.03)
         self.assertEqual((run["folders"], run["supply_logged"]), (1, 1))
         self.assertEqual(crossings.figures_text(run), "646 figures, not all printed by signoff")
 
@@ -296,7 +297,8 @@ class Page(Case):
         for expected in ("   * - decoder\n     - ss_1v62_125 (ss, 1.62 V, 125 C)\n"
                          "     - wrong_lines = 0; rwl_delay_ns = 0.245\n"
                          "     - decoder_select = 0 (at most 0), met\n     - schematic\n     - 13\n     - pass\n",
-                         "     - tt_1v80_125 (tt, 1.80 V, 125 C)\n", "     - not run; "):
+                         "     - tt_1v80_125 (tt, 1.80 V, 125 C)\n", "     - not run; ",
+                         "2 runs, 1 failed, 1 with a CPU time, 0.2 CPU-minutes in all."):
             self.assertIn(expected, text)
 
         crossings.write_page(page, runs)
