@@ -126,6 +126,10 @@ rules, matches the schematic in LVS, and is extracted with capacitance only. The
 simulate that extraction in all sixteen columns, so the column's wire loads come from it and not
 from estimates.
 
+The figures below come from the extracted layout, in a run of
+`signoff run signoff/read_column.toml --only drc,lvs,pex` and the netlist that
+`signoff extract signoff/read_column.toml read_column` wrote.
+
 | Figure | Value |
 |---|---|
 | size | 2.65 um by 72.41 um |
