@@ -3,7 +3,7 @@ Design review
 
 The plan was read by reviewers who had only the specification and the plan, and who worked concrete
 cases through it. A second reading of the plan added four cases (11 to 14), and a reading of the
-first whole macro added seven more (15 to 21). Each case that held is
+first whole macro added eight more (15 to 22). Each case that held is
 listed below with its fix and the bench or row that covers it. Rows named here are in
 ``signoff/chroma_lb.toml`` or its locked limits file.
 
@@ -149,6 +149,12 @@ listed below with its fix and the bench or row that covers it. Rows named here a
      - Nothing said whether stability or start-up rows apply.
      - minor
      - The README states that the macro has no feedback amplifier and no self-biased block.
+     - README
+   * - 22
+     - The README gave the ports before the results, so a reader looked for the figures after the
+       interface details.
+     - minor
+     - The results table follows the block diagram, ahead of the ports.
      - README
 
 One more case, the clamps fighting a wordline driver, was judged safe. Accesses are qualified by ready
