@@ -1,5 +1,5 @@
 read column with its control, decoder, write driver and output
-* measured CPU time 9.8 s a sample, 24.6 CPU-minutes for 30 samples at each of the five corners
+* run time about 12 s a run, one thread, and 30 minutes for the 155 runs of a CI run
 .param vdd=1.8
 .option klu
 .include ../cells/bitcell.spice

@@ -16,7 +16,8 @@ The circuits are SPICE subcircuits on the kit's nfet_01v8 and pfet_01v8, one blo
 cells/. Every cell is hand-written except cells/control.spice, whose regular latch and gate groups
 were first typed out by a script that is not kept, and which is edited as source since. The top
 netlist and the array benches are typed out by short scripts, which are committed beside their
-output.
+output. The read column is drawn in Magic, and every macro bench simulates its extracted layout in
+all sixteen columns.
 
 ## Block diagram
 
@@ -47,32 +48,53 @@ drivers, precharge, sense and the polarity stage are on vddp, which the header g
 
 ## Results
 
-Figures below are from single runs of `signoff sim signoff/chroma_lb.toml BENCH --corner CORNER`
-on the schematic, which is every block as transistors with estimated wire loads and the synthesised
-sequencer as kit cells. No layout is drawn yet, so no figure comes from an extracted layout. The
-limits are the specification's. read_access is held to its limit on the extracted column, so these
-schematic figures do not yet sign it off.
+The figures below come from one run of `.ci/run` on a fresh clone of commit 8b7bcd6, read from the
+tables that `signoff run` wrote (build/signoff/NAME/spec/values.csv) and from the run logs. In the
+rw, energy, sleep and standby benches all sixteen read columns are the extracted layout, with
+capacitance only, and the rest of the macro is schematic with estimated wire loads and the
+synthesised sequencer as kit cells. The hold and decoder benches simulate schematic cells alone.
+The limits are the specification's.
 
-| Row | Limit | tt | ss_1v62_m40 | sf_1v62_m40 | ff_1v98_125 | fs_1v98_125 | Bench |
-|---|---|---|---|---|---|---|---|
-| function_tt, function_corners (bits wrong) | 0 | 0 | 0 | 0 | 0 | 0 | rw |
-| read_access, clk to q | at most 5 ns | 1.65 ns | 2.48 ns | 2.27 ns | 1.31 ns | 1.42 ns | rw |
-| single_q_edge (extra q edges) | 0 | 0 | 0 | 0 | 0 | 0 | rw |
-| read_energy_ratio | at most 0.5 | 0.41 | | | | | energy |
-| active_power | at most 0.6 mW | 0.25 mW | | | | | energy |
-| wakeup_time | at most 20 ns | 12.6 ns | 13.4 ns | 13.4 ns | 12.3 ns | 12.5 ns | sleep |
-| retention (bits) | 256 | 256 | 256 | 256 | 256 | 256 | sleep |
-| powerdown_current | at most 30 uA | | | | 2.55 uA | | standby |
-| hold_margin, mean minus 3 sigma of 30 samples at 1.62 V, 125 C | at least 150 mV | 536 mV | | 461 mV (CI) | | | hold |
-| decoder_select (wrong wordline pulses) | 0 | 0 | 0 (CI) | 0 (CI) | 0 (CI) | 0 (CI) | decoder |
+| Row | Limit | tt | ss_1v62_m40 | sf_1v62_m40 | ff_1v98_125 | fs_1v98_125 | Source | Bench |
+|---|---|---|---|---|---|---|---|---|
+| function_tt, function_corners (bits wrong) | 0 | 0 | 0 | 0 | 0 | 0 | extracted column | rw |
+| read_access, clk to q | at most 5 ns | 1.64 ns | 2.43 ns | 2.26 ns | 1.34 ns | 1.53 ns | extracted column | rw |
+| single_q_edge (extra q edges) | 0 | 0 | 0 | 0 | 0 | 0 | extracted column | rw |
+| read_energy_ratio | at most 0.5 | 0.280 | | | | | extracted column | energy |
+| active_power | at most 0.6 mW | 0.292 mW | | | | | extracted column | energy |
+| wakeup_time | at most 20 ns | 12.51 ns | 13.39 ns | 13.34 ns | 12.25 ns | 12.48 ns | extracted column | sleep |
+| retention (bits) | 256 | 256 | 256 | 256 | 256 | 256 | extracted column | sleep |
+| powerdown_floor | at least -200 mV | -51 mV | -76 mV | -115 mV | -48 mV | -68 mV | extracted column | sleep |
+| powerdown_current | at most 30 uA | | | | 2.64 uA | | extracted column | standby |
+| hold_margin, mean minus 3 sigma of 30 samples at 1.62 V, 125 C | at least 150 mV | 536 mV | 569 mV | 461 mV | 499 mV | 567 mV | schematic | hold |
+| decoder_select (wrong wordline pulses) | 0 | 0 | 0 | 0 | 0 | 0 | schematic | decoder |
 
-Figures marked CI come from the `make check` run below, which prints only the worst hold margin
-over the five corners. For each other row, the worst figure that run printed is the one in the
-table.
+The stretch row read_access_fast (at most 3 ns) is met at every corner by the same figures.
+signoff prints every row of signoff/chroma_lb.toml as met on the schematic, because all cells but
+the read column are schematic. Each run's cells.spice holds the extracted read_column, with its
+660 wire capacitors, in place of the schematic.
 
-In the energy run at tt a read of the probable word 0x8080 took 1.02 pJ and a read of its complement
-2.50 pJ. The row decoder's rwl delay from the read pulse was 0.17 ns at tt. `make check` runs every
-bench at every corner of its rows and prints the verdict and the open items of signoff/pending.
+The column bench of signoff/read_column.toml holds one extracted column with its control, row
+decoder, write driver and output stage, and draws 30 fixed-seed mismatch samples at each corner.
+The worst sample at each corner is given below, from the same CI run.
+
+| Row | Limit | tt | ss_1v62_m40 | sf_1v62_m40 | ff_1v98_125 | fs_1v98_125 |
+|---|---|---|---|---|---|---|
+| column_sample_margin_nominal, no mismatch | at least 0 | 0.478 ns | 0.748 ns | 0.873 ns | 0.386 ns | 0.386 ns |
+| column_sample_margin, 30 samples | at least 0 | 0.440 ns | 0.660 ns | 0.787 ns | 0.355 ns | 0.339 ns |
+| column_probable_trips, 30 samples | 0 | 0 | 0 | 0 | 0 | 0 |
+| column_write_margin, 30 samples | at least 0 | 4.87 ns | 4.81 ns | 4.94 ns | 4.88 ns | 4.80 ns |
+
+In the energy run at tt, a read between reads of the same word took the energy below for a word
+with k non-probable bits. The probable word 0x8080 is k = 0 and its complement k = 16.
+
+| k | 0 | 4 | 8 | 12 | 16 |
+|---|---|---|---|---|---|
+| read energy | 0.898 pJ | 1.476 pJ | 2.044 pJ | 2.633 pJ | 3.210 pJ |
+
+The row decoder's rwl delay from the read pulse was 0.17 ns at tt and 0.27 ns at ss_1v62_m40 in
+the decoder bench. The shortest bench of each block was also run once at the crossings of the
+supply and temperature ranges, outside CI, and met every row there (doc/crossings.rst).
 
 ## Ports
 
@@ -118,8 +140,8 @@ The read column is drawn by layout/read_column.tcl in Magic from the kit's devic
 `make layout` writes build/layout/read_column.gds. Sixteen instances of one bitcell are stacked with
 row 0 farthest from the periphery, and the precharge, the keeper and the sense inverter sit at the
 row 15 end on their own vddp well. The bitcell's two inverters and their access devices are placed
-mirror-symmetric about one vertical line, with equal sizes. rbl runs on metal3 over the cell, wbl, wblb and the supplies on metal2, and
-the wordlines across the column on metal1.
+mirror-symmetric about one vertical line, with equal sizes. rbl runs on metal3 over the cell, wbl,
+wblb and the supplies on metal2, and the wordlines across the column on metal1.
 
 signoff/read_column.toml holds the column alone. It passes the kit's KLayout DRC deck and Magic's
 rules, matches the schematic in LVS, and is extracted with capacitance only. The macro benches
@@ -144,38 +166,56 @@ The figures below come from the extracted layout, in a run of
 
 ## Benches
 
-| Bench | Deck | Prints | CPU time of one run at one corner |
+| Bench | Deck | Prints | Run time of one run in the CI run |
 |---|---|---|---|
-| rw | benches/rw.sp | bit_errors, access_ns, extra_edges | 15.6 min at tt |
-| energy | benches/energy.sp | read_ratio, active_mw, probable_pj, complement_pj | 13.9 min at tt |
-| sleep | benches/sleep.sp | wake_ns, bits_retained, q_raised | 12.9 min at tt |
-| standby | benches/standby.sp | pd_current_ua | 10.4 min at ff_1v98_125 |
-| decoder | benches/decoder.sp | wrong_lines, rwl_delay_ns | 9 s at tt |
-| hold | benches/hold.sp, benches/snm.py | snm_mv | 16 s for 30 samples at tt |
+| rw | benches/rw.sp | bit_errors, access_ns, extra_edges, start_errors | 4.5 min at tt, 6.7 min at sf_1v62_m40 |
+| energy | benches/energy.sp | read_ratio, active_mw, read_k0_pj to read_k16_pj | 4.7 min at tt |
+| sleep | benches/sleep.sp | wake_ns, bits_retained, q_raised, floor_mv, start_errors | 3.2 min at tt, 4.3 min at sf_1v62_m40 |
+| standby | benches/standby.sp | pd_current_ua, start_errors | 4.8 min at ff_1v98_125 |
+| decoder | benches/decoder.sp | wrong_lines, rwl_delay_ns | 10 to 16 s |
+| hold | benches/hold.sp, benches/snm.py | snm_mv | under 1 s a sample |
+| column | benches/column.sp, benches/column.py | read_ns, sample_margin_ns, probable_trips, write_ns, write_margin_ns | about 12 s a sample |
 
-The rw time was taken with an earlier input timing (2.0 ns setup, 0.5 ns hold) and no other run on
-the machine. About 7 minutes of each macro-level run go to setting up the kit's binned device models
-before the transient starts, and each such run holds about 3 GB. With six runs at once, one rw run
-took 24 minutes at tt and 33 minutes at sf_1v62_m40.
+Each ngspice run uses one thread, and the times are wall times with seven runs at once on this
+8-core machine. A macro-level run holds about 3 GB. The macro benches start from the array contents
+with `uic` and KLU and with every supply at its value, and each checks at the first clock edge that
+all 256 storage nodes hold their initial contents (start_errors), so that a start that loses a bit
+fails the run.
 
 The rw, energy, sleep and standby decks are typed out by benches/generate.py, and the top netlist
 cells/chroma_lb.spice by cells/top_netlist.py. `make generate` writes them again after a change to
-either script.
+either script. `make crossings` runs the shortest bench of each block at the crossings, outside CI,
+and writes doc/crossings.rst.
 
 ## Continuous integration
 
-`.ci/run` checks that the tools are present and runs `make check`. On a fresh clone with an empty
-HOME, on this 8-core machine with six runs at once, it took 2652 s (44 minutes) and ended in
-SIGNOFF OPEN, with every failing item on the pending list. The run time is over the 30 minutes aimed
-at, mostly because of the model set-up time and the memory of each macro-level run given above.
+`.ci/run` installs make from the distribution where it is missing, checks that the other tools are
+present and runs `make check`, which runs the unit tests under tests/, then `signoff run` on
+signoff/read_column.toml and signoff/chroma_lb.toml, and prints signoff/pending. `make check` runs as
+many simulations at once as the machine has cores, and no more than one for each 3 GB of free memory.
+
+On a fresh clone of commit 8b7bcd6 with an empty HOME, on this 8-core machine, `.ci/run` took 869 s
+of wall time (14.5 minutes) and 5202 s of CPU time (86.7 minutes), and exited 0. The column alone
+ended in SIGNOFF PASS, and the macro in SIGNOFF OPEN with every failing item on the pending list.
+Its read_column run took about 30 of the CPU minutes, almost all in 155 column bench runs.
+
+signoff/read_column.toml also applies two planted faults to copies of the project, and the CI run
+caught both. tests/faults/short_sample_delay.patch draws control's sample-delay inverters at the
+minimum length, and column_sample_margin_nominal fails at every corner (-0.40 to -0.28 ns).
+tests/faults/keeper_gate_via.patch leaves out the via to the keeper gate in the layout script, and
+LVS finds the column unmatched.
 
 ## Use
 
 The project needs `signoff`, the sign-off command installed on this machine, besides ngspice,
-Yosys, Icarus Verilog and the sky130A kit under PDK_ROOT. Only a last line of SIGNOFF PASS from
-`signoff run` is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+Yosys, Icarus Verilog, Magic, Netgen, KLayout and the sky130A kit under PDK_ROOT. Only a last line
+of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is
+listed in signoff/pending.
 
 ```
-make          # build the sequencer netlist and run the rw bench at typical
-make check    # build, run the project's tests, then signoff run and print signoff/pending
+make                # build the sequencer netlist and the read column GDS
+make check          # build, run the project's tests, then signoff run and print signoff/pending
+make pictures       # draw doc/read_column.png from the built GDS
+make crossings      # the shortest bench of each block at the crossings, outside CI
+signoff sim signoff/chroma_lb.toml rw --corner ss_1v62_m40   # one bench at one corner
 ```
