@@ -1,4 +1,3 @@
-import importlib.util
 import os
 import shutil
 import subprocess
@@ -10,9 +9,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 SCRIPT = os.path.join(ROOT, "benches", "column.py")
 
-specification = importlib.util.spec_from_file_location("column", SCRIPT)
-column = importlib.util.module_from_spec(specification)
-specification.loader.exec_module(column)
+sys.path[:0] = [os.path.join(ROOT, "benches")]
+import column  # noqa: E402
 
 
 def run_script(folder):

@@ -1,4 +1,3 @@
-import importlib.util
 import shutil
 import subprocess
 import sys
@@ -10,9 +9,8 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "crossings.py"
 CASES = ROOT / "tests" / "cases" / "crossings"
 
-specification = importlib.util.spec_from_file_location("crossings", SCRIPT)
-crossings = importlib.util.module_from_spec(specification)
-specification.loader.exec_module(crossings)
+sys.path[:0] = [str(ROOT / "benches")]
+import crossings  # noqa: E402
 
 DECODER_RUN = "spec/decoder/ss_1v62_m40_temp_125.0_vdd_1.62"
 

@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import os
 import shutil
@@ -11,9 +10,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 SCRIPT = os.path.join(ROOT, "benches", "snm.py")
 
-specification = importlib.util.spec_from_file_location("snm", SCRIPT)
-snm = importlib.util.module_from_spec(specification)
-specification.loader.exec_module(snm)
+sys.path[:0] = [os.path.join(ROOT, "benches")]
+import snm  # noqa: E402
 
 VDD = 1.8
 
