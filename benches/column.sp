@@ -35,7 +35,7 @@ vsource_clamp source_clamp 0 pwl(0 {vdd} 0.4n {vdd} 0.5n 0)
 xdrive_clamp source_clamp 0 0 bench bench clamp sky130_fd_sc_hd__buf_4
 
 * static inputs: row 0, enabled, awake
-xcontrol clk vddp we 0 0 0 0 0 vddp 0 a0 a1 a2 a3 pchb read_pulse write_pulse data_gate data_gate_b sample vddp 0 control
+xcontrol clk vddp we 0 0 0 0 0 vddp 0 a0 a1 a2 a3 pchb read_pulse write_pulse data_gate data_gate_b sample sample_b vddp 0 control
 xdecoder a0 a1 a2 a3 read_pulse write_pulse clamp
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 vddp 0 row_decoder
@@ -44,7 +44,7 @@ xdecoder a0 a1 a2 a3 read_pulse write_pulse clamp
 xcolumn wbl wblb wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 pchb sn vdd vddp 0 read_column
 xwrite d data_gate data_gate_b write_pulse wbl wblb vddp 0 write_driver
-xoutput sn sample 0 clamp q vddp vdd 0 data_out
+xoutput sn sample sample_b clamp q vddp vdd 0 data_out
 xload q 0 0 bench bench sink sky130_fd_sc_hd__buf_1
 cload q 0 5f
 
@@ -55,8 +55,10 @@ cload q 0 5f
 xother_rwl 0 rwl0 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ read stack gates
 xother_wwl 0 wwl0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=30 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two access gates a cell
 xother_pchb vddp pchb vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge gates
-xother_sample_n 0 sample 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=30 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ data_out inverter and input gate
-xother_sample_p vddp sample vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=30 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ data_out inverter and feedback gate
+xother_sample_n 0 sample 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ data_out input gate
+xother_sample_p vddp sample vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ data_out feedback gate
+xother_sample_b_n 0 sample_b 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ data_out feedback gate
+xother_sample_b_p vddp sample_b vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ data_out input gate
 xother_write_pulse 0 write_pulse 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 m=30 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ write driver pull-downs
 xother_gate_n 0 data_gate 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ d latch transfer gates
 xother_gate_p vddp data_gate vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ d latch keepers

@@ -341,7 +341,8 @@ FLIPPED_BITS = (0, 4, 8, 12, 16)
 WAKE_WAVES = ("clk", "pd", "ready", "xdut.vddp", "q0")
 
 # vddp-domain nodes that power-down leaves low with no driver but a hold
-FLOATING_NODES = ("xdut.pchb", "xdut.read_pulse", "xdut.write_pulse", "xdut.sample", *(f"xdut.sn{bit}" for bit in range(BITS)))
+FLOATING_NODES = ("xdut.pchb", "xdut.read_pulse", "xdut.write_pulse", "xdut.sample", *(f"xdut.sn{bit}" for bit in range(BITS)),
+                  *(f"xdut.read_data{bit}" for bit in top_netlist.TYPE_ONE_COLUMNS))
 
 # The README's input setup and hold, in ns at the bench's sources. A hold of 0.1 ns is met
 # by a flop on the same clock, and rw drives the complement outside the window.

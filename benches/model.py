@@ -40,6 +40,9 @@ SHARED_BLOCKS = {"xsequencer": "vdd", "xready_buffer": "vdd", "xclamp_buffer": "
                  "xcontrol": "supply_control", "xdecoder": "supply_decoder"}
 BIT_BLOCKS = {"xcolumn": "column", "xwrite": "write", "xoutput": "output"}
 
+# a type-1 column's polarity inverter shares its output stage's supply
+SHARED_BIT_BLOCKS = {"xpolarity": "output"}
+
 
 class BenchError(Exception):
     pass
@@ -91,9 +94,10 @@ def resupplied(words):
         supply = SHARED_BLOCKS[name]
     else:
         prefix = name.rstrip("0123456789")
-        if prefix not in BIT_BLOCKS or prefix == name:
+        block = BIT_BLOCKS.get(prefix) or SHARED_BIT_BLOCKS.get(prefix)
+        if block is None or prefix == name:
             raise BenchError(f"no supply is assigned to instance {name}")
-        supply = f"supply_{BIT_BLOCKS[prefix]}{name[len(prefix):]}"
+        supply = f"supply_{block}{name[len(prefix):]}"
     return [words[0], *(supply if word in ("vdd", "vddp") else word for word in words[1:-1]), words[-1]]
 
 

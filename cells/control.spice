@@ -1,4 +1,4 @@
-.subckt control clk en we pd addr0 addr1 addr2 addr3 ready discharge a0 a1 a2 a3 pchb read_pulse write_pulse data_gate data_gate_b sample vddp vss
+.subckt control clk en we pd addr0 addr1 addr2 addr3 ready discharge a0 a1 a2 a3 pchb read_pulse write_pulse data_gate data_gate_b sample sample_b vddp vss
 
 * clock buffer
 XMclk1n clk_n clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ three gate loads
@@ -100,12 +100,16 @@ XMsd4n sample_delay4 sample_delay3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.65
 XMsd4p sample_delay4 sample_delay3 vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.65 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long l sets the delay
 
 * sample
-XMsa1 sample_b read_pulse sample_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 $ two in series, closes at the pulse end
+XMsa1 sample_drive_b read_pulse sample_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 $ two in series, closes at the pulse end
 XMsa2 sample_mid sample_delay4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 $ two in series
-XMsa3 sample_b read_pulse vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one inverter load
-XMsa4 sample_b sample_delay4 vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one inverter load
-XMsa5 sample sample_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 latches and wire
-XMsa6 sample sample_b vddp vddp sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 latches and wire
+XMsa3 sample_drive_b read_pulse vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one inverter load
+XMsa4 sample_drive_b sample_delay4 vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one inverter load
+XMsa5 sample sample_drive_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 latch input gates and wire
+XMsa6 sample sample_drive_b vddp vddp sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 latch input gates and wire
+
+* sample complement
+XMsb1 sample_b sample vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 latch input gates and wire
+XMsb2 sample_b sample vddp vddp sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 latch input gates and wire
 
 * data gate
 * data_gate opens only after write_pulse has fallen, to avoid writing the next word

@@ -1,22 +1,8 @@
-.subckt data_out sn sample invert clamp q vddp vdd vss
-
-* polarity
-XM1 sn_b sn vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ charges bit through two gates in a type-1 column
-XM2 sn_b sn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XM3 invert_b invert vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static input
-XM4 invert_b invert vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static input
-XM5 p invert_b sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes sn for a type-0 column
-XM6 p invert sn vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes sn for a type-0 column
-XM7 p invert sn_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes sn_b for a type-1 column
-XM8 p invert_b sn_b vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes sn_b for a type-1 column
-
-* sample phases
-XM9 sample_b sample vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, sample fans out to 16 columns
-XM10 sample_b sample vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+.subckt data_out read_data sample sample_b clamp q vddp vdd vss
 
 * output latch
-XM11 bit sample p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ input gate, open while sample is high
-XM12 bit sample_b p vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ input gate, wide for the rise of bit
+XM11 bit sample read_data vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ input gate, open while sample is high
+XM12 bit sample_b read_data vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ input gate, wide for the rise of bit
 XM13 bit_b bit vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the nor input, sample to q path
 XM14 bit_b bit vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ its fall starts the slow rise of q
 XM15 hold_up bit_b vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 $ feedback, minimum so the input gate wins
@@ -26,9 +12,9 @@ XM18 bit sample_b hold_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 XM19 hold_down bit_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 $ feedback, minimum
 XM20 bit clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clears the latch while clamp is high
 
-* sense output hold
-* sn is low in power-down and would be coupled below vss as vddp discharges.
-XM25 sn clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min, sn is already low whenever clamp is high
+* input hold
+* The latch input is low in power-down and would be coupled below vss as vddp discharges.
+XM25 read_data clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min, the input is already low whenever clamp is high
 
 * isolation nor on vdd
 XM21 nor_up clamp vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.2436 pd=3.94 ps=1.97 $ long l keeps the power-down leakage of the isolation low

@@ -25,7 +25,9 @@ module wake_sequencer (
   // The kit's integrated gate runs on the inverted clock, so that the flow and STA
   // treat it as a clock gate. Its latch is open while clk is high, gated_clk idles
   // low, and the gated flops act at the falling edge of clk.
-  assign clock_enable = !pd_sampled || header_held;
+  // The gate opens only while the count runs or is still to be cleared. Awake with the
+  // count done, or asleep with it cleared, the gated flops hold and their clock stays still.
+  assign clock_enable = pd_sampled ? header_held : !wake_done;
 
   sky130_fd_sc_hd__dlclkp_1 clock_gate (
     .CLK  (!clk),

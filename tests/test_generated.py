@@ -30,13 +30,18 @@ class ColumnTypes(unittest.TestCase):
         self.assertEqual([generate.storage_value(types, generate.PROBABLE, bit) for bit in range(16)], [0] * 16)
         self.assertEqual([generate.storage_value(types, generate.COMPLEMENT, bit) for bit in range(16)], [1] * 16)
 
+    def test_polarity_inverter_of_another_column_fails(self):
+        text = top_netlist.netlist().replace("xpolarity7 sn7", "xpolarity7 sn6")
+        with self.assertRaises(ValueError):
+            top_netlist.column_types(text)
+
     def test_missing_column_fails(self):
         text = "\n".join(line for line in top_netlist.netlist().splitlines() if not line.startswith("xoutput3 "))
         with self.assertRaises(ValueError):
             top_netlist.column_types(text)
 
-    def test_garbled_invert_pin_fails(self):
-        text = top_netlist.netlist().replace("xoutput5 sn5 sample vss", "xoutput5 sn5 sample vdd")
+    def test_garbled_output_input_fails(self):
+        text = top_netlist.netlist().replace("xoutput5 sn5 sample", "xoutput5 sn4 sample")
         with self.assertRaises(ValueError):
             top_netlist.column_types(text)
 

@@ -104,7 +104,8 @@ class BlockNetlist(unittest.TestCase):
         self.assertEqual([words[0] for words in instances if "vdd" in words], ["xsequencer", "xready_buffer", "xclamp_buffer"])
         self.assertNotIn("xheader", [words[0] for words in instances])
         self.assertIn("supply_column15 supply_column15 vss read_column", text)
-        self.assertIn("xoutput15 sn15 sample supply_output15 clamp q15 supply_output15 supply_output15 vss data_out", text)
+        self.assertIn("xoutput15 read_data15 sample sample_b clamp q15 supply_output15 supply_output15 vss data_out", text)
+        self.assertIn("xpolarity15 sn15 clamp read_data15 supply_output15 vss polarity", text)
 
     def test_unknown_block_fails(self):
         text = top_netlist.netlist().replace("xheader header_enable", "xspare header_enable\nxheader header_enable")
