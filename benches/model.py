@@ -35,6 +35,9 @@ COMPARED_WORDS = (0x8080, 0x8281, 0x8479, 0x807F, 0x7B86, 0x5555, 0x7F7F)
 ALTERNATION_ADDRESS = 7
 ALTERNATION = (0xAAAA, 0x5555)
 
+# words in each frame of tests/cases/frames
+FRAME_WORDS = 768
+
 # blocks that the block run feeds from supplies of their own
 SHARED_BLOCKS = {"xsequencer": "vdd", "xready_buffer": "vdd", "xclamp_buffer": "vdd",
                  "xcontrol": "supply_control", "xdecoder": "supply_decoder"}
@@ -109,11 +112,12 @@ def block_cycles():
     read, write = generate.read, generate.write
     return [generate.idle(), read(BLOCK_ADDRESS, BLOCK_WORD), read(BLOCK_ADDRESS, BLOCK_WORD), read(BLOCK_ADDRESS, BLOCK_WORD),
             read(CHANGED_ADDRESS, CHANGED_WORD), write(CHANGED_ADDRESS, CHANGED_WORD ^ 0xFFFF),
-            read(CHANGED_ADDRESS, CHANGED_WORD ^ 0xFFFF), read(CHANGED_ADDRESS, CHANGED_WORD ^ 0xFFFF), generate.idle()]
+            read(CHANGED_ADDRESS, CHANGED_WORD ^ 0xFFFF), read(CHANGED_ADDRESS, CHANGED_WORD ^ 0xFFFF),
+            *[generate.idle(addr=CHANGED_ADDRESS)] * 3, generate.idle()]
 
 
-# steady read, read before the address change, read after the write
-BLOCK_READS = {"steady": 2, "address": 3, "changed": 6}
+# steady read, read before the address change, read after the write, idle cycle between idle cycles
+BLOCK_READS = {"steady": 2, "address": 3, "changed": 6, "idle": 9}
 
 
 def block_deck(header, netlist, top, types):
@@ -123,7 +127,7 @@ def block_deck(header, netlist, top, types):
     stop = generate.edges(cycles)[-1] + generate.PERIOD / 2
     supplies = [f"supply_{name}" for name in supply_names()]
     lines, times, _ = generate.harness("model blocks", cycles, contents, stop, 0.2, preamble=preamble(header, netlist, top),
-                                       macro="chroma_lb_blocks", supplies=supplies, types=types,
+                                       macro="chroma_lb_blocks", supplies=supplies, types=types, header=False,
                                        saves=[f"{source}#branch" for _, source in block_sources()])
     sources = ["* block supplies, each through 1 ohm"]
     for name in supply_names():
@@ -215,7 +219,7 @@ def bit_slice(values, read, bit):
 
 
 def parameters(values, types):
-    """FIXED_PJ, BIT_PJ, OUTPUT_PJ and GROUP_PJ of the model from the block run's energies."""
+    """FIXED_PJ, BIT_PJ, OUTPUT_PJ, GROUP_PJ and IDLE_PJ of the model from the block run's energies."""
     discharging = [bit for bit in range(BITS) if (BLOCK_WORD >> bit & 1) != types[bit]]
     holding = [bit for bit in range(BITS) if bit not in discharging]
     if not discharging or not holding:
@@ -228,7 +232,7 @@ def parameters(values, types):
     group_pj = (total["address"] - total["steady"]) / CHANGED_GROUPS
     changed = CHANGED_WORD ^ 0xFFFF
     output_pj = (total["changed"] - total["steady"] - bit_pj * (non_probable(changed, types) - len(discharging))) / BITS
-    return {"fixed_pj": fixed_pj, "bit_pj": bit_pj, "output_pj": output_pj, "group_pj": group_pj}
+    return {"fixed_pj": fixed_pj, "bit_pj": bit_pj, "output_pj": output_pj, "group_pj": group_pj, "idle_pj": total["idle"]}
 
 
 def worst_error(model, macro):
@@ -272,6 +276,50 @@ def model_testbench(parameters_pj, corner):
                       f"    if (q !== 16'h{cycle.expect:04X}) $display(\"read{index}_wrong = 1\");"]
     lines += ["    @(posedge clk);", "    $display(\"violations = %0d\", dut.violations);", "    $finish;", "  end", "", "endmodule"]
     return "\n".join(lines) + "\n"
+
+
+def frames_testbench(parameters_pj, corner, frames):
+    """An Icarus testbench that writes every word of the frames through the model, each frame row
+    of consecutive words to consecutive addresses as a line buffer fills, and prints the model's
+    expected read energy from the statistics that it counted."""
+    overrides = ", ".join(f".{name.upper()}({value:.6f})" for name, value in parameters_pj.items())
+    lines = ["`timescale 1ns/1ps", "module model_frames_bench;", "",
+             "  logic clk = 0, en = 0, we = 0, pd = 0;", "  logic rst_n;", "  logic [3:0] addr = 0;", "  logic [15:0] d = 0;",
+             "  logic [2:0] wake_cycles = 3'd1;", "  logic [15:0] q;", "  logic ready;",
+             f"  logic [15:0] frame [{FRAME_WORDS}];", "",
+             f"  chroma_lb_model #(.CORNER(\"{corner}\"), {overrides}) dut (",
+             "    .clk, .en, .we, .addr, .d, .q, .pd, .wake_cycles, .ready, .rst_n);", "",
+             f"  always #{generate.PERIOD / 2:g} clk = !clk;", "",
+             "  task automatic write_frame();",
+             f"    for (int index = 0; index < {FRAME_WORDS}; index++) begin",
+             "      @(negedge clk);", "      {en, we, addr, d} = {1'b1, 1'b1, 4'(index), frame[index]};", "    end",
+             "    @(negedge clk);", "    en = 0;", "  endtask", "",
+             "  initial begin", "    #1 rst_n = 0;", "    #1 rst_n = 1;", "    wait (ready);"]
+    for path in frames:
+        lines += [f"    $readmemh(\"{path}\", frame);", "    write_frame();"]
+    lines += ["    @(posedge clk);", "    $display(\"frame_words = %0d\", dut.words);",
+              "    $display(\"frames_pj = %.6f\", dut.expected_read_energy_pj());",
+              "    $display(\"violations = %0d\", dut.violations);", "    $finish;", "  end", "", "endmodule"]
+    return "\n".join(lines) + "\n"
+
+
+def frames_energy(folder, parameters_pj, corner, frames_folder=ROOT / "tests/cases/frames"):
+    frames = sorted(Path(frames_folder).glob("*.hex"))
+    if not frames:
+        raise BenchError(f"no frames in {frames_folder}")
+    bench = folder / "model_frames_bench.sv"
+    bench.write_text(frames_testbench(parameters_pj, corner, frames))
+    program = folder / "model_frames_bench.vvp"
+    sources = [str(ROOT / "model/chroma_lb_model.sv"), str(ROOT / "rtl/bit_statistics.sv"), str(bench)]
+    run(["iverilog", *icarus.sequencer_arguments(), "-I", str(ROOT / "model"), "-s", "model_frames_bench", "-o", str(program), *sources],
+        folder / "frames_compile.log", ICARUS_MINUTES, folder)
+    text = run(["vvp", "-n", str(program)], folder / "frames_run.log", ICARUS_MINUTES, folder)
+    values = read_printed(text, ["frame_words", "frames_pj", "violations"])
+    if values["violations"]:
+        raise BenchError("the model flagged a timing violation in the frames run, see frames_run.log")
+    if values["frame_words"] != FRAME_WORDS * len(frames):
+        raise BenchError(f"the model counted {values['frame_words']:g} frame words, not {FRAME_WORDS * len(frames)}")
+    return values["frames_pj"]
 
 
 def run(command, log, minutes, cwd):
@@ -339,6 +387,7 @@ def main():
         macro = [macro_values[f"read{index}_pj"] for index, _ in measured]
         model = model_energies(folder, found, corner)
         error = worst_error(model, macro)
+        frames_pj = frames_energy(folder, found, corner)
     except (BenchError, icarus.IcarusError, OSError, ValueError) as problem:
         print(f"model: {problem}", file=sys.stderr)
         return 1
@@ -352,6 +401,7 @@ def main():
     for group, value in block_energies(block_values, "steady").items():
         print(f"steady_{group}_pj = {value:.4f}")
     print(f"energy_error_pct = {error:.3f}")
+    print(f"frames_pj = {frames_pj:.4f}")
     return 0
 
 

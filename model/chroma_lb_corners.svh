@@ -28,21 +28,26 @@ function automatic real corner_figure(input logic [127:0] corner, input logic [1
   if (corner == "tt"          && figure == "BIT_PJ")     return 0.1423;
   if (corner == "tt"          && figure == "OUTPUT_PJ")  return 0.0285;
   if (corner == "tt"          && figure == "GROUP_PJ")   return 0.0923;
+  if (corner == "tt"          && figure == "IDLE_PJ")    return 0.4000;
   if (corner == "ss_1v62_m40" && figure == "FIXED_PJ")   return NOT_CHARACTERISED;
   if (corner == "ss_1v62_m40" && figure == "BIT_PJ")     return NOT_CHARACTERISED;
   if (corner == "ss_1v62_m40" && figure == "OUTPUT_PJ")  return NOT_CHARACTERISED;
   if (corner == "ss_1v62_m40" && figure == "GROUP_PJ")   return NOT_CHARACTERISED;
+  if (corner == "ss_1v62_m40" && figure == "IDLE_PJ")    return NOT_CHARACTERISED;
   if (corner == "ff_1v98_125" && figure == "FIXED_PJ")   return NOT_CHARACTERISED;
   if (corner == "ff_1v98_125" && figure == "BIT_PJ")     return NOT_CHARACTERISED;
   if (corner == "ff_1v98_125" && figure == "OUTPUT_PJ")  return NOT_CHARACTERISED;
   if (corner == "ff_1v98_125" && figure == "GROUP_PJ")   return NOT_CHARACTERISED;
+  if (corner == "ff_1v98_125" && figure == "IDLE_PJ")    return NOT_CHARACTERISED;
   if (corner == "sf_1v62_m40" && figure == "FIXED_PJ")   return NOT_CHARACTERISED;
   if (corner == "sf_1v62_m40" && figure == "BIT_PJ")     return NOT_CHARACTERISED;
   if (corner == "sf_1v62_m40" && figure == "OUTPUT_PJ")  return NOT_CHARACTERISED;
   if (corner == "sf_1v62_m40" && figure == "GROUP_PJ")   return NOT_CHARACTERISED;
+  if (corner == "sf_1v62_m40" && figure == "IDLE_PJ")    return NOT_CHARACTERISED;
   if (corner == "fs_1v98_125" && figure == "FIXED_PJ")   return NOT_CHARACTERISED;
   if (corner == "fs_1v98_125" && figure == "BIT_PJ")     return NOT_CHARACTERISED;
   if (corner == "fs_1v98_125" && figure == "OUTPUT_PJ")  return NOT_CHARACTERISED;
   if (corner == "fs_1v98_125" && figure == "GROUP_PJ")   return NOT_CHARACTERISED;
+  if (corner == "fs_1v98_125" && figure == "IDLE_PJ")    return NOT_CHARACTERISED;
   return NOT_CHARACTERISED;
 endfunction

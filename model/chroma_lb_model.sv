@@ -9,12 +9,13 @@ module chroma_lb_model #(
   parameter real SETUP_NS  = corner_figure(CORNER, "SETUP_NS"),
   parameter real HOLD_NS   = corner_figure(CORNER, "HOLD_NS"),
 
-  // read energy
-  // Only reads are charged. Write energy is not modelled.
+  // read and idle energy
+  // Reads and idle cycles are charged. Write energy is not modelled.
   parameter real FIXED_PJ  = corner_figure(CORNER, "FIXED_PJ"),
   parameter real BIT_PJ    = corner_figure(CORNER, "BIT_PJ"),
   parameter real OUTPUT_PJ = corner_figure(CORNER, "OUTPUT_PJ"),
-  parameter real GROUP_PJ  = corner_figure(CORNER, "GROUP_PJ")
+  parameter real GROUP_PJ  = corner_figure(CORNER, "GROUP_PJ"),
+  parameter real IDLE_PJ   = corner_figure(CORNER, "IDLE_PJ")
 ) (
   input  logic        clk,
   input  logic        en,
@@ -30,7 +31,7 @@ module chroma_lb_model #(
 
   `include "chroma_lb_corners.svh"
 
-  localparam bit ENERGY_CHARACTERISED = FIXED_PJ >= 0 && BIT_PJ >= 0 && OUTPUT_PJ >= 0 && GROUP_PJ >= 0;
+  localparam bit ENERGY_CHARACTERISED = FIXED_PJ >= 0 && BIT_PJ >= 0 && OUTPUT_PJ >= 0 && GROUP_PJ >= 0 && IDLE_PJ >= 0;
   localparam int EN = 0, WE = 1, ADDRESS = 2, DATA = 3, POWER_DOWN = 4, INPUTS = 5;
 
   typedef struct packed {
@@ -64,6 +65,8 @@ module chroma_lb_model #(
   int  reads;
   real read_energy_pj;
   real read_energy_total_pj;
+  int  idle_cycles;
+  real idle_energy_total_pj;
   real not_a_number;
   string path;
 
@@ -89,7 +92,9 @@ module chroma_lb_model #(
   end
 
   final
-    if (ENERGY_CHARACTERISED) $display("%s: %0d reads, %.3f pJ", path, reads, read_energy_total_pj);
+    if (ENERGY_CHARACTERISED)
+      $display("%s: %0d reads, %.3f pJ, %0d idle cycles, %.3f pJ", path, reads, read_energy_total_pj,
+               idle_cycles, idle_energy_total_pj);
     else $display("%s: read energy is not characterised at corner %0s", path, CORNER);
 
   // rising edge
@@ -111,6 +116,7 @@ module chroma_lb_model #(
       if (we) memory[addr] = d;
       else read(addr);
     end
+    else if (ready) idle();
 
     for (int index = 0; index < INPUTS; index++)
       if (checked[index] && $realtime - moved_at[index] < SETUP_NS) flag(index, "setup");
@@ -202,6 +208,13 @@ module chroma_lb_model #(
       read_energy_pj = not_a_number;
     read_energy_total_pj += read_energy_pj;
     launch(word);
+  endtask
+
+  // idle cycle
+  // An awake cycle with en low clocks the input latches and the sequencer's pd flop.
+  task automatic idle();
+    idle_cycles++;
+    idle_energy_total_pj += ENERGY_CHARACTERISED ? IDLE_PJ : not_a_number;
   endtask
 
   task automatic launch(input logic [15:0] word);

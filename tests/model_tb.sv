@@ -203,7 +203,8 @@ module model_energy_tb;
   logic        ready, slow_ready;
   int          read_index;
 
-  chroma_lb_model #(.CORNER("tt"), .FIXED_PJ(0.5), .BIT_PJ(0.125), .OUTPUT_PJ(0.03125), .GROUP_PJ(0.25)) dut (.*);
+  chroma_lb_model #(.CORNER("tt"), .FIXED_PJ(0.5), .BIT_PJ(0.125), .OUTPUT_PJ(0.03125), .GROUP_PJ(0.25),
+                    .IDLE_PJ(0.0625)) dut (.*);
   chroma_lb_model #(.CORNER("ss_1v62_m40")) slow (
     .clk, .en, .we, .addr, .d, .q(slow_q), .pd, .wake_cycles, .ready(slow_ready), .rst_n);
 
@@ -239,7 +240,10 @@ module model_energy_tb;
     access(0, 0, 0, 16'h0, 0);
     $display("reads = %0d", dut.reads);
     $display("total_pj = %.9f", dut.read_energy_total_pj);
+    $display("idle_cycles = %0d", dut.idle_cycles);
+    $display("idle_total_pj = %.9f", dut.idle_energy_total_pj);
     $display("slow_read_pj = %f", slow.read_energy_pj);
+    $display("slow_idle_pj = %f", slow.idle_energy_total_pj);
     $display("violations = %0d", dut.violations + slow.violations);
     $finish;
   end

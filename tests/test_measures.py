@@ -92,33 +92,61 @@ def cycle_current(times, per_cycle):
 
 class Energy(unittest.TestCase):
     middle = [2, 5, 8, 11, 14]
-    active = 16
+    idle_cycle = 17
+    active = 19
+    writes = [19, 21, 23, 25]
 
-    def run_energy(self, read_currents):
-        cycles = [idle()] * 25
+    def run_energy(self, read_currents, idle_current=0.5e-3, write_currents=(3e-3, 3e-3, 3e-3, 3e-3)):
+        cycles = [idle()] * 30
         times = generate.edges(cycles)
-        # 10 mA in every cycle that must stay out of a read window, 2 mA in the active cycles
-        per_cycle = [10e-3] * 25
+        # 10 mA in every cycle that must stay out of a measured window, 2 mA in the active reads
+        per_cycle = [10e-3] * 30
         for index, level in zip(self.middle, read_currents):
             per_cycle[index] = level
         per_cycle[self.active:self.active + 8] = [2e-3] * 8
+        for index, level in zip(self.writes, write_currents):
+            per_cycle[index] = level
+        per_cycle[self.idle_cycle] = idle_current
         lines = ["vfeed feed 0 1.8", cycle_current(times, per_cycle)]
-        printed = ["read_ratio", "active_mw", *(f"read_k{k}_pj" for k in generate.FLIPPED_BITS)]
-        values, _ = simulate(lines, times[-1] + PERIOD, generate.energy_measures(times, self.middle, self.active), printed)
+        printed = ["read_ratio", "active_mw", "probable_pj", "bit_pj", "idle_pj", "write_pj",
+                   *(f"read_k{k}_pj" for k in generate.FLIPPED_BITS)]
+        measures = generate.energy_measures(times, self.middle, self.active, self.idle_cycle, self.writes)
+        values, _ = simulate(lines, times[-1] + PERIOD, measures, printed)
         return values
+
+    def pj(self, amperes):
+        return amperes * VOLTS * PERIOD * 1e-9 * 1e12
 
     def test_known_read_energies_and_power(self):
         values = self.run_energy([1e-3, 1.5e-3, 2e-3, 2.5e-3, 4e-3])
         for k, level in zip(generate.FLIPPED_BITS, [1e-3, 1.5e-3, 2e-3, 2.5e-3, 4e-3]):
-            expected = level * VOLTS * PERIOD * 1e-9 * 1e12
+            expected = self.pj(level)
             # the 10 ps ramp into the next cycle's 10 mA lies inside the window
             self.assertAlmostEqual(values[f"read_k{k}_pj"], expected, delta=0.01 * expected)
+        self.assertAlmostEqual(values["probable_pj"], self.pj(1e-3), delta=0.01 * self.pj(1e-3))
         self.assertAlmostEqual(values["read_ratio"], 0.25, delta=0.01)
-        self.assertAlmostEqual(values["active_mw"], 2e-3 * VOLTS * 1e3, delta=0.05)
+        # four writes at 3 mA and four reads at 2 mA
+        self.assertAlmostEqual(values["active_mw"], 2.5e-3 * VOLTS * 1e3, delta=0.05)
+
+    def test_known_slope_idle_and_write(self):
+        # 1 mA plus 0.1 mA for each non-probable bit
+        values = self.run_energy([1e-3 + 0.1e-3 * k for k in generate.FLIPPED_BITS], idle_current=0.25e-3,
+                                 write_currents=(2e-3, 4e-3, 2e-3, 4e-3))
+        self.assertAlmostEqual(values["bit_pj"], self.pj(0.1e-3), delta=0.02 * self.pj(0.1e-3))
+        self.assertAlmostEqual(values["idle_pj"], self.pj(0.25e-3), delta=0.02 * self.pj(0.25e-3))
+        self.assertAlmostEqual(values["write_pj"], self.pj(3e-3), delta=0.01 * self.pj(3e-3))
+
+    def test_falling_energy_gives_negative_slope(self):
+        values = self.run_energy([2.6e-3 - 0.1e-3 * k for k in generate.FLIPPED_BITS])
+        self.assertAlmostEqual(values["bit_pj"], -self.pj(0.1e-3), delta=0.02 * self.pj(0.1e-3))
 
     def test_ratio_is_probable_over_complement(self):
         values = self.run_energy([4e-3, 1.5e-3, 2e-3, 2.5e-3, 1e-3])
         self.assertAlmostEqual(values["read_ratio"], 4.0, delta=0.1)
+
+    def test_energy_bench_measures_idle_between_idle_cycles(self):
+        text = generate.energy()
+        self.assertIn("print read_ratio active_mw probable_pj bit_pj idle_pj write_pj", text)
 
     def test_words_flip_bits_of_both_bytes(self):
         self.assertEqual(generate.energy_words(), [0x8080, 0x8383, 0x8F8F, 0xBFBF, 0x7F7F])

@@ -15,6 +15,7 @@ FIGURE_LINE = re.compile(r"(\w+) = (\S+)")
 
 # energy figures that model_energy_tb and model_expected_tb pass to the model
 FIXED_PJ, BIT_PJ, OUTPUT_PJ, GROUP_PJ = 0.5, 0.125, 0.03125, 0.25
+IDLE_PJ = 0.0625
 
 
 def simulate(top):
@@ -151,8 +152,15 @@ class ReadEnergy(unittest.TestCase):
         total = sum(read_energy(*counts) for counts in self.HAND_COUNTS)
         self.assertAlmostEqual(float(self.figures["total_pj"]), total, delta=1e-6)
 
+    def test_idle_cycles(self):
+        # Awake edges with en low: the edge after ready rises, both times, and the edge after
+        # each of the four reads. The edges of power-down and of the wake count are not idle.
+        self.assertEqual(self.figures["idle_cycles"], "6")
+        self.assertAlmostEqual(float(self.figures["idle_total_pj"]), 6 * IDLE_PJ, delta=1e-9)
+
     def test_uncharacterised_corner(self):
         self.assertEqual(self.figures["slow_read_pj"], "nan")
+        self.assertEqual(self.figures["slow_idle_pj"], "nan")
         self.assertEqual(self.text.count("read energy is not characterised at corner ss_1v62_m40"), 1)
 
     def test_no_violation(self):

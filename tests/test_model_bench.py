@@ -1,5 +1,6 @@
 import re
 import sys
+import tempfile
 import tomllib
 import unittest
 from pathlib import Path
@@ -15,12 +16,15 @@ TYPES = top_netlist.column_types(top_netlist.netlist())
 PERIPHERY = {"control": 0.5, "decoder": 0.2, "sequencer": 0.05}
 SLICE = {"column": 0.01, "write": 0.002, "output": 0.003}
 BIT, OUTPUT, GROUP = 0.15, 0.02, 0.03
+IDLE = {"control": 0.07, "decoder": 0.001, "sequencer": 0.04}
 
 
 def block_values(bit=BIT, output=OUTPUT, group=GROUP):
     words = {"steady": (model.BLOCK_WORD, 0, 0), "address": (model.BLOCK_WORD, 0, model.CHANGED_GROUPS),
              "changed": (model.CHANGED_WORD ^ 0xFFFF, 0xFFFF, 0)}
-    values = {}
+    values = {f"idle_{name}_pj": energy for name, energy in IDLE.items()}
+    for name in ("column", "write", "output"):
+        values |= {f"idle_{name}{index}_pj": 0.0001 for index in range(16)}
     for read, (word, changed, groups) in words.items():
         for name, energy in PERIPHERY.items():
             values[f"{read}_{name}_pj"] = energy + (group * groups if name == "control" else 0)
@@ -40,6 +44,7 @@ class Parameters(unittest.TestCase):
         self.assertAlmostEqual(found["bit_pj"], BIT, places=9)
         self.assertAlmostEqual(found["output_pj"], OUTPUT, places=9)
         self.assertAlmostEqual(found["group_pj"], GROUP, places=9)
+        self.assertAlmostEqual(found["idle_pj"], sum(IDLE.values()) + 48 * 0.0001, places=9)
 
     def test_each_term_moves_alone(self):
         doubled = model.parameters(block_values(bit=2 * BIT), TYPES)
@@ -52,6 +57,37 @@ class Parameters(unittest.TestCase):
         del values["changed_output3_pj"]
         with self.assertRaises(KeyError):
             model.parameters(values, TYPES)
+
+
+class FramesEnergy(unittest.TestCase):
+    PARAMETERS = {"fixed_pj": 0.5, "bit_pj": 0.125, "output_pj": 0.03125, "group_pj": 0.25, "idle_pj": 0.0625}
+
+    def frames(self, folder, words):
+        for index, word in enumerate(words):
+            (folder / f"scene{index}.hex").write_text("// test frame\n" + f"{word:04x}\n" * model.FRAME_WORDS)
+        return folder
+
+    def test_probable_frames(self):
+        # consecutive addresses change addr[1:0] at every write and addr[3:2] at every fourth, 1.25 groups
+        with tempfile.TemporaryDirectory() as folder:
+            folder = Path(folder)
+            (folder / "frames").mkdir()
+            frames = self.frames(folder / "frames", [0x8080, 0x8080])
+            found = model.frames_energy(folder, self.PARAMETERS, "tt", frames)
+        self.assertAlmostEqual(found, 0.5 + 1.25 * 0.25, places=5)
+
+    def test_complement_frames_add_every_bit(self):
+        with tempfile.TemporaryDirectory() as folder:
+            folder = Path(folder)
+            (folder / "frames").mkdir()
+            frames = self.frames(folder / "frames", [0x7F7F, 0x7F7F])
+            found = model.frames_energy(folder, self.PARAMETERS, "tt", frames)
+        self.assertAlmostEqual(found, 0.5 + 16 * 0.125 + 1.25 * 0.25, places=5)
+
+    def test_no_frames_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(model.BenchError):
+                model.frames_energy(Path(folder), self.PARAMETERS, "tt", Path(folder))
 
 
 class WorstError(unittest.TestCase):
