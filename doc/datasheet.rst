@@ -631,8 +631,9 @@ Wake-up sequencer
 
 The sequencer counts wake_cycles falling edges of clk from release and raises ready. Its counting
 flops run on a clock gated by the kit's integrated clock gate, sky130_fd_sc_hd__dlclkp_1, on the
-inverted clk, so the flow and its static timing see a clock gate and check its enable. Its only
-always-clocked flop samples pd. The project's synthesis at tt gives 27 kit cells of 277.8 um2,
+inverted clk, so the flow and its static timing see a clock gate and check its enable. The enable is
+high only while the count runs after release, or while a count is still to be cleared in power-down,
+so the counting flops stay still once ready is high. The only always-clocked flop samples pd. The project's synthesis at tt gives 27 kit cells of 277.8 um2,
 which the transistor benches simulate.
 
 flow/sequencer_flow.py takes the RTL through the stock OpenROAD flow on sky130_fd_sc_hd with the

@@ -160,3 +160,80 @@ listed below with its fix and the bench or row that covers it. Rows named here a
 One more case, the clamps fighting a wordline driver, was judged safe. Accesses are qualified by ready
 at the rising edge, ready rises only at a falling edge when every wordline is low, and it falls just
 after the edge at which pd is sampled high, when control refuses the access.
+
+Second release
+--------------
+
+The second-release plan was read by one reviewer who had only the specification and the plan, and
+who worked cases by hand from the recorded figures, and a reading of the landed first release on the
+transistors added three more. The cases below keep that reading's numbers (11 to 19), which are not
+those of the table above. A case marked open belongs to a part that is not built yet, and the part
+named will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - In code 1 a row holding 0x7F7F (stored 0x0000) read twice would let the open latch take the
+       undecoded bits first, because bits 14 to 8 settle two loaded stages after column 15 trips.
+     - serious
+     - The decoding sits ahead of the latch, the MSB column's sn is buffered to the load of the others,
+       and the sample delay covers the decoding.
+     - open, with the coding mode: rw in code 1 at every corner (extra q edges) and the column's sample
+       margin at the latch input in code 1
+   * - 12
+     - A replica column timing sample left 0.05 to 0.1 ns of nominal margin, less than the replica's
+       skew under mismatch.
+     - serious
+     - No replica. The long-channel delay chain stays, with its margin held at every corner and at fs,
+       1.98 V and -40 C.
+     - ``column_sample_margin`` (at least 0.15 ns in 30 samples at every corner), and the fs 1.98 V
+       -40 C crossing of ``make crossings``
+   * - 13
+     - With a replica ending the read, nothing closed the latch before the precharged bitlines restored
+       sn, so 0x7F7F would read as 0x8080.
+     - serious
+     - No replica. The latch closes at the falling edge, and pchb falls only after sample has fallen.
+     - rw bench (``function_tt``, ``function_corners``, ``single_q_edge``)
+   * - 14
+     - In code 1 with truncation, reading the truncated bits as the decoded probable value makes the model
+       and the macro disagree on every byte below 128.
+     - moderate
+     - Truncated bits read 0 whatever the code.
+     - open, with the truncation mode: the truncation run at tt and ff_1v98_125 and the model bench in
+       truncation
+   * - 15
+     - The frame budgets did not close once the replica and the decoding select swing were counted.
+     - moderate
+     - No replica, decoding budgeted as its own row, frame budgets of 1.95, 1.75 and 1.35 pJ.
+     - ``frames_energy`` (code 0) and the energy rows ``read_energy_probable``, ``read_energy_bit`` and
+       ``idle_energy``. The decoding row and the code-1 frame rows are open, with the coding and
+       truncation modes.
+   * - 16
+     - A truncated rbl left floating leaks up through the off precharge when hot, is restored by the
+       keeper and discharges again at the next read.
+     - moderate
+     - Truncated rbls are held at vss by an nfet switched by truncate.
+     - open, with the truncation mode: the truncation run at ff_1v98_125
+   * - 17
+     - The sequencer's counter clock gate stayed enabled while awake, 0.163 pJ in every cycle.
+     - serious
+     - The gate is enabled only while the count runs or is still to be cleared.
+     - ``idle_energy`` and ``read_energy_probable``, the sequencer bench, reset test and flow
+   * - 18
+     - pchb rose at every rising edge, so an idle cycle cost 0.23 pJ in control.
+     - serious
+     - pchb rises only for a read.
+     - ``idle_energy``, and the planted fault ``pchb_from_clock``
+   * - 19
+     - The 41 pF vdd decap was 1.6 times the array and the header 1500 um wide, sized for 10 mA pulses
+       where the peak vddp current is 0.8 mA.
+     - serious
+     - Header and decaps sized from the measured peak current and a vdd dip row.
+     - ``vdd_dip`` at every corner, ``wakeup_time``, ``powerdown_current``

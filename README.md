@@ -230,7 +230,8 @@ between 0xAAAA and 0x5555 at one address, in which all sixteen q bits change.
 rtl/wake_sequencer.sv counts wake_cycles clock cycles from release and raises ready. Its counting
 flops run on a clock gated by the kit's integrated clock gate, sky130_fd_sc_hd__dlclkp_1, on the
 inverted clk, so that they act at the falling edge of clk and the flow and its timing see a clock
-gate. Yosys maps it to kit cells for the transistor benches, and flow/sequencer_flow.py takes it
+gate. The gate is enabled only while the count runs after release, or while a count is still to be
+cleared in power-down, so an awake macro whose count is done clocks only the pd flop. Yosys maps it to kit cells for the transistor benches, and flow/sequencer_flow.py takes it
 through the stock OpenROAD flow on sky130_fd_sc_hd with the slow (ss, 100 C, 1.60 V) and fast
 (ff, -40 C, 1.95 V) Liberty corners, a 100 MHz clock, the stock port delays of 2 ns and a 5% derate
 (late 1.05, early 0.95). After the flow it times the routed design with its extracted parasitics at
