@@ -69,7 +69,12 @@ crossings_hold := ss_1v62_125 ff_1v62_125 ff_1v98_m40 tt_1v62_m40 tt_1v62_125
 crossing_config_column := signoff/read_column.toml
 crossing_corner_ss := ss_1v62_m40
 crossing_corner_ff := ff_1v98_125
+crossing_corner_fs := fs_1v98_125
 crossing_corner_tt := tt
+
+# The column's sample margin is smallest with fs at 1.98 V and -40 C, so the column takes that
+# crossing as well.
+crossings_column := $(CROSSINGS) fs_1v98_m40
 
 crossing_runs = $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(or $(crossings_$(bench)),$(CROSSINGS)),build/crossings/$(bench)/$(crossing).log))
 crossing_words = $(subst _, ,$(*F))

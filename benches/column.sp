@@ -58,7 +58,7 @@ xother_pchb vddp pchb vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=15 ad=0.
 xother_sample_n 0 sample 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ data_out input gate
 xother_sample_p vddp sample vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ data_out feedback gate
 xother_sample_b_n 0 sample_b 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ data_out feedback gate
-xother_sample_b_p vddp sample_b vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ data_out input gate
+xother_sample_b_p vddp sample_b vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ data_out input gate
 xother_write_pulse 0 write_pulse 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 m=30 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ write driver pull-downs
 xother_gate_n 0 data_gate 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ d latch transfer gates
 xother_gate_p vddp data_gate vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ d latch keepers

@@ -21,6 +21,6 @@ xcell14 wbl wblb wwl14 rwl14 rbl xcell14_q xcell14_qb vdd vss bitcell
 xcell15 wbl wblb wwl15 rwl15 rbl xcell15_q xcell15_qb vdd vss bitcell
 
 * rbl periphery
-xprecharge pchb rbl sn vddp precharge
+xprecharge pchb rbl sn vddp vss precharge
 xsense rbl sn vddp vss sense
 .ends

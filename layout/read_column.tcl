@@ -12,12 +12,16 @@ set cell_width 2.6
 set cell_height 4.22
 set rows 16
 
-# track centres; rbl alone runs on metal3 to keep its wiring light
+# track centres
+# rbl alone runs on metal4, where it couples less to the substrate and to the metal1 lines
+# below than on metal3. It sits over the gap between vdd and wblb, next to the read stack's
+# drain, and steps over to the sense gate's column below the array.
 set wbl_track 0.62
 set vss_track 1.06
-set rbl_track 1.5
-set vdd_track 1.94
+set vdd_track 1.5
+set rbl_track 1.94
 set wblb_track 2.38
+set sense_track 1.5
 set sn_track 1.94
 
 proc rectangle {layer left bottom right top} {
@@ -69,14 +73,17 @@ proc track {x bottom top} {
     rectangle metal2 [expr {$x - 0.07}] $bottom [expr {$x + 0.07}] $top
 }
 
+# metal2 to metal4; the metal3 pad is tall for its minimum area
 proc upper_via {x y} {
     rectangle metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-    rectangle metal3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
     square via2 $x $y 0.28
+    rectangle metal3 [expr {$x - 0.19}] [expr {$y - 0.32}] [expr {$x + 0.19}] [expr {$y + 0.32}]
+    square via3 $x $y 0.32
+    square metal4 $x $y 0.34
 }
 
 proc upper_track {x bottom top} {
-    rectangle metal3 [expr {$x - 0.17}] $bottom [expr {$x + 0.17}] $top
+    rectangle metal4 [expr {$x - 0.17}] $bottom [expr {$x + 0.17}] $top
 }
 
 proc draw_bitcell {devices} {
@@ -144,7 +151,7 @@ proc draw_bitcell {devices} {
     landing $wbl_track 2.14
     landing $wblb_track 2.14
     square mcon 2.38 0.85 0.17
-    rectangle metal1 1.37 0.68 2.525 1.02
+    rectangle metal1 [expr {$rbl_track - 0.13}] 0.68 2.525 1.02
     via $rbl_track 0.85
     upper_via $rbl_track 0.85
     upper_track $rbl_track 0 $cell_height
@@ -154,14 +161,15 @@ proc draw_bitcell {devices} {
 }
 
 proc draw_periphery {devices} {
-    global cell_width vss_track rbl_track sn_track
+    global cell_width vss_track rbl_track sense_track sn_track
     set right $cell_width
 
     # sense inverter, precharge and keeper
     place [dict get $devices pass] sense_n 1.72 -0.71
     place [dict get $devices sense] sense_p 1.72 -2.2
     place [dict get $devices precharge] precharge 0.655 -3.61
-    place [dict get $devices keeper] keeper 1.52 -3.61
+    place [dict get $devices keeper] keeper_long 1.345 -3.61
+    place [dict get $devices pass_p] keeper_gate 2.035 -3.61
 
     # vddp well and its tap
     rectangle nwell 0 -4.13 $right -1.26
@@ -178,33 +186,42 @@ proc draw_periphery {devices} {
 
     # vddp
     rectangle metal1 0 -3.22 $right -2.99
-    rectangle li 1.415 -3.19 1.585 -2.6
-    rectangle li 2.08 -3.4 2.25 -3.02
-    foreach x {0.435 1.5 2.165} {
+    rectangle li 1.415 -3.19 1.585 -2.4
+    rectangle li 2.17 -3.4 2.34 -3.02
+    foreach x {0.435 1.5 2.255} {
         square mcon $x -3.105 0.17
     }
 
     # rbl to the sense gates and the precharge drain
-    rectangle poly 1.645 -1.57 1.795 -0.92
+    rectangle poly 1.645 -1.8 1.795 -0.92
     rectangle poly 1.365 -1.41 1.7 -1.08
     square polycont 1.5 -1.245 0.17
     rectangle li 1.335 -1.33 1.665 -1.16
-    landing $rbl_track -1.245
-    upper_via $rbl_track -1.245
+    landing $sense_track -1.245
+    upper_via $sense_track -1.245
     square mcon 0.875 -3.61 0.17
     rectangle metal1 0.73 -3.77 1.63 -3.45
-    via $rbl_track -3.61
-    upper_via $rbl_track -3.61
-    upper_track $rbl_track -3.61 0
+    via $sense_track -3.61
+    upper_via $sense_track -3.61
+    upper_track $sense_track -3.61 0.17
+    rectangle metal4 [expr {$sense_track - 0.17}] -0.17 [expr {$rbl_track + 0.17}] 0.17
+
+    # vss to the gate of the long keeper device
+    track $vss_track -4.145 -0.21
+    rectangle metal2 [expr {$vss_track - 0.07}] -4.305 1.475 -3.985
+    rectangle poly 1.02 -4.31 1.67 -3.82
+    poly_contact 1.345 -4.145 vertical
+    rectangle li 1.18 -4.23 1.51 -4.06
+    landing 1.345 -4.145
 
     # sn to the keeper gate and the port
     landing $sn_track -0.71
     landing $sn_track -2.2
-    rectangle poly 1.02 -4.31 2.02 -3.82
-    square polycont 1.88 -4.145 0.17
-    rectangle li 1.715 -4.23 2.045 -4.06
-    square mcon 1.88 -4.145 0.17
-    rectangle metal1 1.76 -4.315 2.07 -3.975
+    rectangle poly 1.96 -4.0 2.11 -3.82
+    poly_contact 2.035 -4.145 vertical
+    rectangle li 1.87 -4.23 2.2 -4.06
+    square mcon 2.035 -4.145 0.17
+    rectangle metal1 1.76 -4.315 2.165 -3.975
     via $sn_track -4.145
     track $sn_track -4.82 -0.71
 
@@ -255,8 +272,9 @@ set devices [dict create \
     pass [transistor nfet_01v8 0.42 0.15] \
     read [transistor nfet_01v8 0.6 0.15] \
     load [transistor pfet_01v8 0.42 0.25] \
-    sense [transistor pfet_01v8 1.26 0.15] \
-    keeper [transistor pfet_01v8 0.42 1.0] \
+    sense [transistor pfet_01v8 0.84 0.15] \
+    keeper [transistor pfet_01v8 0.42 0.65] \
+    pass_p [transistor pfet_01v8 0.42 0.15] \
     precharge [transistor pfet_01v8 0.42 0.15]]
 
 draw_bitcell $devices
