@@ -151,8 +151,9 @@ The read column is drawn by layout/read_column.tcl in Magic from the kit's devic
 `make layout` writes build/layout/read_column.gds. Sixteen instances of one bitcell are stacked with
 row 0 farthest from the periphery, and the precharge, the keeper and the sense inverter sit at the
 row 15 end on their own vddp well. The bitcell's two inverters and their access devices are placed
-mirror-symmetric about one vertical line, with equal sizes. rbl runs on metal3 over the cell, wbl,
-wblb and the supplies on metal2, and the wordlines across the column on metal1.
+mirror-symmetric about one vertical line, with equal sizes. rbl runs on metal4 over the gap between
+the vdd and wblb tracks and moves to the sense gate's column below the array. wbl, wblb and the
+supplies run on metal2, and the wordlines across the column on metal1.
 
 signoff/read_column.toml holds the column alone. It passes the kit's KLayout DRC deck and Magic's
 rules, matches the schematic in LVS, and is extracted with capacitance only. The macro benches
@@ -169,7 +170,7 @@ The figures below come from the extracted layout, in a run of
 | area | 191.9 um2 |
 | area per bit | 12.0 um2 |
 | bitcell pitch | 2.60 um by 4.22 um |
-| extracted rbl capacitance, to every net | 19.6 fF |
+| extracted rbl capacitance, to every net | 15.2 fF |
 
 ![The sense end of the drawn column, rows 15 and 14 above the precharge, keeper and sense stage](doc/read_column.png)
 
