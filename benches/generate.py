@@ -323,6 +323,15 @@ def floor_measures(entry, release):
     return lines + ["let floor_mv = floor * 1e3"]
 
 
+def dip_measures(release, end):
+    """vdd_dip_pct, the lowest vdd from the release edge to end, below vdd just before release."""
+    return [f"meas tran vdd_before find v(vdd) at={ns(release - 0.5)}",
+            f"meas tran vdd_lowest min v(vdd) from={ns(release)} to={ns(end)}",
+            "if (start_errors eq 0) & (vdd_before gt half)",
+            "let vdd_dip_pct = (vdd_before - vdd_lowest) / vdd_before * 100", "print vdd_dip_pct",
+            "else", "echo vdd_dip_pct = failed", "end"]
+
+
 def sleep():
     address, word = 9, 0x807F
     contents = sleep_contents()
@@ -335,11 +344,12 @@ def sleep():
     times = edges(cycles)
     stop = times[-1] + PERIOD / 2
     # inputs change 1 ns before each edge, so pd falls 1 ns before the release edge
-    lines, times, types = harness("sleep", cycles, contents, stop, 1.0, hold=PERIOD - 1, saves=[*FLOATING_NODES, "ready", "xdut.vddp"])
+    lines, times, types = harness("sleep", cycles, contents, stop, 1.0, hold=PERIOD - 1, saves=[*FLOATING_NODES, "ready", "xdut.vddp", "vdd"])
     expected = list(contents)
     expected[address] = word
     lines += read_checks(cycles, times) + wake_measures(times[3], times[5], times[6], word)
     lines += retention_measures(types, expected, stop - 0.5) + floor_measures(times[3], times[5])
+    lines += dip_measures(times[5], times[6] + PERIOD)
     lines += report(["bits_retained", "bit_errors", "q_raised", "floor_mv"])
     lines += ["set wr_singlescale", "set wr_vecnames", "wrdata sleep_wave.txt " + " ".join(f"v({node})" for node in WAKE_WAVES)]
     return "\n".join(lines + [".endc", ".end"]) + "\n"

@@ -227,6 +227,39 @@ class Wake(unittest.TestCase):
         self.assertEqual(values["wake_ns"], "failed")
 
 
+class Dip(unittest.TestCase):
+    release, end = 30.0, 50.0
+
+    def run_dip(self, points, start_errors=0):
+        lines = ["vvdd vdd 0 pwl(" + " ".join(f"{time}n {level}" for time, level in points) + ")"] if points else []
+        measures = [f"let start_errors = {start_errors}", *generate.dip_measures(self.release, self.end)]
+        return simulate(lines, 60.0, measures, [])
+
+    def test_known_dip_against_vdd_before_release(self):
+        # vdd sits 50 mV under the bench level, so a dip taken against the level would read 7.6%
+        values, _ = self.run_dip([(0, 1.75), (35, 1.75), (36, 1.6625), (37, 1.75)])
+        self.assertAlmostEqual(values["vdd_dip_pct"], 5.0, delta=0.05)
+
+    def test_dip_outside_wake_is_not_counted(self):
+        points = [(0, 1.8), (20, 1.8), (21, 1.5), (22, 1.8), (40, 1.8), (41, 1.71), (42, 1.8),
+                  (54, 1.8), (55, 1.4), (56, 1.8)]
+        values, _ = self.run_dip(points)
+        self.assertAlmostEqual(values["vdd_dip_pct"], 5.0, delta=0.05)
+
+    def test_vdd_down_before_release_fails(self):
+        values, _ = self.run_dip([(0, 0.0), (35, 0.0), (36, 1.8)])
+        self.assertEqual(values["vdd_dip_pct"], "failed")
+
+    def test_lost_start_fails(self):
+        values, _ = self.run_dip([(0, 1.8), (60, 1.8)], start_errors=3)
+        self.assertEqual(values["vdd_dip_pct"], "failed")
+
+    def test_missing_vdd_gives_no_figure(self):
+        values, text = self.run_dip([])
+        self.assertIn("vdd_before find v(vdd) at=29.5000n failed", text)
+        self.assertEqual(values["vdd_dip_pct"], "failed")
+
+
 class Retention(unittest.TestCase):
     def test_counts_each_storage_node(self):
         types = {bit: int(bit in (7, 15)) for bit in range(16)}
