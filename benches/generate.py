@@ -332,6 +332,18 @@ def dip_measures(release, end):
             "else", "echo vdd_dip_pct = failed", "end"]
 
 
+def step_guide(windows, spacing):
+    """A source that only sets breakpoints, every spacing ns through each (start, stop) window."""
+    points, last = ["0 0"], 0.0
+    for start, stop in windows:
+        if not last < start < stop:
+            raise ValueError(f"step guide window {start} to {stop} ns is empty, or not after the one before")
+        count = round((stop - start) / spacing)
+        points += [f"{ns(start + index * spacing)} {index % 2}m" for index in range(count + 1)]
+        last = stop
+    return [f"vstep_guide step_guide 0 pwl({' '.join(points)})", "rstep_guide step_guide 0 1meg"]
+
+
 def sleep():
     address, word = 9, 0x807F
     contents = sleep_contents()
@@ -345,6 +357,12 @@ def sleep():
     stop = times[-1] + PERIOD / 2
     # inputs change 1 ns before each edge, so pd falls 1 ns before the release edge
     lines, times, types = harness("sleep", cycles, contents, stop, 1.0, hold=PERIOD - 1, saves=[*FLOATING_NODES, "ready", "xdut.vddp", "vdd"])
+
+    # With the 1 ns maximum step, ngspice crossed the vddp ramp at ff_1v98_125 in 0.4 ns steps and
+    # flipped 24 bitcells whose wordlines stayed low, so the steps are held to 0.1 ns at entry and wake.
+    guide = step_guide([(times[3], times[3] + 3 * PERIOD), (times[5] - 1, times[6] + PERIOD)], 0.1)
+    control = lines.index(".control")
+    lines[control:control] = ["* time step guide", *guide, ""]
     expected = list(contents)
     expected[address] = word
     lines += read_checks(cycles, times) + wake_measures(times[3], times[5], times[6], word)

@@ -260,6 +260,36 @@ class Dip(unittest.TestCase):
         self.assertEqual(values["vdd_dip_pct"], "failed")
 
 
+class StepGuide(unittest.TestCase):
+    def test_breakpoints_hold_the_step_inside_windows_only(self):
+        guide = generate.step_guide([(10.0, 20.0), (30.0, 32.0)], 0.1)
+        deck = ["step guide test", *guide, "vramp ramp 0 pwl(0 0 40n 1.8)", "rramp ramp 0 1k", ".control",
+                "tran 20p 40n 0 1n", "wrdata steps.txt v(ramp)", ".endc", ".end"]
+        with tempfile.TemporaryDirectory() as folder:
+            Path(folder, "deck.sp").write_text("\n".join(deck) + "\n")
+            subprocess.run(["ngspice", "-b", "deck.sp"], capture_output=True, text=True, timeout=60, cwd=folder)
+            times = [float(line.split()[0]) * 1e9 for line in Path(folder, "steps.txt").read_text().splitlines()]
+        inside = [later - earlier for earlier, later in zip(times, times[1:]) if 10 <= earlier < 20 or 30 <= earlier < 32]
+        outside = [later - earlier for earlier, later in zip(times, times[1:]) if 21 <= earlier < 29]
+        self.assertGreater(len(inside), 110)
+        self.assertLessEqual(max(inside), 0.1001)
+        self.assertGreater(max(outside), 0.5)
+
+    def test_windows_out_of_order_fail(self):
+        for windows in ([(20.0, 10.0)], [(10.0, 20.0), (15.0, 25.0)], [(0.0, 5.0)]):
+            with self.subTest(windows=windows), self.assertRaises(ValueError):
+                generate.step_guide(windows, 0.1)
+
+    def test_sleep_deck_guides_and_measures_the_wake(self):
+        # power-down entry at 35 ns, release at 1045 ns, the first read's cycle from 1055 ns
+        text = generate.sleep()
+        self.assertIn("vdd_lowest min v(vdd) from=1045.0000n to=1065.0000n", text)
+        guide = next(line for line in text.splitlines() if line.startswith("vstep_guide"))
+        for time in ("35.0000n", "64.9000n", "1044.0000n", "1047.3000n", "1065.0000n"):
+            self.assertIn(f" {time} ", guide)
+        self.assertNotIn(" 1043.9000n ", guide)
+
+
 class Retention(unittest.TestCase):
     def test_counts_each_storage_node(self):
         types = {bit: int(bit in (7, 15)) for bit in range(16)}
