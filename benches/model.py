@@ -9,7 +9,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path[:0] = [str(ROOT / "cells"), str(ROOT / "benches")]
+sys.path[:0] = [str(ROOT / "cells"), str(ROOT / "benches"), str(ROOT / "tests/cases")]
+import frames  # noqa: E402
 import generate  # noqa: E402
 import icarus  # noqa: E402
 import top_netlist  # noqa: E402
@@ -37,6 +38,11 @@ ALTERNATION = (0xAAAA, 0x5555)
 
 # words in each frame of tests/cases/frames
 FRAME_WORDS = 768
+FRAME_WIDTH = 32
+
+# streams: the first 16 words of row 10 of a frame, written to addresses 0 to 15 and read back in order
+STREAM_SCENES = ("portrait", "foliage")
+STREAM_ROW = 10
 
 # blocks that the block run feeds from supplies of their own
 SHARED_BLOCKS = {"xsequencer": "vdd", "xready_buffer": "vdd", "xclamp_buffer": "vdd",
@@ -322,6 +328,49 @@ def frames_energy(folder, parameters_pj, corner, frames_folder=ROOT / "tests/cas
     return values["frames_pj"]
 
 
+def stream_words(path, row=STREAM_ROW):
+    words = frames.read_words(path)
+    if len(words) != FRAME_WORDS:
+        raise BenchError(f"{path} holds {len(words)} words, not {FRAME_WORDS}")
+    return words[row * FRAME_WIDTH:row * FRAME_WIDTH + generate.WORDS]
+
+
+def stream_testbench(parameters_pj, corner, words):
+    """An Icarus testbench that writes the words to consecutive addresses, reads them back in
+    order and prints the model's mean read energy over those reads."""
+    overrides = ", ".join(f".{name.upper()}({value:.6f})" for name, value in parameters_pj.items())
+    lines = ["`timescale 1ns/1ps", "module model_stream_bench;", "",
+             "  logic clk = 0, en = 0, we = 0, pd = 0;", "  logic rst_n;", "  logic [3:0] addr = 0;", "  logic [15:0] d = 0;",
+             "  logic [2:0] wake_cycles = 3'd1;", "  logic [15:0] q;", "  logic ready;", "  real total = 0;", "",
+             f"  chroma_lb_model #(.CORNER(\"{corner}\"), {overrides}) dut (",
+             "    .clk, .en, .we, .addr, .d, .q, .pd, .wake_cycles, .ready, .rst_n);", "",
+             f"  always #{generate.PERIOD / 2:g} clk = !clk;", "",
+             "  task automatic access(input logic write, input logic [3:0] address, input logic [15:0] data);",
+             "    {en, we, addr, d} = {1'b1, write, address, data};", "    @(posedge clk);", "    #3;", "  endtask", "",
+             "  initial begin", "    #1 rst_n = 0;", "    #1 rst_n = 1;", "    wait (ready);", "    @(negedge clk);"]
+    lines += [f"    access(1, 4'd{address}, 16'h{word:04X});" for address, word in enumerate(words)]
+    for address, word in enumerate(words):
+        lines += [f"    access(0, 4'd{address}, 16'h0000);", "    total += dut.read_energy_pj;",
+                  f"    if (q !== 16'h{word:04X}) $display(\"stream_wrong = 1\");"]
+    lines += ["    en = 0;", "    @(posedge clk);", f"    $display(\"stream_pj = %.6f\", total / {len(words)});",
+              "    $display(\"violations = %0d\", dut.violations);", "    $finish;", "  end", "", "endmodule"]
+    return "\n".join(lines) + "\n"
+
+
+def stream_energy(folder, parameters_pj, corner, words, name):
+    bench = folder / f"model_stream_{name}.sv"
+    bench.write_text(stream_testbench(parameters_pj, corner, words))
+    program = folder / f"model_stream_{name}.vvp"
+    sources = [str(ROOT / "model/chroma_lb_model.sv"), str(ROOT / "rtl/bit_statistics.sv"), str(bench)]
+    run(["iverilog", *icarus.sequencer_arguments(), "-I", str(ROOT / "model"), "-s", "model_stream_bench", "-o", str(program), *sources],
+        folder / f"stream_{name}_compile.log", ICARUS_MINUTES, folder)
+    text = run(["vvp", "-n", str(program)], folder / f"stream_{name}_run.log", ICARUS_MINUTES, folder)
+    values = read_printed(text, ["stream_pj", "violations"])
+    if values["violations"] or "stream_wrong = 1" in text:
+        raise BenchError(f"the model flagged a timing violation or read a word wrong, see stream_{name}_run.log")
+    return values["stream_pj"]
+
+
 def run(command, log, minutes, cwd):
     try:
         with open(log, "w", encoding="utf-8") as handle:
@@ -388,6 +437,8 @@ def main():
         model = model_energies(folder, found, corner)
         error = worst_error(model, macro)
         frames_pj = frames_energy(folder, found, corner)
+        streams = {scene: stream_energy(folder, found, corner, stream_words(ROOT / f"tests/cases/frames/{scene}.hex"), scene)
+                   for scene in STREAM_SCENES}
     except (BenchError, icarus.IcarusError, OSError, ValueError) as problem:
         print(f"model: {problem}", file=sys.stderr)
         return 1
@@ -402,6 +453,8 @@ def main():
         print(f"steady_{group}_pj = {value:.4f}")
     print(f"energy_error_pct = {error:.3f}")
     print(f"frames_pj = {frames_pj:.4f}")
+    for scene, value in streams.items():
+        print(f"stream_{scene}_pj = {value:.4f}")
     return 0
 
 

@@ -90,6 +90,42 @@ class FramesEnergy(unittest.TestCase):
                 model.frames_energy(Path(folder), self.PARAMETERS, "tt", Path(folder))
 
 
+class StreamEnergy(unittest.TestCase):
+    PARAMETERS = FramesEnergy.PARAMETERS
+
+    def test_probable_stream(self):
+        # the reads of 0 to 15 change addr[1:0] each time and addr[3:2] every fourth, and the first
+        # read follows the write to 15, so 16 + 4 group changes in 16 reads. The first read raises
+        # the two q bits of 0x8080 from reset.
+        with tempfile.TemporaryDirectory() as folder:
+            found = model.stream_energy(Path(folder), self.PARAMETERS, "tt", [0x8080] * 16, "test")
+        self.assertAlmostEqual(found, 0.5 + 20 / 16 * 0.25 + 2 / 16 * 0.03125, places=5)
+
+    def test_bits_and_output_changes_count(self):
+        # k = 8 in every word, and each read after the first changes all sixteen q bits
+        words = [0x8F8F if index % 2 else 0x7070 for index in range(16)]
+        with tempfile.TemporaryDirectory() as folder:
+            found = model.stream_energy(Path(folder), self.PARAMETERS, "tt", words, "test")
+        changes = (model.BITS * 15 + bin(words[0]).count("1")) / 16
+        self.assertAlmostEqual(found, 0.5 + 8 * 0.125 + changes * 0.03125 + 20 / 16 * 0.25, places=5)
+
+    def test_first_words_of_row_ten(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder, "scene.hex")
+            path.write_text("// test frame\n" + "".join(f"{index:04x}\n" for index in range(model.FRAME_WORDS)))
+            self.assertEqual(model.stream_words(path), list(range(320, 336)))
+
+    def test_short_or_garbled_frame_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder, "scene.hex")
+            path.write_text("8080\n" * 100)
+            with self.assertRaises(model.BenchError):
+                model.stream_words(path)
+            path.write_text("8080\n" * 700 + "80g0\n" + "8080\n" * 67)
+            with self.assertRaises(ValueError):
+                model.stream_words(path)
+
+
 class WorstError(unittest.TestCase):
     def test_known_answer(self):
         self.assertAlmostEqual(model.worst_error([1.1, 2.0], [1.0, 2.0]), 10.0)
