@@ -24,11 +24,11 @@ function automatic real corner_figure(input logic [127:0] corner, input logic [1
   // read energy
   // The tt figures are those of the model bench's block run at tt, and the other corners
   // have no block run.
-  if (corner == "tt"          && figure == "FIXED_PJ")   return 0.9293;
-  if (corner == "tt"          && figure == "BIT_PJ")     return 0.1423;
-  if (corner == "tt"          && figure == "OUTPUT_PJ")  return 0.0285;
-  if (corner == "tt"          && figure == "GROUP_PJ")   return 0.0923;
-  if (corner == "tt"          && figure == "IDLE_PJ")    return 0.4000;
+  if (corner == "tt"          && figure == "FIXED_PJ")   return 0.5714;
+  if (corner == "tt"          && figure == "BIT_PJ")     return 0.1035;
+  if (corner == "tt"          && figure == "OUTPUT_PJ")  return 0.0317;
+  if (corner == "tt"          && figure == "GROUP_PJ")   return 0.0924;
+  if (corner == "tt"          && figure == "IDLE_PJ")    return 0.0654;
   if (corner == "ss_1v62_m40" && figure == "FIXED_PJ")   return NOT_CHARACTERISED;
   if (corner == "ss_1v62_m40" && figure == "BIT_PJ")     return NOT_CHARACTERISED;
   if (corner == "ss_1v62_m40" && figure == "OUTPUT_PJ")  return NOT_CHARACTERISED;
