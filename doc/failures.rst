@@ -178,3 +178,44 @@ Flow timing report read without its slack
 The first parser of the flow's timing report skipped lines without a slack, so a path whose slack
 line was lost passed unseen. A unit test on a cut report caught it. Every path must now end in a
 slack line.
+
+Column refused by extraction
+----------------------------
+
+After the sense pfet was narrowed to 0.84 um in the schematic, the layout script still drew it at
+1.26 um, so LVS failed on its width and no extraction was made. The layout device is now drawn at
+0.84 um.
+
+rbl split by the split keeper
+-----------------------------
+
+The split keeper's narrower pfet gate no longer reached the poly strap, and its source li no longer
+reached the vddp li, so LVS found rbl in two pieces. The strap was extended to -1.8 um and the vddp
+li to -2.4 um.
+
+Keeper strength claimed from the wrong comparison
+-------------------------------------------------
+
+The split keeper's comment first said that it was within 7% of the l = 1.0 keeper. A DC comparison of
+the two at the five corners gave up to 18% more current, and the comment now gives that figure.
+
+Keeper via fault no longer applied
+----------------------------------
+
+The keeper_gate_via patch was written against the old layout script and did not apply to the
+redrawn column, so the faults check could not run it. It was made again against the new script.
+
+Bitcells flipped by a coarse time step
+--------------------------------------
+
+With the 300 um header and the 4 pF vdd decap, the sleep bench at ff_1v98_125 crossed the vddp ramp
+at wake-up in 0.4 ns steps under its 1 ns step limit and flipped 24 bitcells whose wordlines stayed
+low. The bench now holds the step to 0.1 ns through power-down entry and wake-up with a source that
+only sets breakpoints, and no bit flips.
+
+Type-map fault no longer applied
+--------------------------------
+
+Once the polarity stage was wired for each column type, the type_map_off_by_one patch no longer
+matched the top netlist. It was made again by changing the type map in a copy and running
+cells/top_netlist.py.
