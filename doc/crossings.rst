@@ -51,6 +51,14 @@ the supply and temperature with ``--at``, which also replaces the fixed conditio
      - 1.80
      - 125
      - typical, hot
+   * - fs_1v98_m40
+     - fs_1v98_125
+     - 1.98
+     - -40
+     - fast-slow process, high supply, cold, column bench only
+
+The column takes ``fs_1v98_m40`` besides the five crossings of every bench, because its sample margin
+is smallest there, where the pfets are fast and the nfets slow.
 
 The hold row is at 1.62 V and 125 C at every corner, so the hold bench takes its typical crossings at
 1.62 V (``tt_1v62_m40`` and ``tt_1v62_125``). Note that its ``ss_1v62_125``, ``ff_1v62_125`` and
@@ -110,8 +118,9 @@ time of signoff and its ngspice runs, recorded in the log by GNU time.
 Results
 -------
 
-The table below records one run of ``make crossings`` with every bench at every crossing. It is
-written by ``benches/crossings.py`` from the run logs and is not edited by hand. Every run is listed,
+The table below records one run of every bench at every crossing on commit 77de463, made by naming
+the run logs of ``make crossings`` to make, five at a time, and then running ``benches/crossings.py``
+as ``make crossings`` does. It is written by that script from the run logs and is not edited by hand. Every run is listed,
 and a failed run stays in the table with its reasons.
 
 .. the table below is written by benches/crossings.py
@@ -132,142 +141,149 @@ and a failed run stays in the table with its reasons.
      - snm_mv = 586.5 to 683.7, sigma 23
      - hold_margin = 569.1812 mV (at least 150), met
      - schematic
-     - 22
+     - 23
      - pass
    * - hold
      - ff_1v62_125 (ff, 1.62 V, 125 C)
      - snm_mv = 519.2 to 638.9, sigma 25.7
      - hold_margin = 498.8724 mV (at least 150), met
      - schematic
-     - 20
+     - 23
      - pass
    * - hold
      - ff_1v98_m40 (ff, 1.98 V, -40 C)
      - snm_mv = 639.1 to 784.1, sigma 29
      - hold_margin = 613.8782 mV (at least 150), met
      - schematic
-     - 21
+     - 24
      - pass
    * - hold
      - tt_1v62_m40 (tt, 1.62 V, -40 C)
      - snm_mv = 579.1 to 700.7, sigma 23.1
      - hold_margin = 558.5054 mV (at least 150), met
      - schematic
-     - 21
+     - 23
      - pass
    * - hold
      - tt_1v62_125 (tt, 1.62 V, 125 C)
      - snm_mv = 555.2 to 666.1, sigma 24.5
      - hold_margin = 536.4454 mV (at least 150), met
      - schematic
-     - 20
+     - 23
      - pass
    * - decoder
      - ss_1v62_125 (ss, 1.62 V, 125 C)
-     - wrong_lines = 0; rwl_delay_ns = 0.245
+     - wrong_lines = 0; rwl_delay_ns = 0.435
      - decoder_select = 0 (at most 0), met
      - schematic
-     - 11
+     - 18
      - pass
    * - decoder
      - ff_1v62_125 (ff, 1.62 V, 125 C)
-     - wrong_lines = 0; rwl_delay_ns = 0.18
+     - wrong_lines = 0; rwl_delay_ns = 0.32
      - decoder_select = 0 (at most 0), met
      - schematic
-     - 9
+     - 13
      - pass
    * - decoder
      - ff_1v98_m40 (ff, 1.98 V, -40 C)
-     - wrong_lines = 0; rwl_delay_ns = 0.12
+     - wrong_lines = 0; rwl_delay_ns = 0.235
      - decoder_select = 0 (at most 0), met
      - schematic
-     - 10
+     - 21
      - pass
    * - decoder
      - tt_1v80_m40 (tt, 1.80 V, -40 C)
-     - wrong_lines = 0; rwl_delay_ns = 0.17
+     - wrong_lines = 0; rwl_delay_ns = 0.305
      - decoder_select = 0 (at most 0), met
      - schematic
-     - 9
+     - 22
      - pass
    * - decoder
      - tt_1v80_125 (tt, 1.80 V, 125 C)
-     - wrong_lines = 0; rwl_delay_ns = 0.175
+     - wrong_lines = 0; rwl_delay_ns = 0.315
      - decoder_select = 0 (at most 0), met
      - schematic
-     - 9
+     - 21
      - pass
    * - column
      - ss_1v62_125 (ss, 1.62 V, 125 C)
-     - write_one_ns = 0.1582 to 0.2406, sigma 0.0172; write_zero_ns = 0.3034 to 0.3875, sigma 0.021; write_ns = 0.3034 to 0.3875, sigma 0.021; write_margin_ns = 4.7066 to 4.8159, sigma 0.0256; read_ns = 0.5166 to 0.6287, sigma 0.0263; sample_margin_ns = 0.6529 to 0.7821, sigma 0.0343; probable_trips = 0
-     - column_sample_margin = 0.6529 ns (at least 0), met; column_probable_trips = 0 (at most 0), met; column_write_margin = 4.7066 ns (at least 0), met
+     - write_one_ns = 0.1637 to 0.2239, sigma 0.0132; write_zero_ns = 0.2802 to 0.3641, sigma 0.0255; write_ns = 0.2802 to 0.3641, sigma 0.0255; write_margin_ns = 4.8908 to 5.0383, sigma 0.0353; read_ns = 0.4507 to 0.5134, sigma 0.017; sample_margin_ns = 0.9262 to 1.0628, sigma 0.0311; probable_trips = 0
+     - column_sample_margin_nominal = 1.0008 ns (at least 0.15), met; column_sample_margin = 0.9262 ns (at least 0.15), met; column_probable_trips = 0 (at most 0), met; column_write_margin = 4.8908 ns (at least 0), met
      - extracted read_column, schematic of the other cells
-     - 221
+     - 407
      - pass
    * - column
      - ff_1v62_125 (ff, 1.62 V, 125 C)
-     - write_one_ns = 0.0988 to 0.1564, sigma 0.0124; write_zero_ns = 0.1738 to 0.2457, sigma 0.0156; write_ns = 0.1738 to 0.2457, sigma 0.0156; write_margin_ns = 4.8211 to 4.8837, sigma 0.0161; read_ns = 0.3287 to 0.3903, sigma 0.0158; sample_margin_ns = 0.523 to 0.6106, sigma 0.0222; probable_trips = 0
-     - column_sample_margin = 0.523 ns (at least 0), met; column_probable_trips = 0 (at most 0), met; column_write_margin = 4.8211 ns (at least 0), met
+     - write_one_ns = 0.1064 to 0.1345, sigma 0.00702; write_zero_ns = 0.17 to 0.2146, sigma 0.0127; write_ns = 0.17 to 0.2146, sigma 0.0127; write_margin_ns = 4.9253 to 5.0141, sigma 0.0196; read_ns = 0.2862 to 0.3247, sigma 0.0118; sample_margin_ns = 0.6681 to 0.7508, sigma 0.0223; probable_trips = 0
+     - column_sample_margin_nominal = 0.705 ns (at least 0.15), met; column_sample_margin = 0.6681 ns (at least 0.15), met; column_probable_trips = 0 (at most 0), met; column_write_margin = 4.9253 ns (at least 0), met
      - extracted read_column, schematic of the other cells
-     - 225
+     - 431
      - pass
    * - column
      - ff_1v98_m40 (ff, 1.98 V, -40 C)
-     - write_one_ns = 0.0522 to 0.0978, sigma 0.00922; write_zero_ns = 0.1012 to 0.1313, sigma 0.00801; write_ns = 0.1012 to 0.1313, sigma 0.00801; write_margin_ns = 4.9382 to 4.9834, sigma 0.0106; read_ns = 0.2259 to 0.2633, sigma 0.00948; sample_margin_ns = 0.2788 to 0.3238, sigma 0.0125; probable_trips = 0
-     - column_sample_margin = 0.2788 ns (at least 0), met; column_probable_trips = 0 (at most 0), met; column_write_margin = 4.9382 ns (at least 0), met
+     - write_one_ns = 0.0618 to 0.0923, sigma 0.00746; write_zero_ns = 0.1024 to 0.122, sigma 0.00591; write_ns = 0.1024 to 0.122, sigma 0.00591; write_margin_ns = 5.0165 to 5.053, sigma 0.00808; read_ns = 0.1899 to 0.2247, sigma 0.00732; sample_margin_ns = 0.2977 to 0.3637, sigma 0.0197; probable_trips = 0
+     - column_sample_margin_nominal = 0.3467 ns (at least 0.15), met; column_sample_margin = 0.2977 ns (at least 0.15), met; column_probable_trips = 0 (at most 0), met; column_write_margin = 5.0165 ns (at least 0), met
      - extracted read_column, schematic of the other cells
-     - 408
+     - 625
      - pass
    * - column
      - tt_1v80_m40 (tt, 1.80 V, -40 C)
-     - write_one_ns = 0.0839 to 0.1506, sigma 0.0154; write_zero_ns = 0.1396 to 0.1845, sigma 0.0111; write_ns = 0.1396 to 0.1845, sigma 0.0111; write_margin_ns = 4.8859 to 4.9633, sigma 0.0167; read_ns = 0.3157 to 0.3769, sigma 0.014; sample_margin_ns = 0.4024 to 0.4847, sigma 0.023; probable_trips = 0
-     - column_sample_margin = 0.4024 ns (at least 0), met; column_probable_trips = 0 (at most 0), met; column_write_margin = 4.8859 ns (at least 0), met
+     - write_one_ns = 0.0883 to 0.1462, sigma 0.0148; write_zero_ns = 0.1241 to 0.1644, sigma 0.00889; write_ns = 0.1241 to 0.1644, sigma 0.00889; write_margin_ns = 5.0274 to 5.0929, sigma 0.0155; read_ns = 0.2834 to 0.3269, sigma 0.011; sample_margin_ns = 0.4953 to 0.5574, sigma 0.0179; probable_trips = 0
+     - column_sample_margin_nominal = 0.4995 ns (at least 0.15), met; column_sample_margin = 0.4953 ns (at least 0.15), met; column_probable_trips = 0 (at most 0), met; column_write_margin = 5.0274 ns (at least 0), met
      - extracted read_column, schematic of the other cells
-     - 273
+     - 470
      - pass
    * - column
      - tt_1v80_125 (tt, 1.80 V, 125 C)
-     - write_one_ns = 0.1044 to 0.1525, sigma 0.00894; write_zero_ns = 0.2045 to 0.2604, sigma 0.0152; write_ns = 0.2045 to 0.2604, sigma 0.0152; write_margin_ns = 4.811 to 4.8849, sigma 0.0177; read_ns = 0.3516 to 0.414, sigma 0.0148; sample_margin_ns = 0.4622 to 0.5384, sigma 0.0177; probable_trips = 0
-     - column_sample_margin = 0.4622 ns (at least 0), met; column_probable_trips = 0 (at most 0), met; column_write_margin = 4.811 ns (at least 0), met
+     - write_one_ns = 0.105 to 0.15, sigma 0.00966; write_zero_ns = 0.1877 to 0.2451, sigma 0.0174; write_ns = 0.1877 to 0.2451, sigma 0.0174; write_margin_ns = 4.9344 to 5.0227, sigma 0.0206; read_ns = 0.3041 to 0.344, sigma 0.0127; sample_margin_ns = 0.5924 to 0.6672, sigma 0.0209; probable_trips = 0
+     - column_sample_margin_nominal = 0.6505 ns (at least 0.15), met; column_sample_margin = 0.5924 ns (at least 0.15), met; column_probable_trips = 0 (at most 0), met; column_write_margin = 4.9344 ns (at least 0), met
      - extracted read_column, schematic of the other cells
-     - 256
+     - 441
+     - pass
+   * - column
+     - fs_1v98_m40 (fs, 1.98 V, -40 C)
+     - write_one_ns = 0.0952 to 0.124, sigma 0.00738; write_zero_ns = 0.1355 to 0.1725, sigma 0.00922; write_ns = 0.1355 to 0.1725, sigma 0.00922; write_margin_ns = 4.9499 to 5.0296, sigma 0.0187; read_ns = 0.2512 to 0.2855, sigma 0.00838; sample_margin_ns = 0.2959 to 0.3471, sigma 0.0145; probable_trips = 0
+     - column_sample_margin_nominal = 0.3357 ns (at least 0.15), met; column_sample_margin = 0.2959 ns (at least 0.15), met; column_probable_trips = 0 (at most 0), met; column_write_margin = 4.9499 ns (at least 0), met
+     - extracted read_column, schematic of the other cells
+     - 489
      - pass
    * - sleep
      - ss_1v62_125 (ss, 1.62 V, 125 C)
-     - 646 figures, not all printed by signoff
-     - wakeup_time = 13.557 ns (at most 20), met; retention = 256 (at least 256), met; powerdown_floor = -92.93055 mV (at least -200), met
+     - 651 figures, not all printed by signoff
+     - wakeup_time = 13.707 ns (at most 20), met; retention = 256 (at least 256), met; powerdown_floor = -103.1207 mV (at least -200), met; vdd_dip = 0.504707 % (at most 5), met
      - extracted read_column, schematic of the other cells
-     - 172
+     - 469
      - pass
    * - sleep
      - ff_1v62_125 (ff, 1.62 V, 125 C)
-     - 646 figures, not all printed by signoff
-     - wakeup_time = 12.665 ns (at most 20), met; retention = 256 (at least 256), met; powerdown_floor = -39.63601 mV (at least -200), met
+     - 651 figures, not all printed by signoff
+     - wakeup_time = 12.851 ns (at most 20), met; retention = 256 (at least 256), met; powerdown_floor = -105.125 mV (at least -200), met; vdd_dip = 0.6947033 % (at most 5), met
      - extracted read_column, schematic of the other cells
-     - 225
+     - 469
      - pass
    * - sleep
      - ff_1v98_m40 (ff, 1.98 V, -40 C)
-     - 646 figures, not all printed by signoff
-     - wakeup_time = 12.123 ns (at most 20), met; retention = 256 (at least 256), met; powerdown_floor = -27.54051 mV (at least -200), met
+     - 651 figures, not all printed by signoff
+     - wakeup_time = 12.132 ns (at most 20), met; retention = 256 (at least 256), met; powerdown_floor = -93.43461 mV (at least -200), met; vdd_dip = 1.437963 % (at most 5), met
      - extracted read_column, schematic of the other cells
-     - 299
+     - 513
      - pass
    * - sleep
      - tt_1v80_m40 (tt, 1.80 V, -40 C)
-     - 646 figures, not all printed by signoff
-     - wakeup_time = 12.554 ns (at most 20), met; retention = 256 (at least 256), met; powerdown_floor = -60.60142 mV (at least -200), met
+     - 651 figures, not all printed by signoff
+     - wakeup_time = 12.651 ns (at most 20), met; retention = 256 (at least 256), met; powerdown_floor = -83.96026 mV (at least -200), met; vdd_dip = 1.027345 % (at most 5), met
      - extracted read_column, schematic of the other cells
-     - 225
+     - 460
      - pass
    * - sleep
      - tt_1v80_125 (tt, 1.80 V, 125 C)
-     - 646 figures, not all printed by signoff
-     - wakeup_time = 12.622 ns (at most 20), met; retention = 256 (at least 256), met; powerdown_floor = -53.47944 mV (at least -200), met
+     - 651 figures, not all printed by signoff
+     - wakeup_time = 12.813 ns (at most 20), met; retention = 256 (at least 256), met; powerdown_floor = -112.0978 mV (at least -200), met; vdd_dip = 0.7391141 % (at most 5), met
      - extracted read_column, schematic of the other cells
-     - 203
+     - 419
      - pass
 
-20 runs, 0 failed, 20 with a CPU time, 44.3 CPU-minutes in all.
+21 runs, 0 failed, 21 with a CPU time, 90.0 CPU-minutes in all.
 
 .. end of the written table

@@ -92,8 +92,9 @@ Operation
 ---------
 
 An access is taken at a rising edge of clk when en is high, pd is low and ready is high. While clk is
-high the selected read or write wordline is high and the precharge is off. While clk is low every
-wordline is low and the read bitlines are precharged. In a read the output latch opens once the sense
+high the selected read or write wordline is high. The precharge turns off only in a read, and stays
+on through write and idle cycles. While clk is low every wordline is low and the read bitlines are
+precharged. In a read the output latch opens once the sense
 output has settled and closes at the falling edge, so q changes once per read, one access time after
 the edge.
 

@@ -135,8 +135,9 @@ input only inside that window and its complement outside it.
 ## Operation
 
 An access is taken at a rising edge when en is high, pd is low and ready is high. While clk is high
-the selected read or write wordline is high and the precharge is off. While clk is low every wordline
-is low and the read bitlines are precharged. In a read the output latch opens once the sense output
+the selected read or write wordline is high. The precharge turns off only in a read, and stays on
+through write and idle cycles. While clk is low every wordline is low and the read bitlines are
+precharged. In a read the output latch opens once the sense output
 has settled and closes at the falling edge, so q changes once per read.
 
 Power-down is entered at the rising edge at which pd is sampled high. An access launched at the edge
@@ -144,6 +145,29 @@ before completes, and an access presented at that edge is ignored, because contr
 en. ready falls just after the edge, which clamps every wordline and holds q low. The header turns off
 at the following falling edge and vddp is discharged to 0 V. Power-down is released at the rising
 edge at which pd is sampled low. vddp ramps up and ready rises wake_cycles - 1/2 clock periods later.
+
+## Header and decoupling
+
+The header is one pfet of 300 um at l = 0.25 um (30 fingers of 10 um), sized from the peak vddp
+current of a write at ss, about 1.7 mA, for a drop of about 40 mV. At l = 0.25 um it leaks about
+1.4 nA at ff 1.98 V 125 C, where l = 0.15 um would leak about 55 uA. Its gate is pulled down
+through two 1 um nfets in series, so that vddp ramps up in about 1.3 ns at tt, and the 4 pF on vdd
+carries that inrush edge, which the 1 nH feed cannot. vddp carries 4 pF of its own for the load
+pulses. The decaps are nfet gate capacitors with source, drain and body at vss. These figures are
+those of the sizing comments in cells/header.spice, from runs of the header with its loads outside
+signoff, and the vdd dip at every corner is in the results above.
+
+| Part | Devices | Gate area | Gate, drain and source area |
+|---|---|---|---|
+| header pfet | 30 of 10 by 0.25 um | 75 um2 | 249 um2 |
+| vdd decap | 20 of 5 by 5 um | 500 um2 | 558 um2 |
+| vddp decap | 20 of 5 by 5 um | 500 um2 | 558 um2 |
+| gate drive, sense and discharge | 13 small devices | 4 um2 | 14 um2 |
+| total | | 1,079 um2 | 1,379 um2 |
+
+The areas are summed from the device sizes in cells/header.spice, because the header is not drawn
+yet. The budget is 1,800 um2. The first release had a 1,500 um header and 41 pF on vdd, about
+5,900 um2 of gate area.
 
 ## Read column layout
 
@@ -208,10 +232,11 @@ Each read's energy is
 
 where k is the number of bits of the word read that differ from the probable word 0x8080, c the
 number of q bits that the read changes and g the number of predecoder groups (addr[1:0] and
-addr[3:2]) whose address changed since the access before. The model keeps the last read's energy
-(read_energy_pj), their sum and the number of reads, and expected_read_energy_pj() gives the mean read
-energy from the 0/1 and toggle probabilities that it has counted on the words written. Write energy
-is not modelled. Each timing and energy figure is a parameter, with per-corner values in
+addr[3:2]) whose address changed since the access before. A clock cycle with ready high and en low
+costs IDLE_PJ. The model keeps the last read's energy (read_energy_pj), their sum, the number of
+reads, the number of idle cycles and their energy, and prints the totals at the end of the
+simulation. expected_read_energy_pj() gives the mean read energy from the 0/1 and toggle probabilities
+that it has counted on the words written. Write energy is not modelled. Each timing and energy figure is a parameter, with per-corner values in
 model/chroma_lb_corners.svh. The energy figures are measured at tt only, so at the other corners the
 model prints that read energy is not characterised and returns NaN.
 
@@ -219,12 +244,20 @@ The model bench (benches/model.py, bench model) measures the energy figures at t
 macro with its header left out and each block on a supply of its own (control, row decoder, each
 column, each write driver and each output stage, the sequencer on the vdd pin), and reads the four
 figures from three reads of that run: a steady read of 0x0F8F, the same read before an address
-change of both groups, and a read after a write that changes every q bit. It then runs nine reads
+change of both groups, and a read after a write that changes every q bit. IDLE_PJ is an idle cycle
+between idle cycles of the same run. It then runs nine reads
 through the model in Icarus with those figures and through the whole macro on one supply, and prints
 the largest difference as energy_error_pct. Each compared read lies between accesses that keep every
 input still in its window: the middle one of three reads of the probable word, 0x8281, 0x8479,
 0x807F, 0x7B86, 0x5555 and the complement, and the first read after each write of an alternation
 between 0xAAAA and 0x5555 at one address, in which all sixteen q bits change.
+
+With the same figures the model bench writes every frame of tests/cases/frames through the model, a
+frame row of consecutive words to consecutive addresses as a line buffer fills, and prints the
+model's expected read energy from the statistics that it counted (frames_pj, held by the project's
+row frames_energy). It also writes the first 16 words of row 10 of the portrait and foliage frames
+to addresses 0 to 15, reads them back in order and prints the model's mean read energy of those
+reads (stream_portrait_pj, stream_foliage_pj).
 
 ## Wake-up sequencer
 
@@ -258,12 +291,12 @@ the read energy that they imply.
 | Bench | Deck or command | Prints | Run time of one run in the CI run |
 |---|---|---|---|
 | rw | benches/rw.sp | bit_errors, access_ns, extra_edges, start_errors | 4.5 min at tt, 6.4 min at sf_1v62_m40 |
-| energy | benches/energy.sp | read_ratio, active_mw, read_k0_pj to read_k16_pj | 4.8 min at tt |
-| sleep | benches/sleep.sp | wake_ns, bits_retained, q_raised, floor_mv, start_errors | 3.3 min at tt, 3.8 min at sf_1v62_m40 |
+| energy | benches/energy.sp | read_ratio, active_mw, probable_pj, bit_pj, idle_pj, write_pj, read_k0_pj to read_k16_pj | 4.8 min at tt |
+| sleep | benches/sleep.sp | wake_ns, bits_retained, q_raised, floor_mv, vdd_dip_pct, start_errors | 3.3 min at tt, 3.8 min at sf_1v62_m40 |
 | standby | benches/standby.sp | pd_current_ua (clk running), pd_stopped_current_ua (clk stopped), start_errors | 5.0 min at ff_1v98_125 |
 | decoder | benches/decoder.sp | wrong_lines, rwl_delay_ns | about 10 s |
 | hold | benches/hold.sp, benches/snm.py | snm_mv | under 1 s a sample |
-| model | benches/model.py | energy_error_pct, fixed_pj, bit_pj, output_pj, group_pj, energy of each block group | 8.5 min at tt |
+| model | benches/model.py | energy_error_pct, fixed_pj, bit_pj, output_pj, group_pj, idle_pj, energy of each block group, frames_pj, stream_portrait_pj, stream_foliage_pj | 8.5 min at tt |
 | sequencer | benches/sequencer.py | failures | a few seconds |
 | sequencer_reset | benches/sequencer_reset.py | unknown_outputs | a few seconds |
 | sequencer_flow | flow/sequencer_flow.py | violations, setup_slack_ns, hold_slack_ns | 1.7 min |
