@@ -219,3 +219,13 @@ Type-map fault no longer applied
 Once the polarity stage was wired for each column type, the type_map_off_by_one patch no longer
 matched the top netlist. It was made again by changing the type map in a copy and running
 cells/top_netlist.py.
+
+CI over its CPU budget
+----------------------
+
+With the 300 um header and 4 pF on vdd, vdd moves with every load pulse behind the bench's 1 nH feed,
+and the macro benches took about 40% more CPU time (the energy bench at tt 350 s against 253 s with
+the first release's 41 pF, with three runs at once). 8 pF gave 352 s, and a 16 ohm damping device in
+series with the decap 314 s. The CI run of commit 1dfe97d, with seven runs at once, took 147 CPU
+minutes against a budget of 130. The design was kept, and `make check` now runs at most four
+simulations at once, since with seven each run also took about 30% more CPU time on memory bandwidth.

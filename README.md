@@ -318,7 +318,8 @@ and writes doc/crossings.rst.
 `.ci/run` installs make from the distribution where it is missing, checks that the other tools and
 the OpenROAD flow under FLOW_HOME are present and runs `make check`, which runs the unit tests under tests/, then `signoff run` on
 signoff/read_column.toml and signoff/chroma_lb.toml, and prints signoff/pending. `make check` runs as
-many simulations at once as the machine has cores, and no more than one for each 3 GB of free memory.
+many simulations at once as the machine has cores, no more than one for each 3 GB of free memory and
+no more than four, because beyond four each run slows on memory bandwidth and costs more CPU time.
 
 On a fresh clone of commit 4abd0b7 with an empty HOME, on this 8-core machine, `.ci/run` took 1762 s
 of wall time (29.4 minutes) and 6125 s of CPU time (102 minutes), and exited 0. Both configurations
