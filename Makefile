@@ -49,10 +49,8 @@ test: build
 	$(PYTHON) -m unittest discover -s tests -v
 
 # A macro-level ngspice run holds about 3 GB, so parallel runs are bounded by memory as well as cores.
-# Beyond four runs at once each run slows on memory bandwidth and its CPU time grows with it (the
-# energy bench at tt took 350 s of CPU with three runs at once and 454 s with seven), so four at most.
 JOBS ?= $(shell cores=$$(nproc); memory=$$(awk '/MemAvailable/ {print int($$2 / 3145728)}' /proc/meminfo); \
-	jobs=$$(( cores < memory ? cores : memory )); jobs=$$(( jobs < 4 ? jobs : 4 )); echo $$(( jobs > 0 ? jobs : 1 )))
+	jobs=$$(( cores < memory ? cores : memory )); echo $$(( jobs > 0 ? jobs : 1 )))
 
 check: build test
 	status=0; for config in signoff/read_column.toml $(CONFIG); do \

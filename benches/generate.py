@@ -404,8 +404,8 @@ RW_SETUP = 1.0
 RW_HOLD = 0.1
 
 # wall time of one run in the CI run, with seven runs at once
-RUN_TIME = {"rw": "4.5 minutes at tt and 6.4 at sf_1v62_m40", "energy": "4.8 minutes at tt",
-            "sleep": "3.3 minutes at tt and 3.8 at sf_1v62_m40", "standby": "5.0 minutes at ff_1v98_125"}
+RUN_TIME = {"rw": "7.0 minutes at tt and 7.8 at sf_1v62_m40", "energy": "7.6 minutes at tt",
+            "sleep": "6.2 minutes at tt and 5.6 at sf_1v62_m40", "standby": "9.3 minutes at ff_1v98_125"}
 
 BENCHES = {"rw": rw, "energy": energy, "sleep": sleep, "standby": standby}
 

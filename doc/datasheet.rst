@@ -128,11 +128,11 @@ every row so. The model flags any input that moves inside the window.
 Characteristics
 ---------------
 
-The rows below come from one run of ``.ci/run`` on a fresh clone of commit 4abd0b7 (``signoff run`` on signoff/chroma_lb.toml and signoff/read_column.toml, both
-ending in SIGNOFF PASS). The value is the worst over the corners that the row names, and the margin
-is its distance from the limit. The corners are tt (1.8 V, 27 C), ss_1v62_m40, sf_1v62_m40,
-ff_1v98_125 and fs_1v98_125 (process, supply and temperature), with high resistance and capacitance
-at ss and low at ff.
+The rows below come from one run of ``.ci/run`` on a fresh clone of commit ff0409f (``signoff run``
+on signoff/chroma_lb.toml and signoff/read_column.toml, both ending in SIGNOFF PASS). The value is
+the worst over the corners that the row names, and the margin is its distance from the limit. The
+corners are tt (1.8 V, 27 C), ss_1v62_m40, sf_1v62_m40, ff_1v98_125 and fs_1v98_125 (process, supply
+and temperature), with high resistance and capacitance at ss and low at ff.
 
 .. list-table::
    :header-rows: 1
@@ -161,15 +161,15 @@ at ss and low at ff.
      - rw
    * - read_access, clk to q
      - at most 5 ns
-     - 2.44 ns
-     - 2.56 ns
+     - 2.82 ns
+     - 2.18 ns
      - ss_1v62_m40
      - extracted column
      - rw
    * - read_access_fast (stretch)
      - at most 3 ns
-     - 2.44 ns
-     - 0.56 ns
+     - 2.82 ns
+     - 0.18 ns
      - ss_1v62_m40
      - extracted column
      - rw
@@ -182,22 +182,22 @@ at ss and low at ff.
      - rw
    * - read_energy_ratio, 0x8080 over 0x7F7F
      - at most 0.5
-     - 0.284
-     - 0.216
+     - 0.246
+     - 0.254
      - tt
      - extracted column
      - energy
    * - active_power, checkerboard at 100 MHz
      - at most 0.6 mW
-     - 0.294 mW
-     - 0.306 mW
+     - 0.256 mW
+     - 0.344 mW
      - tt
      - extracted column
      - energy
    * - wakeup_time, release to first correct read
      - at most 20 ns
-     - 13.57 ns
-     - 6.43 ns
+     - 13.72 ns
+     - 6.28 ns
      - ss_1v62_m40
      - extracted column
      - sleep
@@ -210,15 +210,15 @@ at ss and low at ff.
      - sleep
    * - powerdown_floor
      - at least -200 mV
-     - -116 mV
-     - 84 mV
-     - sf_1v62_m40
+     - -154 mV
+     - 46 mV
+     - fs_1v98_125
      - extracted column
      - sleep
    * - powerdown_current, clk running
      - at most 30 uA
-     - 3.11 uA
-     - 26.9 uA
+     - 3.01 uA
+     - 27.0 uA
      - ff_1v98_125
      - extracted column
      - standby
@@ -238,8 +238,8 @@ at ss and low at ff.
      - decoder
    * - model_energy, model against the macro
      - at most 15%
-     - 1.61%
-     - 13.4%
+     - 3.72%
+     - 11.3%
      - tt
      - model against extracted column
      - model
@@ -266,30 +266,65 @@ at ss and low at ff.
      - sequencer_flow
    * - sequencer_setup, worst slack with 5% derate
      - at least 0
-     - 0.183 ns
-     - 0.183 ns
+     - 0.250 ns
+     - 0.250 ns
      - slow
      - routed sequencer
      - sequencer_flow
    * - sequencer_hold, worst slack with 5% derate
      - at least 0
-     - 0.331 ns
-     - 0.331 ns
+     - 0.325 ns
+     - 0.325 ns
      - fast
      - routed sequencer
      - sequencer_flow
+   * - vdd_dip, lowest vdd at wake-up below its value
+     - at most 5%
+     - 1.02%
+     - 3.98%
+     - ff_1v98_125
+     - extracted column
+     - sleep
+   * - read_energy_probable, 0x8080 between reads of it
+     - at most 0.70 pJ
+     - 0.551 pJ
+     - 0.149 pJ
+     - tt
+     - extracted column
+     - energy
+   * - read_energy_bit, slope over k = 0 to 16
+     - at most 0.12 pJ
+     - 0.105 pJ
+     - 0.015 pJ
+     - tt
+     - extracted column
+     - energy
+   * - idle_energy, clk running and en low
+     - at most 0.15 pJ
+     - 0.065 pJ
+     - 0.085 pJ
+     - tt
+     - extracted column
+     - energy
+   * - frames_energy, mean read on the project's frames
+     - at most 1.95 pJ
+     - 1.688 pJ
+     - 0.262 pJ
+     - tt
+     - model, figures from the extracted column
+     - model
    * - column_sample_margin_nominal
-     - at least 0
-     - 0.386 ns
-     - 0.386 ns
+     - at least 0.15 ns
+     - 0.456 ns
+     - 0.306 ns
      - ff_1v98_125
      - extracted column
      - column
    * - column_sample_margin, 30 samples
-     - at least 0
-     - 0.339 ns
-     - 0.339 ns
-     - fs_1v98_125
+     - at least 0.15 ns
+     - 0.418 ns
+     - 0.268 ns
+     - ff_1v98_125
      - extracted column
      - column
    * - column_probable_trips, 30 samples
@@ -301,19 +336,20 @@ at ss and low at ff.
      - column
    * - column_write_margin, 30 samples
      - at least 0
-     - 4.80 ns
-     - 4.80 ns
+     - 4.88 ns
+     - 4.88 ns
      - fs_1v98_125
      - extracted column
      - column
 
-The rows down to sequencer_hold are the specification's, with its limits. The column rows are the
-project's own rows of signoff/read_column.toml, which holds one extracted column with its control,
-row decoder, write driver and output stage. signoff prints the macro rows as met on the
-schematic, because every block but the read column is schematic, although each of those runs
-simulates the extracted read column in all sixteen bits. The read access at each corner was 1.63 ns
-(tt), 2.44 ns (ss_1v62_m40), 2.25 ns (sf_1v62_m40), 1.34 ns (ff_1v98_125) and 1.53 ns
-(fs_1v98_125), and the wake-up 12.51, 13.57, 13.10, 12.25 and 12.48 ns.
+The rows down to sequencer_hold are the specification's, with its limits. The rows from vdd_dip to
+frames_energy are the project's own rows of signoff/chroma_lb.toml for the second release, and the
+column rows are those of signoff/read_column.toml, which holds one extracted column with its control,
+row decoder, write driver and output stage. signoff prints the macro rows as met on the schematic,
+because every block but the read column is schematic, although each of those runs simulates the
+extracted read column in all sixteen bits. The read access at each corner was 1.78 ns (tt), 2.82 ns
+(ss_1v62_m40), 2.72 ns (sf_1v62_m40), 1.39 ns (ff_1v98_125) and 1.56 ns (fs_1v98_125), and the
+wake-up 12.73, 13.72, 13.63, 12.31 and 12.56 ns.
 
 Read energy
 -----------
@@ -321,7 +357,9 @@ Read energy
 .. image:: read_energy.png
 
 A read of a word with k non-probable bits took the energy below at tt, in the energy bench on the
-extracted column, each the middle one of three reads of the same word.
+extracted column, each the middle one of three reads of the same word. The slope over k was
+0.105 pJ a bit. A clock cycle with en low between such cycles took 0.065 pJ, and a write of the
+checkerboard or its complement 3.05 pJ.
 
 .. list-table::
    :header-rows: 1
@@ -334,11 +372,11 @@ extracted column, each the middle one of three reads of the same word.
      - 12
      - 16
    * - read energy
-     - 0.915 pJ
-     - 1.483 pJ
-     - 2.056 pJ
-     - 2.641 pJ
-     - 3.216 pJ
+     - 0.551 pJ
+     - 0.971 pJ
+     - 1.386 pJ
+     - 1.805 pJ
+     - 2.236 pJ
 
 The line in the plot is the model's FIXED_PJ + BIT_PJ k, from the block run of the same CI run.
 
@@ -352,25 +390,52 @@ every block on a supply of its own, for a steady read of 0x0F8F, which has nine 
    * - Block
      - Energy
    * - wake-up sequencer and its output buffers
-     - 0.163 pJ
+     - 0.042 pJ
    * - control
-     - 0.561 pJ
+     - 0.407 pJ
    * - row decoder
-     - 0.114 pJ
+     - 0.125 pJ
    * - sixteen read columns
-     - 1.229 pJ
+     - 0.934 pJ
    * - sixteen write drivers
      - 0.000 pJ
-   * - sixteen output stages
-     - 0.142 pJ
+   * - sixteen output stages and the two polarity inverters
+     - -0.005 pJ
    * - total
-     - 2.210 pJ
+     - 1.503 pJ
 
-From the same run the model bench derived a fixed part of 0.929 pJ, 0.142 pJ for each non-probable
-bit, 0.029 pJ for each q bit that changes and 0.092 pJ for each predecoder group whose address
-changes. A rising q costs more than a falling one (about 0.038 pJ against 0.015 pJ in a type-0
-column), and the model takes their mean. Across the nine compared reads the model was within 1.6% of
-the whole macro (0.929 pJ against 0.915 pJ for the probable word).
+A steady read moves no q bit, so the output stages draw almost nothing, and their small negative
+figure is charge that the sample lines couple back into their supply. From the same run the model
+bench derived a fixed part of 0.571 pJ, 0.1035 pJ for each non-probable bit, 0.0317 pJ for each q bit
+that changes, 0.0924 pJ for each predecoder group whose address changes and 0.0654 pJ for an idle
+cycle. Across the nine compared reads the model was within 3.72% of the whole macro.
+
+On the project's frames
+~~~~~~~~~~~~~~~~~~~~~~~
+
+With the figures above the model gives the mean read energy below at tt. The frames figure is the
+model's expected read energy from the statistics that it counted on every word of the six frames of
+tests/cases/frames, each frame row written to consecutive addresses. A stream is the first 16 words
+of row 10 of one frame, written to addresses 0 to 15 and read back in order, and its figure is the
+mean of the model's energy of those 16 reads. All three come from the model bench of the CI run of
+commit ff0409f, and none is a transistor run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Data
+     - Mean read energy
+     - Limit
+   * - six frames (frames_energy)
+     - 1.688 pJ
+     - at most 1.95 pJ
+   * - portrait stream
+     - 1.701 pJ
+     -
+   * - foliage stream
+     - 2.011 pJ
+     -
 
 Power-down current
 ------------------
@@ -387,16 +452,12 @@ the current is drawn by the sequencer's always-clocked cells, which stay on vdd.
      - clk running
      - clk stopped
      - Run
-   * - tt
-     - 2.36 uA
-     - 0.029 uA
-     - standby bench, signoff sim at tt with the deck and cells of commit 4abd0b7
    * - ff_1v98_125
-     - 3.11 uA
-     - 0.227 uA
-     - standby bench, CI run of commit 4abd0b7
+     - 3.01 uA
+     - 0.178 uA
+     - standby bench, CI run of commit ff0409f
 
-Both are on the extracted column. The routed sequencer's clock tree buffers are not in these runs.
+The run is on the extracted column. The routed sequencer's clock tree buffers are not in these runs.
 
 Data assumption
 ---------------
@@ -563,9 +624,10 @@ is
    E = E_{fixed} + E_{bit} k + E_{output} c + E_{group} g
 
 with k the bits of the word read that differ from 0x8080, c the q bits that the read changes and g
-the predecoder groups (addr[1:0] and addr[3:2]) whose address changed since the access before.
-expected_read_energy_pj() gives the same sum from the probabilities that the model has counted on the
-words written. Write energy is not modelled.
+the predecoder groups (addr[1:0] and addr[3:2]) whose address changed since the access before. A
+clock cycle with ready high and en low costs IDLE_PJ. expected_read_energy_pj() gives the mean read
+energy from the probabilities that the model has counted on the words written. Write energy is not
+modelled.
 
 .. list-table::
    :header-rows: 1
@@ -578,11 +640,11 @@ words written. Write energy is not modelled.
      - ff_1v98_125
      - fs_1v98_125
    * - ACCESS_NS
-     - 1.64
-     - 2.43
-     - 2.26
-     - 1.34
-     - 1.53
+     - 1.78
+     - 2.82
+     - 2.72
+     - 1.39
+     - 1.56
    * - SETUP_NS, HOLD_NS
      - 1.0, 0.1
      - 1.0, 0.1
@@ -590,33 +652,39 @@ words written. Write energy is not modelled.
      - 1.0, 0.1
      - 1.0, 0.1
    * - FIXED_PJ
-     - 0.9293
+     - 0.5714
      - not characterised
      - not characterised
      - not characterised
      - not characterised
    * - BIT_PJ
-     - 0.1423
+     - 0.1035
      - not characterised
      - not characterised
      - not characterised
      - not characterised
    * - OUTPUT_PJ
-     - 0.0285
+     - 0.0317
      - not characterised
      - not characterised
      - not characterised
      - not characterised
    * - GROUP_PJ
-     - 0.0923
+     - 0.0924
+     - not characterised
+     - not characterised
+     - not characterised
+     - not characterised
+   * - IDLE_PJ
+     - 0.0654
      - not characterised
      - not characterised
      - not characterised
      - not characterised
 
-The access times come from the rw bench of the CI run of commit 4abd0b7 on the extracted column, and
-the energy figures from the model bench of the same run. The energy figures are measured at tt only. At the other corners the model prints that read energy
-is not characterised and returns NaN.
+The access times come from the rw bench of the CI run of commit ff0409f on the extracted column, and
+the energy figures from the model bench of the same run. The energy figures are measured at tt only.
+At the other corners the model prints that read energy is not characterised and returns NaN.
 
 Wake-up
 -------
@@ -634,8 +702,8 @@ The sequencer counts wake_cycles falling edges of clk from release and raises re
 flops run on a clock gated by the kit's integrated clock gate, sky130_fd_sc_hd__dlclkp_1, on the
 inverted clk, so the flow and its static timing see a clock gate and check its enable. The enable is
 high only while the count runs after release, or while a count is still to be cleared in power-down,
-so the counting flops stay still once ready is high. The only always-clocked flop samples pd. The project's synthesis at tt gives 27 kit cells of 277.8 um2,
-which the transistor benches simulate.
+so the counting flops stay still once ready is high. The only always-clocked flop samples pd. The
+project's synthesis at tt gives 28 kit cells of 284.0 um2, which the transistor benches simulate.
 
 flow/sequencer_flow.py takes the RTL through the stock OpenROAD flow on sky130_fd_sc_hd with the
 slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, the nearest that the kit has to
@@ -652,25 +720,24 @@ the macro's range, a 100 MHz clock, the stock port delays of 2 ns and a 5% derat
      - 0
      - flow
    * - worst setup slack, 5% derate
-     - 0.183 ns
+     - 0.250 ns
      - slow
    * - worst hold slack, 5% derate
-     - 0.331 ns
+     - 0.325 ns
      - fast
    * - setup slack at fast
-     - 2.04 ns
+     - 2.06 ns
      - fast
    * - hold slack at slow
-     - 1.02 ns
+     - 1.06 ns
      - slow
 
-The first three figures come from the CI run of commit 4abd0b7, the last two from a run of
-flow/sequencer_flow.py by hand on the same sources.
+The figures come from the CI run of commit ff0409f, the last two from the flow's timing report of
+that run (clock paths only).
 
 The worst setup path runs at slow from wake_done to the ready output, a half-cycle path against the
-2 ns output delay. The worst hold path runs at fast through count[1]. In the run by hand the routed
-block held 552 um2 of cells in a core of 40 by 40 um on a die of 60 by 60 um, 64 cells besides fill,
-among them 12 clock buffers that the transistor benches do not have.
+2 ns output delay. The worst hold path runs at fast through count[1]. The routed block held 568 um2
+of cells, 67 besides fill, among them 12 clock buffers that the transistor benches do not have.
 
 Hold margin
 -----------
@@ -692,6 +759,11 @@ The read column is drawn and extracted. It measures 2.65 by 72.41 um (191.9 um2,
 with implants), with a bitcell pitch of 2.60 by 4.22 um. Sixteen columns side by side take 42.4 by
 72.4 um (3070 um2). The control, decoders, write drivers, output stages and header are not drawn, so
 the macro has no area yet.
+
+The header and the decaps hold 1,079 um2 of gate area (1,379 um2 with the drain and source areas of
+cells/header.spice), against a budget of 1,800 um2. The header pfet is 300 um wide at l = 0.25 um,
+and vdd and vddp each carry 4 pF of nfet gate capacitance in 20 devices of 5 by 5 um. The first
+release had a 1,500 um header and 41 pF on vdd, about 5,900 um2 of gate area.
 
 .. image:: read_column.png
 
@@ -716,3 +788,9 @@ or is left out of the figures.
 - The kit has no Liberty at 125 C or 1.98 V, so the sequencer's flow is timed at 100 C and 1.60 V
   (slow) and -40 C and 1.95 V (fast).
 - The move of the sequencer's clock gate to the kit's integrated cell had no design review of its own.
+- The coding and truncation modes of the second release are not built yet, so their budgets (decoding
+  energy, the frames in code 1 and in code 1 with truncation) have no figure.
+- The frame and stream figures are the model's. No transistor run reads the frames or the streams,
+  and no standard-cell register file was run here for comparison.
+- The header's sizing figures (peak current, drop, leakage and ramp) come from runs of the header
+  with its loads outside signoff, as its comments give them.

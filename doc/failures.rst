@@ -223,9 +223,10 @@ cells/top_netlist.py.
 CI over its CPU budget
 ----------------------
 
-With the 300 um header and 4 pF on vdd, vdd moves with every load pulse behind the bench's 1 nH feed,
-and the macro benches took about 40% more CPU time (the energy bench at tt 350 s against 253 s with
-the first release's 41 pF, with three runs at once). 8 pF gave 352 s, and a 16 ohm damping device in
-series with the decap 314 s. The CI run of commit 1dfe97d, with seven runs at once, took 147 CPU
-minutes against a budget of 130. The design was kept, and `make check` now runs at most four
-simulations at once, since with seven each run also took about 30% more CPU time on memory bandwidth.
+With the 300 um header and 4 pF on vdd, vdd moves with every load pulse behind the benches' 1 nH
+feed, and the macro benches took about 40% more CPU time than in the first release (the energy bench
+at tt 350 s against 253 s with the first release's 41 pF). 8 pF gave 352 s, and a 16 ohm damping
+device in series with the 4 pF 314 s. The CI run of commit 1dfe97d took 147 CPU minutes against a
+budget of 130. Running at most four simulations at once in place of seven did not help (155 CPU
+minutes in the CI run of commit ff0409f), because a run costs the same CPU time either way, and it
+was taken back. The budget stays open in signoff/pending.

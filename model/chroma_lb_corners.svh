@@ -3,11 +3,11 @@ localparam real NOT_CHARACTERISED = -1.0;
 
 function automatic real corner_figure(input logic [127:0] corner, input logic [127:0] figure);
   // clk to q, worst bit, rw bench with the extracted column
-  if (corner == "tt"          && figure == "ACCESS_NS")  return 1.631;
-  if (corner == "ss_1v62_m40" && figure == "ACCESS_NS")  return 2.443;
-  if (corner == "ff_1v98_125" && figure == "ACCESS_NS")  return 1.337;
-  if (corner == "sf_1v62_m40" && figure == "ACCESS_NS")  return 2.251;
-  if (corner == "fs_1v98_125" && figure == "ACCESS_NS")  return 1.533;
+  if (corner == "tt"          && figure == "ACCESS_NS")  return 1.781;
+  if (corner == "ss_1v62_m40" && figure == "ACCESS_NS")  return 2.821;
+  if (corner == "ff_1v98_125" && figure == "ACCESS_NS")  return 1.389;
+  if (corner == "sf_1v62_m40" && figure == "ACCESS_NS")  return 2.718;
+  if (corner == "fs_1v98_125" && figure == "ACCESS_NS")  return 1.564;
 
   // input window, as driven by the rw bench
   if (corner == "tt"          && figure == "SETUP_NS")   return 1.0;

@@ -48,40 +48,46 @@ drivers, precharge, sense and the polarity stage are on vddp, which the header g
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a fresh clone of commit 4abd0b7, read from the
+The figures below come from one run of `.ci/run` on a fresh clone of commit ff0409f, read from the
 tables that `signoff run` wrote (build/signoff/NAME/spec/values.csv) and from the run logs. Both
 configurations ended in SIGNOFF PASS. In the rw, energy, sleep, standby and model benches all sixteen
 read columns are the extracted layout, with capacitance only, and the rest of the macro is schematic
 with estimated wire loads and the synthesised sequencer as kit cells. The hold and decoder benches
-simulate schematic cells alone. The limits are the specification's. doc/datasheet.rst gives the
-same rows with their margins, and the plots.
+simulate schematic cells alone. The first rows are the specification's, with its limits, and the
+rows from vdd_dip down are the project's own. doc/datasheet.rst gives the same rows with their
+margins, and the plots.
 
 | Row | Limit | tt | ss_1v62_m40 | sf_1v62_m40 | ff_1v98_125 | fs_1v98_125 | Source | Bench |
 |---|---|---|---|---|---|---|---|---|
 | function_tt, function_corners (bits wrong) | 0 | 0 | 0 | 0 | 0 | 0 | extracted column | rw |
-| read_access, clk to q | at most 5 ns | 1.63 ns | 2.44 ns | 2.25 ns | 1.34 ns | 1.53 ns | extracted column | rw |
+| read_access, clk to q | at most 5 ns | 1.78 ns | 2.82 ns | 2.72 ns | 1.39 ns | 1.56 ns | extracted column | rw |
 | single_q_edge (extra q edges) | 0 | 0 | 0 | 0 | 0 | 0 | extracted column | rw |
-| read_energy_ratio | at most 0.5 | 0.284 | | | | | extracted column | energy |
-| active_power | at most 0.6 mW | 0.294 mW | | | | | extracted column | energy |
-| wakeup_time | at most 20 ns | 12.51 ns | 13.57 ns | 13.10 ns | 12.25 ns | 12.48 ns | extracted column | sleep |
+| read_energy_ratio | at most 0.5 | 0.246 | | | | | extracted column | energy |
+| active_power | at most 0.6 mW | 0.256 mW | | | | | extracted column | energy |
+| wakeup_time | at most 20 ns | 12.73 ns | 13.72 ns | 13.63 ns | 12.31 ns | 12.56 ns | extracted column | sleep |
 | retention (bits) | 256 | 256 | 256 | 256 | 256 | 256 | extracted column | sleep |
-| powerdown_floor | at least -200 mV | -52 mV | -76 mV | -116 mV | -65 mV | -72 mV | extracted column | sleep |
-| powerdown_current | at most 30 uA | | | | 3.11 uA | | extracted column | standby |
+| powerdown_floor | at least -200 mV | -93 mV | -65 mV | -47 mV | -135 mV | -154 mV | extracted column | sleep |
+| powerdown_current | at most 30 uA | | | | 3.01 uA | | extracted column | standby |
 | hold_margin, mean minus 3 sigma of 30 samples at 1.62 V, 125 C | at least 150 mV | 536 mV | 569 mV | 461 mV | 499 mV | 567 mV | schematic | hold |
 | decoder_select (wrong wordline pulses) | 0 | 0 | 0 | 0 | 0 | 0 | schematic | decoder |
-| model_energy, largest error of nine words | at most 15% | 1.61% | | | | | model against extracted column | model |
+| model_energy, largest error of nine words | at most 15% | 3.72% | | | | | model against extracted column | model |
 | sequencer_bench (failed checks) | 0 | 0 | | | | | model with the sequencer RTL, Icarus | sequencer |
 | sequencer_reset (unknown outputs) | 0 | 0 | | | | | sequencer RTL with the kit's cell models, Icarus | sequencer_reset |
 | sequencer_routing (violations) | 0 | 0 | | | | | routed sequencer, stock flow | sequencer_flow |
-| sequencer_setup, worst of slow and fast | at least 0 | 0.183 ns | | | | | routed sequencer, stock flow | sequencer_flow |
-| sequencer_hold, worst of slow and fast | at least 0 | 0.331 ns | | | | | routed sequencer, stock flow | sequencer_flow |
+| sequencer_setup, worst of slow and fast | at least 0 | 0.250 ns | | | | | routed sequencer, stock flow | sequencer_flow |
+| sequencer_hold, worst of slow and fast | at least 0 | 0.325 ns | | | | | routed sequencer, stock flow | sequencer_flow |
+| vdd_dip, lowest vdd at wake-up below its value | at most 5% | 0.84% | 0.57% | 0.67% | 1.02% | 0.87% | extracted column | sleep |
+| read_energy_probable, 0x8080 between reads of it | at most 0.70 pJ | 0.551 pJ | | | | | extracted column | energy |
+| read_energy_bit, slope over k = 0 to 16 | at most 0.12 pJ | 0.105 pJ | | | | | extracted column | energy |
+| idle_energy, clk running and en low | at most 0.15 pJ | 0.065 pJ | | | | | extracted column | energy |
+| frames_energy, mean read on the project's frames | at most 1.95 pJ | 1.688 pJ | | | | | model, figures from the extracted column | model |
 
 The sequencer rows sit at tt by the locked file, and their benches simulate no process corner: the
 flow times the routed sequencer at the kit's slow and fast Liberty corners with a 5% derate. The
 stretch row read_access_fast (at most 3 ns) is met at every corner by the same figures. signoff
 prints every row of signoff/chroma_lb.toml as met on the schematic, because all cells but the read
-column are schematic. Each run's cells.spice holds the extracted read_column, with its 660 wire
-capacitors, in place of the schematic.
+column are schematic. Each run's cells.spice holds the extracted read_column in place of the
+schematic.
 
 The column bench of signoff/read_column.toml holds one extracted column with its control, row
 decoder, write driver and output stage, and draws 30 fixed-seed mismatch samples at each corner.
@@ -89,23 +95,48 @@ The worst sample at each corner is given below, from the same CI run.
 
 | Row | Limit | tt | ss_1v62_m40 | sf_1v62_m40 | ff_1v98_125 | fs_1v98_125 |
 |---|---|---|---|---|---|---|
-| column_sample_margin_nominal, no mismatch | at least 0 | 0.478 ns | 0.748 ns | 0.873 ns | 0.386 ns | 0.386 ns |
-| column_sample_margin, 30 samples | at least 0 | 0.440 ns | 0.660 ns | 0.787 ns | 0.355 ns | 0.339 ns |
+| column_sample_margin_nominal, no mismatch | at least 0.15 ns | 0.592 ns | 0.898 ns | 1.004 ns | 0.456 ns | 0.476 ns |
+| column_sample_margin, 30 samples | at least 0.15 ns | 0.547 ns | 0.812 ns | 0.917 ns | 0.418 ns | 0.457 ns |
 | column_probable_trips, 30 samples | 0 | 0 | 0 | 0 | 0 | 0 |
-| column_write_margin, 30 samples | at least 0 | 4.87 ns | 4.81 ns | 4.94 ns | 4.88 ns | 4.80 ns |
+| column_write_margin, 30 samples | at least 0 | 4.98 ns | 5.01 ns | 5.13 ns | 4.96 ns | 4.88 ns |
+
+The column's sample margin is smallest with fs at 1.98 V and -40 C, which is not a corner of the
+sign-off. In the crossing run of doc/crossings.rst there the worst of 30 samples was 0.296 ns.
 
 In the energy run at tt, a read between reads of the same word took the energy below for a word
-with k non-probable bits. The probable word 0x8080 is k = 0 and its complement k = 16. The model
-bench of the same run gave the model 0.929 pJ for k = 0 and 0.142 pJ a bit.
+with k non-probable bits. The probable word 0x8080 is k = 0 and its complement k = 16. The slope
+over k (bit_pj) was 0.105 pJ, an idle cycle took 0.065 pJ and a write 3.05 pJ. The first release
+took 0.915 pJ at k = 0 and 3.216 pJ at k = 16.
 
 | k | 0 | 4 | 8 | 12 | 16 |
 |---|---|---|---|---|---|
-| read energy | 0.915 pJ | 1.483 pJ | 2.056 pJ | 2.641 pJ | 3.216 pJ |
+| read energy | 0.551 pJ | 0.971 pJ | 1.386 pJ | 1.805 pJ | 2.236 pJ |
 
-The row decoder's rwl delay from the read pulse was 0.17 ns at tt and 0.27 ns at ss_1v62_m40 in
-the decoder bench. The shortest bench of each block was also run once at the crossings of the
-supply and temperature ranges, outside CI, and met every row there (doc/crossings.rst). Those
-crossing runs were made before the sequencer's clock gate became the kit's integrated cell.
+The model bench of the same run split a steady read of 0x0F8F (nine non-probable bits) by block,
+each block on a supply of its own and the header left out.
+
+| Block | Energy |
+|---|---|
+| wake-up sequencer and its output buffers | 0.042 pJ |
+| control | 0.407 pJ |
+| row decoder | 0.125 pJ |
+| sixteen read columns | 0.934 pJ |
+| sixteen write drivers | 0.000 pJ |
+| sixteen output stages and the two polarity inverters | -0.005 pJ |
+| total | 1.503 pJ |
+
+A steady read moves no q bit, so the output stages draw almost nothing, and the small negative
+figure is charge that the sample lines couple back into their supply. From the same run the model
+took FIXED_PJ 0.571 pJ, BIT_PJ 0.1035 pJ, OUTPUT_PJ 0.0317 pJ, GROUP_PJ 0.0924 pJ and IDLE_PJ
+0.0654 pJ. With these the model gives a mean read of 1.688 pJ on the six frames of
+tests/cases/frames, and on the first 16 words of row 10 of a frame, written to addresses 0 to 15
+and read back in order, 1.701 pJ a read for the portrait frame and 2.011 pJ for the foliage frame.
+These stream figures are the model's, and no transistor run of the two streams was made.
+
+The row decoder's rwl delay was 0.31 ns at tt and 0.46 ns at ss_1v62_m40 in the decoder bench of the
+same run. The shortest bench of
+each block was also run once at the crossings of the supply and temperature ranges, outside CI, on
+the design of this commit, and met every row there (doc/crossings.rst).
 
 ## Ports
 
@@ -290,20 +321,20 @@ the read energy that they imply.
 
 | Bench | Deck or command | Prints | Run time of one run in the CI run |
 |---|---|---|---|
-| rw | benches/rw.sp | bit_errors, access_ns, extra_edges, start_errors | 4.5 min at tt, 6.4 min at sf_1v62_m40 |
-| energy | benches/energy.sp | read_ratio, active_mw, probable_pj, bit_pj, idle_pj, write_pj, read_k0_pj to read_k16_pj | 4.8 min at tt |
-| sleep | benches/sleep.sp | wake_ns, bits_retained, q_raised, floor_mv, vdd_dip_pct, start_errors | 3.3 min at tt, 3.8 min at sf_1v62_m40 |
-| standby | benches/standby.sp | pd_current_ua (clk running), pd_stopped_current_ua (clk stopped), start_errors | 5.0 min at ff_1v98_125 |
+| rw | benches/rw.sp | bit_errors, access_ns, extra_edges, start_errors | 7.0 min at tt, 7.8 min at sf_1v62_m40 |
+| energy | benches/energy.sp | read_ratio, active_mw, probable_pj, bit_pj, idle_pj, write_pj, read_k0_pj to read_k16_pj | 7.6 min at tt |
+| sleep | benches/sleep.sp | wake_ns, bits_retained, q_raised, floor_mv, vdd_dip_pct, start_errors | 6.2 min at tt, 5.6 min at sf_1v62_m40 |
+| standby | benches/standby.sp | pd_current_ua (clk running), pd_stopped_current_ua (clk stopped), start_errors | 9.3 min at ff_1v98_125 |
 | decoder | benches/decoder.sp | wrong_lines, rwl_delay_ns | about 10 s |
 | hold | benches/hold.sp, benches/snm.py | snm_mv | under 1 s a sample |
-| model | benches/model.py | energy_error_pct, fixed_pj, bit_pj, output_pj, group_pj, idle_pj, energy of each block group, frames_pj, stream_portrait_pj, stream_foliage_pj | 8.5 min at tt |
+| model | benches/model.py | energy_error_pct, fixed_pj, bit_pj, output_pj, group_pj, idle_pj, energy of each block group, frames_pj, stream_portrait_pj, stream_foliage_pj | 10.5 min at tt |
 | sequencer | benches/sequencer.py | failures | a few seconds |
 | sequencer_reset | benches/sequencer_reset.py | unknown_outputs | a few seconds |
 | sequencer_flow | flow/sequencer_flow.py | violations, setup_slack_ns, hold_slack_ns | 1.7 min |
-| column | benches/column.sp, benches/column.py | read_ns, sample_margin_ns, probable_trips, write_ns, write_margin_ns | about 12 s a sample |
+| column | benches/column.sp, benches/column.py | read_ns, sample_margin_ns, probable_trips, write_ns, write_margin_ns | about 15 s a sample |
 
-Each ngspice run uses one thread, and the times are wall times with seven runs at once on this
-8-core machine. A macro-level run holds about 3 GB. The macro benches start from the array contents
+Each ngspice run uses one thread, and the times are wall times in the CI run of commit 1dfe97d, with
+seven runs at once on this 8-core machine. A macro-level run holds about 3 GB. The macro benches start from the array contents
 with `uic` and KLU and with every supply at its value, and each checks at the first clock edge that
 all 256 storage nodes hold their initial contents (start_errors), so that a start that loses a bit
 fails the run.
@@ -318,27 +349,29 @@ and writes doc/crossings.rst.
 `.ci/run` installs make from the distribution where it is missing, checks that the other tools and
 the OpenROAD flow under FLOW_HOME are present and runs `make check`, which runs the unit tests under tests/, then `signoff run` on
 signoff/read_column.toml and signoff/chroma_lb.toml, and prints signoff/pending. `make check` runs as
-many simulations at once as the machine has cores, no more than one for each 3 GB of free memory and
-no more than four, because beyond four each run slows on memory bandwidth and costs more CPU time.
+many simulations at once as the machine has cores, and no more than one for each 3 GB of free memory.
 
-On a fresh clone of commit 4abd0b7 with an empty HOME, on this 8-core machine, `.ci/run` took 1762 s
-of wall time (29.4 minutes) and 6125 s of CPU time (102 minutes), and exited 0. Both configurations
-ended in SIGNOFF PASS with signoff/pending holding only the datasheet, which was written from that
-run's figures afterwards. The chroma_lb faults took 585 s of the wall time, most of it the model
-bench run again under the type-map fault. On a 2-core machine the same CPU time needs about 51
-minutes of wall time at the least. The commit after it sets the model's access times to that run's
-figures, writes the datasheet and its plots and updates the run-time comments of the decks, and CI
-was not run again on it.
+On a fresh clone of commit ff0409f with an empty HOME, on this 8-core machine, `.ci/run` took 3291 s
+of wall time (54.9 minutes) and 9275 s of CPU time (155 minutes), and exited 0 with both
+configurations in SIGNOFF PASS. That commit ran at most four simulations at once. The same design on
+commit 1dfe97d, with seven at once, took 2106 s of wall time (35.1 minutes) and 8840 s of CPU time
+(147 minutes). Both are over the project's budget of 130 CPU-minutes, which stays open in
+signoff/pending with its attempts. The small vdd decap of the second release makes every macro bench
+about 40% slower than in the first release, whose CI took 102 CPU-minutes. On a 2-core machine 147
+CPU-minutes need about 74 minutes of wall time at the least. The commit after ff0409f takes back the
+limit of four runs, sets the model's access times to that run's figures, writes the README and the
+datasheet from it and updates the run-time comments of the decks, and CI was not run again on it.
 
-The four planted faults are patches that signoff applies to copies of the project, and the CI run
+The five planted faults are patches that signoff applies to copies of the project, and the CI run
 caught each one.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| tests/faults/short_sample_delay.patch | control's sample-delay inverters at the minimum length | column_sample_margin_nominal, -0.40 to -0.28 ns at the five corners |
+| tests/faults/short_sample_delay.patch | the long devices of control's sample delay chain drawn at 0.5 um | column_sample_margin_nominal, -0.34 to -0.24 ns at the five corners |
 | tests/faults/keeper_gate_via.patch | the via to the keeper gate left out of the layout script | LVS, the column unmatched |
-| tests/faults/type_map_off_by_one.patch | the type-1 columns on bits 14 and 6, one bit low | model_energy, 37.3% at tt |
+| tests/faults/type_map_off_by_one.patch | the type-1 columns on bits 14 and 6, one bit low | model_energy, 42.1% at tt |
 | tests/faults/wake_count_kept.patch | power-down no longer clears the sequencer's wake count | sequencer_bench, 505 failed checks |
+| tests/faults/pchb_from_clock.patch | pchb driven from an inverted clk, so it rises at every edge | idle_energy, 0.168 pJ at tt |
 
 ## Use
 
