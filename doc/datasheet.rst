@@ -691,7 +691,7 @@ Wake-up
 
 .. image:: wake_up.png
 
-The plot shows the sleep bench of the CI run of commit 4abd0b7 at tt on the extracted column around
+The plot shows the sleep bench of the CI run of commit ff0409f at tt on the extracted column around
 the release, with wake_cycles = 1. pd falls 1 ns before the release edge, vddp ramps up with the
 header, ready rises at the next falling edge and the first read after release drives q0 high.
 
@@ -745,7 +745,7 @@ Hold margin
 .. image:: hold_butterfly.png
 
 The butterfly is that of the hold bench at tt, 1.62 V and 125 C, on the schematic bitcell, for the
-first of its 30 mismatch samples in the CI run of commit 4abd0b7.
+first of its 30 mismatch samples in the CI run of commit ff0409f.
 
 Read access over corners
 ------------------------
