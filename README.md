@@ -351,16 +351,17 @@ the OpenROAD flow under FLOW_HOME are present and runs `make check`, which runs 
 signoff/read_column.toml and signoff/chroma_lb.toml, and prints signoff/pending. `make check` runs as
 many simulations at once as the machine has cores, and no more than one for each 3 GB of free memory.
 
-On a fresh clone of commit ff0409f with an empty HOME, on this 8-core machine, `.ci/run` took 3291 s
-of wall time (54.9 minutes) and 9275 s of CPU time (155 minutes), and exited 0 with both
-configurations in SIGNOFF PASS. That commit ran at most four simulations at once. The same design on
-commit 1dfe97d, with seven at once, took 2106 s of wall time (35.1 minutes) and 8840 s of CPU time
-(147 minutes). Both are over the project's budget of 130 CPU-minutes, which stays open in
-signoff/pending with its attempts. The small vdd decap of the second release makes every macro bench
-about 40% slower than in the first release, whose CI took 102 CPU-minutes. On a 2-core machine 147
-CPU-minutes need about 74 minutes of wall time at the least. The commit after ff0409f takes back the
-limit of four runs, sets the model's access times to that run's figures, writes the README and the
-datasheet from it and updates the run-time comments of the decks, and CI was not run again on it.
+On a fresh clone of commit 1dfe97d with an empty HOME, on this 8-core machine with seven runs at once,
+`.ci/run` took 2106 s of wall time (35.1 minutes) and 8840 s of CPU time (147 minutes), and exited 0
+with both configurations in SIGNOFF PASS. Commit ff0409f, which ran at most four simulations at once,
+took 3291 s and 9275 s (155 minutes), and commit 4479f0a, with seven at once again and other
+simulations running beside it on the machine, took 3363 s and 9769 s (163 minutes). Both ended in
+SIGNOFF PASS with the same figures. Every run is over the project's budget of 130 CPU-minutes, which
+stays open in signoff/pending with its attempts. The small vdd decap of the second release makes
+every macro bench about 40% slower than in the first release, whose CI took 102 CPU-minutes. On a
+2-core machine 147 CPU-minutes need about 74 minutes of wall time at the least. The figures in this
+README and the datasheet come from the run of ff0409f, and the commits after it change only
+documents, comments, the limit on parallel runs and the model's access times.
 
 The five planted faults are patches that signoff applies to copies of the project, and the CI run
 caught each one.
