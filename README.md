@@ -355,7 +355,7 @@ On a fresh clone of commit 1dfe97d with an empty HOME, on this 8-core machine wi
 `.ci/run` took 2106 s of wall time (35.1 minutes) and 8840 s of CPU time (147 minutes), and exited 0
 with both configurations in SIGNOFF PASS. Commit ff0409f, which ran at most four simulations at once,
 took 3291 s and 9275 s (155 minutes), and commit 4479f0a, with seven at once again and other
-simulations running beside it on the machine, took 3363 s and 9769 s (163 minutes). Both ended in
+simulations running beside it on the machine, took 3363 s and 9769 s (163 minutes). All three ended in
 SIGNOFF PASS with the same figures. Every run is over the project's budget of 130 CPU-minutes, which
 stays open in signoff/pending with its attempts. The small vdd decap of the second release makes
 every macro bench about 40% slower than in the first release, whose CI took 102 CPU-minutes. On a
