@@ -134,9 +134,9 @@ and read back in order, 1.701 pJ a read for the portrait frame and 2.011 pJ for 
 These stream figures are the model's, and no transistor run of the two streams was made.
 
 The row decoder's rwl delay was 0.31 ns at tt and 0.46 ns at ss_1v62_m40 in the decoder bench of the
-same run. The shortest bench of
-each block was also run once at the crossings of the supply and temperature ranges, outside CI, on
-the design of this commit, and met every row there (doc/crossings.rst).
+same run. The shortest bench of each block was also run once at the crossings of the supply and
+temperature ranges, outside CI, on the design of this commit, and met every row there
+(doc/crossings.rst).
 
 ## Ports
 
@@ -168,8 +168,8 @@ input only inside that window and its complement outside it.
 An access is taken at a rising edge when en is high, pd is low and ready is high. While clk is high
 the selected read or write wordline is high. The precharge turns off only in a read, and stays on
 through write and idle cycles. While clk is low every wordline is low and the read bitlines are
-precharged. In a read the output latch opens once the sense output
-has settled and closes at the falling edge, so q changes once per read.
+precharged. In a read the output latch opens once the sense output has settled and closes at the
+falling edge, so q changes once per read.
 
 Power-down is entered at the rising edge at which pd is sampled high. An access launched at the edge
 before completes, and an access presented at that edge is ignored, because control latches pd beside
@@ -266,22 +266,23 @@ number of q bits that the read changes and g the number of predecoder groups (ad
 addr[3:2]) whose address changed since the access before. A clock cycle with ready high and en low
 costs IDLE_PJ. The model keeps the last read's energy (read_energy_pj), their sum, the number of
 reads, the number of idle cycles and their energy, and prints the totals at the end of the
-simulation. expected_read_energy_pj() gives the mean read energy from the 0/1 and toggle probabilities
-that it has counted on the words written. Write energy is not modelled. Each timing and energy figure is a parameter, with per-corner values in
-model/chroma_lb_corners.svh. The energy figures are measured at tt only, so at the other corners the
-model prints that read energy is not characterised and returns NaN.
+simulation. expected_read_energy_pj() gives the mean read energy from the 0/1 and toggle
+probabilities that it has counted on the words written. Write energy is not modelled. Each timing
+and energy figure is a parameter, with per-corner values in model/chroma_lb_corners.svh. The energy
+figures are measured at tt only, so at the other corners the model prints that read energy is not
+characterised and returns NaN.
 
 The model bench (benches/model.py, bench model) measures the energy figures at tt. It simulates the
 macro with its header left out and each block on a supply of its own (control, row decoder, each
 column, each write driver and each output stage, the sequencer on the vdd pin), and reads the four
 figures from three reads of that run: a steady read of 0x0F8F, the same read before an address
 change of both groups, and a read after a write that changes every q bit. IDLE_PJ is an idle cycle
-between idle cycles of the same run. It then runs nine reads
-through the model in Icarus with those figures and through the whole macro on one supply, and prints
-the largest difference as energy_error_pct. Each compared read lies between accesses that keep every
-input still in its window: the middle one of three reads of the probable word, 0x8281, 0x8479,
-0x807F, 0x7B86, 0x5555 and the complement, and the first read after each write of an alternation
-between 0xAAAA and 0x5555 at one address, in which all sixteen q bits change.
+between idle cycles of the same run. It then runs nine reads through the model in Icarus with those
+figures and through the whole macro on one supply, and prints the largest difference as
+energy_error_pct. Each compared read lies between accesses that keep every input still in its
+window: the middle one of three reads of the probable word, 0x8281, 0x8479, 0x807F, 0x7B86, 0x5555
+and the complement, and the first read after each write of an alternation between 0xAAAA and 0x5555
+at one address, in which all sixteen q bits change.
 
 With the same figures the model bench writes every frame of tests/cases/frames through the model, a
 frame row of consecutive words to consecutive addresses as a line buffer fills, and prints the
@@ -296,11 +297,12 @@ rtl/wake_sequencer.sv counts wake_cycles clock cycles from release and raises re
 flops run on a clock gated by the kit's integrated clock gate, sky130_fd_sc_hd__dlclkp_1, on the
 inverted clk, so that they act at the falling edge of clk and the flow and its timing see a clock
 gate. The gate is enabled only while the count runs after release, or while a count is still to be
-cleared in power-down, so an awake macro whose count is done clocks only the pd flop. Yosys maps it to kit cells for the transistor benches, and flow/sequencer_flow.py takes it
-through the stock OpenROAD flow on sky130_fd_sc_hd with the slow (ss, 100 C, 1.60 V) and fast
-(ff, -40 C, 1.95 V) Liberty corners, a 100 MHz clock, the stock port delays of 2 ns and a 5% derate
-(late 1.05, early 0.95). After the flow it times the routed design with its extracted parasitics at
-both corners and prints the routing and antenna violations and the worst setup and hold slack.
+cleared in power-down, so an awake macro whose count is done clocks only the pd flop. Yosys maps it
+to kit cells for the transistor benches, and flow/sequencer_flow.py takes it through the stock
+OpenROAD flow on sky130_fd_sc_hd with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
+Liberty corners, a 100 MHz clock, the stock port delays of 2 ns and a 5% derate (late 1.05, early
+0.95). After the flow it times the routed design with its extracted parasitics at both corners and
+prints the routing and antenna violations and the worst setup and hold slack.
 
 benches/sequencer.py runs a self-checking testbench around the model in Icarus. It drives rst_n, a
 one-cycle power-down, a release during a wake, a power-down during a wake count and every
@@ -334,10 +336,10 @@ the read energy that they imply.
 | column | benches/column.sp, benches/column.py | read_ns, sample_margin_ns, probable_trips, write_ns, write_margin_ns | about 15 s a sample |
 
 Each ngspice run uses one thread, and the times are wall times in the CI run of commit 1dfe97d, with
-seven runs at once on this 8-core machine. A macro-level run holds about 3 GB. The macro benches start from the array contents
-with `uic` and KLU and with every supply at its value, and each checks at the first clock edge that
-all 256 storage nodes hold their initial contents (start_errors), so that a start that loses a bit
-fails the run.
+seven runs at once on this 8-core machine. A macro-level run holds about 3 GB. The macro benches
+start from the array contents with `uic` and KLU and with every supply at its value, and each checks
+at the first clock edge that all 256 storage nodes hold their initial contents (start_errors), so
+that a start that loses a bit fails the run.
 
 The rw, energy, sleep and standby decks are typed out by benches/generate.py, and the top netlist
 cells/chroma_lb.spice by cells/top_netlist.py. `make generate` writes them again after a change to
@@ -347,9 +349,10 @@ and writes doc/crossings.rst.
 ## Continuous integration
 
 `.ci/run` installs make from the distribution where it is missing, checks that the other tools and
-the OpenROAD flow under FLOW_HOME are present and runs `make check`, which runs the unit tests under tests/, then `signoff run` on
-signoff/read_column.toml and signoff/chroma_lb.toml, and prints signoff/pending. `make check` runs as
-many simulations at once as the machine has cores, and no more than one for each 3 GB of free memory.
+the OpenROAD flow under FLOW_HOME are present and runs `make check`, which runs the unit tests under
+tests/, then `signoff run` on signoff/read_column.toml and signoff/chroma_lb.toml, and prints
+signoff/pending. `make check` runs as many simulations at once as the machine has cores, and no more
+than one for each 3 GB of free memory.
 
 On a fresh clone of commit 1dfe97d with an empty HOME, on this 8-core machine with seven runs at once,
 `.ci/run` took 2106 s of wall time (35.1 minutes) and 8840 s of CPU time (147 minutes), and exited 0
