@@ -119,9 +119,10 @@ Results
 -------
 
 The table below records one run of every bench at every crossing on commit 77de463, made by naming
-the run logs of ``make crossings`` to make, five at a time, and then running ``benches/crossings.py``
-as ``make crossings`` does. It is written by that script from the run logs and is not edited by hand. Every run is listed,
-and a failed run stays in the table with its reasons.
+the run logs of ``make crossings`` to make, five at a time, and then running
+``benches/crossings.py`` as ``make crossings`` does. It is written by that script from the run logs
+and is not edited by hand. Every run is listed, and a failed run stays in the table with its
+reasons.
 
 .. the table below is written by benches/crossings.py
 
