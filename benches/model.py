@@ -253,18 +253,34 @@ def worst_error(model, macro):
     return max(errors)
 
 
+def testbench_head(module, parameters_pj, corner, declarations=()):
+    """Opening lines of a model testbench: the pins, the model with the given figures and clk."""
+    overrides = ", ".join(f".{name.upper()}({value:.6f})" for name, value in parameters_pj.items())
+    return ["`timescale 1ns/1ps", f"module {module};", "",
+            "  logic clk = 0, en = 0, we = 0, pd = 0;", "  logic rst_n;", "  logic [3:0] addr = 0;", "  logic [15:0] d = 0;",
+            "  logic [2:0] wake_cycles = 3'd1;", "  logic [15:0] q;", "  logic ready;", *declarations, "",
+            f"  chroma_lb_model #(.CORNER(\"{corner}\"), {overrides}) dut (",
+            "    .clk, .en, .we, .addr, .d, .q, .pd, .wake_cycles, .ready, .rst_n);", "",
+            f"  always #{generate.PERIOD / 2:g} clk = !clk;", ""]
+
+
+def run_testbench(folder, text, module, stem, logs):
+    """Compile and run a model testbench in Icarus, and return what it printed."""
+    bench = folder / f"{stem}.sv"
+    bench.write_text(text)
+    program = folder / f"{stem}.vvp"
+    sources = [str(ROOT / "model/chroma_lb_model.sv"), str(ROOT / "rtl/bit_statistics.sv"), str(bench)]
+    run(["iverilog", *icarus.sequencer_arguments(), "-I", str(ROOT / "model"), "-s", module, "-o", str(program), *sources],
+        folder / f"{logs}_compile.log", ICARUS_MINUTES, folder)
+    return run(["vvp", "-n", str(program)], folder / f"{logs}_run.log", ICARUS_MINUTES, folder)
+
+
 def model_testbench(parameters_pj, corner):
     """An Icarus testbench that runs the macro run's accesses through the model and prints the
     energy of each measured read."""
     cycles, measured = compared_cycles()
     measured_indices = {index for index, _ in measured}
-    overrides = ", ".join(f".{name.upper()}({value:.6f})" for name, value in parameters_pj.items())
-    lines = ["`timescale 1ns/1ps", "module model_energy_bench;", "",
-             "  logic clk = 0, en = 0, we = 0, pd = 0;", "  logic rst_n;", "  logic [3:0] addr = 0;", "  logic [15:0] d = 0;",
-             "  logic [2:0] wake_cycles = 3'd1;", "  logic [15:0] q;", "  logic ready;", "",
-             f"  chroma_lb_model #(.CORNER(\"{corner}\"), {overrides}) dut (",
-             "    .clk, .en, .we, .addr, .d, .q, .pd, .wake_cycles, .ready, .rst_n);", "",
-             f"  always #{generate.PERIOD / 2:g} clk = !clk;", "",
+    lines = [*testbench_head("model_energy_bench", parameters_pj, corner),
              "  // inputs are set 1 ns after an edge and sampled at the next one",
              "  task automatic access(input logic enable, input logic write, input logic [3:0] address, input logic [15:0] data);",
              "    en = enable;", "    we = write;", "    addr = address;", "    d = data;", "    @(posedge clk);", "    #1;",
@@ -288,14 +304,7 @@ def frames_testbench(parameters_pj, corner, frames):
     """An Icarus testbench that writes every word of the frames through the model, each frame row
     of consecutive words to consecutive addresses as a line buffer fills, and prints the model's
     expected read energy from the statistics that it counted."""
-    overrides = ", ".join(f".{name.upper()}({value:.6f})" for name, value in parameters_pj.items())
-    lines = ["`timescale 1ns/1ps", "module model_frames_bench;", "",
-             "  logic clk = 0, en = 0, we = 0, pd = 0;", "  logic rst_n;", "  logic [3:0] addr = 0;", "  logic [15:0] d = 0;",
-             "  logic [2:0] wake_cycles = 3'd1;", "  logic [15:0] q;", "  logic ready;",
-             f"  logic [15:0] frame [{FRAME_WORDS}];", "",
-             f"  chroma_lb_model #(.CORNER(\"{corner}\"), {overrides}) dut (",
-             "    .clk, .en, .we, .addr, .d, .q, .pd, .wake_cycles, .ready, .rst_n);", "",
-             f"  always #{generate.PERIOD / 2:g} clk = !clk;", "",
+    lines = [*testbench_head("model_frames_bench", parameters_pj, corner, [f"  logic [15:0] frame [{FRAME_WORDS}];"]),
              "  task automatic write_frame();",
              f"    for (int index = 0; index < {FRAME_WORDS}; index++) begin",
              "      @(negedge clk);", "      {en, we, addr, d} = {1'b1, 1'b1, 4'(index), frame[index]};", "    end",
@@ -313,13 +322,7 @@ def frames_energy(folder, parameters_pj, corner, frames_folder=ROOT / "tests/cas
     frames = sorted(Path(frames_folder).glob("*.hex"))
     if not frames:
         raise BenchError(f"no frames in {frames_folder}")
-    bench = folder / "model_frames_bench.sv"
-    bench.write_text(frames_testbench(parameters_pj, corner, frames))
-    program = folder / "model_frames_bench.vvp"
-    sources = [str(ROOT / "model/chroma_lb_model.sv"), str(ROOT / "rtl/bit_statistics.sv"), str(bench)]
-    run(["iverilog", *icarus.sequencer_arguments(), "-I", str(ROOT / "model"), "-s", "model_frames_bench", "-o", str(program), *sources],
-        folder / "frames_compile.log", ICARUS_MINUTES, folder)
-    text = run(["vvp", "-n", str(program)], folder / "frames_run.log", ICARUS_MINUTES, folder)
+    text = run_testbench(folder, frames_testbench(parameters_pj, corner, frames), "model_frames_bench", "model_frames_bench", "frames")
     values = read_printed(text, ["frame_words", "frames_pj", "violations"])
     if values["violations"]:
         raise BenchError("the model flagged a timing violation in the frames run, see frames_run.log")
@@ -338,13 +341,7 @@ def stream_words(path, row=STREAM_ROW):
 def stream_testbench(parameters_pj, corner, words):
     """An Icarus testbench that writes the words to consecutive addresses, reads them back in
     order and prints the model's mean read energy over those reads."""
-    overrides = ", ".join(f".{name.upper()}({value:.6f})" for name, value in parameters_pj.items())
-    lines = ["`timescale 1ns/1ps", "module model_stream_bench;", "",
-             "  logic clk = 0, en = 0, we = 0, pd = 0;", "  logic rst_n;", "  logic [3:0] addr = 0;", "  logic [15:0] d = 0;",
-             "  logic [2:0] wake_cycles = 3'd1;", "  logic [15:0] q;", "  logic ready;", "  real total = 0;", "",
-             f"  chroma_lb_model #(.CORNER(\"{corner}\"), {overrides}) dut (",
-             "    .clk, .en, .we, .addr, .d, .q, .pd, .wake_cycles, .ready, .rst_n);", "",
-             f"  always #{generate.PERIOD / 2:g} clk = !clk;", "",
+    lines = [*testbench_head("model_stream_bench", parameters_pj, corner, ["  real total = 0;"]),
              "  task automatic access(input logic write, input logic [3:0] address, input logic [15:0] data);",
              "    {en, we, addr, d} = {1'b1, write, address, data};", "    @(posedge clk);", "    #3;", "  endtask", "",
              "  initial begin", "    #1 rst_n = 0;", "    #1 rst_n = 1;", "    wait (ready);", "    @(negedge clk);"]
@@ -358,13 +355,7 @@ def stream_testbench(parameters_pj, corner, words):
 
 
 def stream_energy(folder, parameters_pj, corner, words, name):
-    bench = folder / f"model_stream_{name}.sv"
-    bench.write_text(stream_testbench(parameters_pj, corner, words))
-    program = folder / f"model_stream_{name}.vvp"
-    sources = [str(ROOT / "model/chroma_lb_model.sv"), str(ROOT / "rtl/bit_statistics.sv"), str(bench)]
-    run(["iverilog", *icarus.sequencer_arguments(), "-I", str(ROOT / "model"), "-s", "model_stream_bench", "-o", str(program), *sources],
-        folder / f"stream_{name}_compile.log", ICARUS_MINUTES, folder)
-    text = run(["vvp", "-n", str(program)], folder / f"stream_{name}_run.log", ICARUS_MINUTES, folder)
+    text = run_testbench(folder, stream_testbench(parameters_pj, corner, words), "model_stream_bench", f"model_stream_{name}", f"stream_{name}")
     values = read_printed(text, ["stream_pj", "violations"])
     if values["violations"] or "stream_wrong = 1" in text:
         raise BenchError(f"the model flagged a timing violation or read a word wrong, see stream_{name}_run.log")
@@ -397,13 +388,7 @@ def simulate(folder, name, deck, names):
 
 
 def model_energies(folder, parameters_pj, corner):
-    bench = folder / "model_energy_bench.sv"
-    bench.write_text(model_testbench(parameters_pj, corner))
-    program = folder / "model_energy_bench.vvp"
-    sources = [str(ROOT / "model/chroma_lb_model.sv"), str(ROOT / "rtl/bit_statistics.sv"), str(bench)]
-    run(["iverilog", *icarus.sequencer_arguments(), "-I", str(ROOT / "model"), "-s", "model_energy_bench", "-o", str(program), *sources],
-        folder / "model_compile.log", ICARUS_MINUTES, folder)
-    text = run(["vvp", "-n", str(program)], folder / "model_run.log", ICARUS_MINUTES, folder)
+    text = run_testbench(folder, model_testbench(parameters_pj, corner), "model_energy_bench", "model_energy_bench", "model")
     _, measured = compared_cycles()
     values = read_printed(text, [f"read{index}_pj" for index, _ in measured] + ["violations"])
     if values["violations"] or "_wrong = 1" in text:
