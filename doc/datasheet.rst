@@ -356,10 +356,10 @@ Read energy
 
 .. image:: read_energy.png
 
-A read of a word with k non-probable bits took the energy below at tt, in the energy bench on the
-extracted column, each the middle one of three reads of the same word. The slope over k was
-0.105 pJ a bit. A clock cycle with en low between such cycles took 0.065 pJ, and a write of the
-checkerboard or its complement 3.05 pJ.
+A read of a word with k non-probable bits took the energy below at tt, in the energy bench of the CI
+run of commit ff0409f on the extracted column, each the middle one of three reads of the same word.
+The slope over k was 0.105 pJ a bit. A clock cycle with en low between such cycles took 0.065 pJ,
+and a write of the checkerboard or its complement 3.05 pJ.
 
 .. list-table::
    :header-rows: 1
@@ -380,8 +380,9 @@ checkerboard or its complement 3.05 pJ.
 
 The line in the plot is the model's FIXED_PJ + BIT_PJ k, from the block run of the same CI run.
 
-The model bench measured the energy of each block in one read at tt, with the header left out and
-every block on a supply of its own, for a steady read of 0x0F8F, which has nine non-probable bits.
+The model bench of the same run measured the energy of each block in one read at tt, on the
+extracted column, with the header left out and every block on a supply of its own, for a steady read
+of 0x0F8F, which has nine non-probable bits.
 
 .. list-table::
    :header-rows: 1
