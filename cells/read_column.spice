@@ -1,4 +1,4 @@
-.subckt read_column wbl wblb wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 pchb sn vdd vddp vss
+.subckt read_column wbl wblb wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 pchb hold sn vdd vddp vss
 
 * cells
 * Storage nodes are named at this level so that a bench reaches them by one name in the schematic
@@ -21,6 +21,6 @@ xcell14 wbl wblb wwl14 rwl14 rbl xcell14_q xcell14_qb vdd vss bitcell
 xcell15 wbl wblb wwl15 rwl15 rbl xcell15_q xcell15_qb vdd vss bitcell
 
 * rbl periphery
-xprecharge pchb rbl sn vddp vss precharge
+xprecharge pchb hold rbl sn vddp vss precharge
 xsense rbl sn vddp vss sense
 .ends

@@ -170,6 +170,7 @@ proc draw_periphery {devices} {
     place [dict get $devices precharge] precharge 0.655 -3.61
     place [dict get $devices keeper] keeper_long 1.345 -3.61
     place [dict get $devices pass_p] keeper_gate 2.035 -3.61
+    place [dict get $devices pass] hold 0.62 -0.71
 
     # vddp well and its tap
     rectangle nwell 0 -4.13 $right -1.26
@@ -232,6 +233,19 @@ proc draw_periphery {devices} {
     rectangle li 0.57 -4.695 0.74 -4.06
     square mcon 0.655 -4.61 0.17
     rectangle metal1 0 -4.75 $right -4.47
+
+    # hold device, from rbl at the sense gate contact to vss
+    rectangle li 0.315 -0.94 0.485 -0.125
+    square mcon 0.4 -0.21 0.17
+    rectangle li 0.755 -1.33 0.925 -0.48
+    rectangle li 0.755 -1.33 1.335 -1.16
+
+    # hold; its rail stops short of both sides because neighbouring columns can take different nets
+    rectangle poly 0.545 -1.56 0.695 -0.37
+    poly_contact 0.62 -1.725 vertical
+    rectangle li 0.455 -1.81 0.785 -1.64
+    square mcon 0.62 -1.725 0.17
+    rectangle metal1 0.07 -1.865 [expr {$right - 0.07}] -1.585
 }
 
 proc port_label {name index layer x y} {
@@ -262,10 +276,11 @@ proc draw_column {} {
         port_label rwl$row [expr {19 + $row}] metal1 0.2 [expr {$bottom + 0.275}]
     }
     port_label pchb 35 metal1 0.2 -4.61
-    port_label sn 36 metal2 $sn_track -4.7
-    port_label vdd 37 metal2 $vdd_track $top
-    port_label vddp 38 metal1 0.2 -3.105
-    port_label vss 39 metal1 0.2 -0.21
+    port_label hold 36 metal1 0.2 -1.725
+    port_label sn 37 metal2 $sn_track -4.7
+    port_label vdd 38 metal2 $vdd_track $top
+    port_label vddp 39 metal1 0.2 -3.105
+    port_label vss 40 metal1 0.2 -0.21
 }
 
 set devices [dict create \
