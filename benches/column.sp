@@ -67,10 +67,10 @@ xother_gate_b_n 0 data_gate_b 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=15 ad=
 
 * wiring of the fifteen other columns
 * rwl0, wwl0 and pchb get 15 times one column's wiring as extracted from the drawn column
-* (0.7076, 0.8679 and 0.6246 fF in build/extracted/read_column.spice).
+* (0.7076, 0.8679 and 0.6243 fF in build/extracted/read_column.spice).
 cwire_rwl rwl0 0 10.614f
 cwire_wwl wwl0 0 13.018f
-cwire_pchb pchb 0 9.370f
+cwire_pchb pchb 0 9.365f
 
 * periphery wire estimates
 * sample gets none, as in the top netlist, because a lighter sample rises earlier and leaves

@@ -103,6 +103,35 @@ class Failures(unittest.TestCase):
             column.figures(data)
 
 
+def spice_lines(path):
+    """Lines of a SPICE file with continuation lines joined."""
+    joined = []
+    with open(path, encoding="utf-8") as handle:
+        for line in handle.read().splitlines():
+            if line.startswith("+") and joined:
+                joined[-1] += " " + line[1:]
+            else:
+                joined.append(line)
+    return joined
+
+
+class HoldTie(unittest.TestCase):
+    # the bench's column is never truncated, so its rbl hold device must stay off
+
+    def test_bench_ties_hold_to_vss(self):
+        header = next(line for line in spice_lines(os.path.join(ROOT, "cells", "read_column.spice"))
+                      if line.startswith(".subckt read_column "))
+        ports = header.split()[2:]
+        self.assertEqual(ports[ports.index("pchb") + 1], "hold")
+        instance = next(line for line in spice_lines(os.path.join(ROOT, "benches", "column.sp"))
+                        if line.startswith("xcolumn "))
+        nodes = instance.split()[1:-1]
+        self.assertEqual(len(nodes), len(ports))
+        self.assertEqual(nodes[ports.index("hold")], "0")
+        self.assertEqual(nodes[ports.index("pchb")], "pchb")
+        self.assertEqual(nodes[ports.index("vss")], "0")
+
+
 class BadInput(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.mkdtemp(prefix="column_")
