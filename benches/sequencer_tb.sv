@@ -12,6 +12,7 @@ module sequencer_tb;
   logic [3:0]  addr = 0;
   logic [15:0] d = 0;
   logic [2:0]  wake_cycles = 3'd3;
+  logic        code = 0, truncate = 0;
   logic [15:0] q;
   logic        ready;
 

@@ -1,7 +1,7 @@
 // No figure can be negative, so -1 marks one that was not characterised at its corner.
 localparam real NOT_CHARACTERISED = -1.0;
 
-function automatic real corner_figure(input logic [127:0] corner, input logic [127:0] figure);
+function automatic real corner_figure(input logic [127:0] corner, input logic [255:0] figure);
   // clk to q, worst bit, rw bench with the extracted column
   if (corner == "tt"          && figure == "ACCESS_NS")  return 1.631;
   if (corner == "ss_1v62_m40" && figure == "ACCESS_NS")  return 2.443;
@@ -29,25 +29,40 @@ function automatic real corner_figure(input logic [127:0] corner, input logic [1
   if (corner == "tt"          && figure == "OUTPUT_PJ")  return 0.0317;
   if (corner == "tt"          && figure == "GROUP_PJ")   return 0.0924;
   if (corner == "tt"          && figure == "IDLE_PJ")    return 0.0654;
+
+  // The macro's mode circuits are not yet in the block run, so these two are the
+  // architecture's estimates: 0.12 pJ of decoding a byte read with MSB 0, and a truncated
+  // fixed part 0.05 pJ below FIXED_PJ.
+  if (corner == "tt"          && figure == "DECODE_PJ")  return 0.12;
+  if (corner == "tt"          && figure == "FIXED_TRUNCATED_PJ") return 0.5214;
+
   if (corner == "ss_1v62_m40" && figure == "FIXED_PJ")   return NOT_CHARACTERISED;
   if (corner == "ss_1v62_m40" && figure == "BIT_PJ")     return NOT_CHARACTERISED;
   if (corner == "ss_1v62_m40" && figure == "OUTPUT_PJ")  return NOT_CHARACTERISED;
   if (corner == "ss_1v62_m40" && figure == "GROUP_PJ")   return NOT_CHARACTERISED;
   if (corner == "ss_1v62_m40" && figure == "IDLE_PJ")    return NOT_CHARACTERISED;
+  if (corner == "ss_1v62_m40" && figure == "DECODE_PJ")  return NOT_CHARACTERISED;
+  if (corner == "ss_1v62_m40" && figure == "FIXED_TRUNCATED_PJ") return NOT_CHARACTERISED;
   if (corner == "ff_1v98_125" && figure == "FIXED_PJ")   return NOT_CHARACTERISED;
   if (corner == "ff_1v98_125" && figure == "BIT_PJ")     return NOT_CHARACTERISED;
   if (corner == "ff_1v98_125" && figure == "OUTPUT_PJ")  return NOT_CHARACTERISED;
   if (corner == "ff_1v98_125" && figure == "GROUP_PJ")   return NOT_CHARACTERISED;
   if (corner == "ff_1v98_125" && figure == "IDLE_PJ")    return NOT_CHARACTERISED;
+  if (corner == "ff_1v98_125" && figure == "DECODE_PJ")  return NOT_CHARACTERISED;
+  if (corner == "ff_1v98_125" && figure == "FIXED_TRUNCATED_PJ") return NOT_CHARACTERISED;
   if (corner == "sf_1v62_m40" && figure == "FIXED_PJ")   return NOT_CHARACTERISED;
   if (corner == "sf_1v62_m40" && figure == "BIT_PJ")     return NOT_CHARACTERISED;
   if (corner == "sf_1v62_m40" && figure == "OUTPUT_PJ")  return NOT_CHARACTERISED;
   if (corner == "sf_1v62_m40" && figure == "GROUP_PJ")   return NOT_CHARACTERISED;
   if (corner == "sf_1v62_m40" && figure == "IDLE_PJ")    return NOT_CHARACTERISED;
+  if (corner == "sf_1v62_m40" && figure == "DECODE_PJ")  return NOT_CHARACTERISED;
+  if (corner == "sf_1v62_m40" && figure == "FIXED_TRUNCATED_PJ") return NOT_CHARACTERISED;
   if (corner == "fs_1v98_125" && figure == "FIXED_PJ")   return NOT_CHARACTERISED;
   if (corner == "fs_1v98_125" && figure == "BIT_PJ")     return NOT_CHARACTERISED;
   if (corner == "fs_1v98_125" && figure == "OUTPUT_PJ")  return NOT_CHARACTERISED;
   if (corner == "fs_1v98_125" && figure == "GROUP_PJ")   return NOT_CHARACTERISED;
   if (corner == "fs_1v98_125" && figure == "IDLE_PJ")    return NOT_CHARACTERISED;
+  if (corner == "fs_1v98_125" && figure == "DECODE_PJ")  return NOT_CHARACTERISED;
+  if (corner == "fs_1v98_125" && figure == "FIXED_TRUNCATED_PJ") return NOT_CHARACTERISED;
   return NOT_CHARACTERISED;
 endfunction

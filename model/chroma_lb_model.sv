@@ -3,6 +3,7 @@
 module chroma_lb_model #(
   parameter CORNER = "tt",
   parameter logic [15:0] PROBABLE_WORD = 16'h8080,
+  parameter logic [15:0] TRUNCATED_BITS = 16'h0307,
 
   // timing
   parameter real ACCESS_NS = corner_figure(CORNER, "ACCESS_NS"),
@@ -15,7 +16,9 @@ module chroma_lb_model #(
   parameter real BIT_PJ    = corner_figure(CORNER, "BIT_PJ"),
   parameter real OUTPUT_PJ = corner_figure(CORNER, "OUTPUT_PJ"),
   parameter real GROUP_PJ  = corner_figure(CORNER, "GROUP_PJ"),
-  parameter real IDLE_PJ   = corner_figure(CORNER, "IDLE_PJ")
+  parameter real IDLE_PJ   = corner_figure(CORNER, "IDLE_PJ"),
+  parameter real DECODE_PJ = corner_figure(CORNER, "DECODE_PJ"),
+  parameter real FIXED_TRUNCATED_PJ = corner_figure(CORNER, "FIXED_TRUNCATED_PJ")
 ) (
   input  logic        clk,
   input  logic        en,
@@ -25,6 +28,8 @@ module chroma_lb_model #(
   output logic [15:0] q,
   input  logic        pd,
   input  logic [2:0]  wake_cycles,
+  input  logic        code,
+  input  logic        truncate,
   output logic        ready,
   input  logic        rst_n
 );
@@ -32,7 +37,9 @@ module chroma_lb_model #(
   `include "chroma_lb_corners.svh"
 
   localparam bit ENERGY_CHARACTERISED = FIXED_PJ >= 0 && BIT_PJ >= 0 && OUTPUT_PJ >= 0 && GROUP_PJ >= 0 && IDLE_PJ >= 0;
-  localparam int EN = 0, WE = 1, ADDRESS = 2, DATA = 3, POWER_DOWN = 4, INPUTS = 5;
+  localparam bit DECODE_CHARACTERISED = DECODE_PJ >= 0;
+  localparam bit TRUNCATED_CHARACTERISED = FIXED_TRUNCATED_PJ >= 0;
+  localparam int EN = 0, WE = 1, ADDRESS = 2, DATA = 3, POWER_DOWN = 4, INPUTS = 5, CODE = 5, TRUNCATE = 6;
 
   typedef struct packed {
     int          launch;
@@ -52,6 +59,7 @@ module chroma_lb_model #(
   bit [INPUTS-1:0] moved;
 
   real         edge_at = -1.0e9;
+  real         falling_at = -1.0e9;
   logic        edge_en, edge_we, edge_pd, edge_ready;
   logic [3:0]  edge_address;
   int          edge_launch;
@@ -61,6 +69,13 @@ module chroma_lb_model #(
   int          changed_groups;
   int          accesses;
   int          group_changes;
+
+  // modes
+  int  quiet_edges;
+  bit  spoil_next;
+  logic [15:0] truncated;
+  logic [15:0] stored_word;
+  logic [15:0] read_word;
 
   int  reads;
   real read_energy_pj;
@@ -74,13 +89,25 @@ module chroma_lb_model #(
   logic [31:0]       words;
   logic [15:0][31:0] ones;
   logic [15:0][31:0] toggles;
+  logic [15:0][31:0] stored_toggles;
 
   wake_sequencer sequencer (
     .clk, .rst_n, .pd, .wake_cycles, .ready, .clamp(), .header_enable()
   );
 
+  // The ones are counted on the words as stored, which set the discharged columns, and the
+  // toggles on the words as they will be read, which set the q bits that change.
+  assign truncated = {16{truncate}} & TRUNCATED_BITS;
+  assign stored_word = coded(d) & ~truncated;
+  assign read_word = d & ~truncated;
+
   bit_statistics #(.WIDTH(16), .COUNT_WIDTH(32)) statistics (
-    .clk, .rst_n, .valid(rst_n && en && we && !pd && ready), .word(d), .words, .ones, .toggles
+    .clk, .rst_n, .valid(rst_n && en && we && !pd && ready), .word(stored_word), .words, .ones,
+    .toggles(stored_toggles)
+  );
+
+  bit_statistics #(.WIDTH(16), .COUNT_WIDTH(32)) output_statistics (
+    .clk, .rst_n, .valid(rst_n && en && we && !pd && ready), .word(read_word), .words(), .ones(), .toggles
   );
 
   initial begin
@@ -100,6 +127,7 @@ module chroma_lb_model #(
   // rising edge
   always @(posedge clk) begin
     edge_at = $realtime;
+    if (en === 1'b0 && quiet_edges < 2) quiet_edges++;
     {edge_en, edge_we, edge_pd, edge_ready, edge_address} = {en, we, pd, ready, addr};
     edge_launch = 0;
     checked[EN] = rst_n;
@@ -113,23 +141,32 @@ module chroma_lb_model #(
     else if (pd) power_down();
     else if (en && ready) begin
       count_groups(addr);
-      if (we) memory[addr] = d;
+      if (we) write(addr);
       else read(addr);
     end
     else if (ready) idle();
 
     for (int index = 0; index < INPUTS; index++)
       if (checked[index] && $realtime - moved_at[index] < SETUP_NS) flag(index, "setup");
+    if (spoil_next) spoil();
+    spoil_next = 0;
   end
+
+  always @(negedge clk) falling_at = $realtime;
 
   always @(negedge rst_n) reset();
 
   // input changes
-  always @(en)   input_moved(EN);
+  always @(en) begin
+    input_moved(EN);
+    if (en !== 1'b0) quiet_edges = 0;
+  end
   always @(we)   input_moved(WE);
   always @(addr) input_moved(ADDRESS);
   always @(d)    input_moved(DATA);
   always @(pd)   input_moved(POWER_DOWN);
+  always @(code) mode_moved(CODE);
+  always @(truncate) mode_moved(TRUNCATE);
 
   task automatic input_moved(input int index);
     moved_at[index] = $realtime;
@@ -142,6 +179,8 @@ module chroma_lb_model #(
       WE:       return "we";
       ADDRESS:  return "addr";
       DATA:     return "d";
+      CODE:     return "code";
+      TRUNCATE: return "truncate";
       default:  return "pd";
     endcase
   endfunction
@@ -151,6 +190,40 @@ module chroma_lb_model #(
     moved[index] = 1;
     $display("%s: %0s violation on %0s at %.3f ns", path, kind, input_name(index), $realtime);
     spoil();
+  endtask
+
+  // mode change
+  // code and truncate may change only once en has been low for a whole cycle, taken here as
+  // en low now and at the last two rising edges. A change that breaks the rule spoils the
+  // access of the last edge while clk is still high, and the access of the next edge.
+  task automatic mode_moved(input int index);
+    if (index == TRUNCATE && truncate === 1'b1) begin
+      q = q & ~TRUNCATED_BITS;
+      q_settled = q_settled & ~TRUNCATED_BITS;
+    end
+    if (rst_n && !(en === 1'b0 && quiet_edges >= 2)) begin
+      violations++;
+      $display("%s: mode change violation on %0s at %.3f ns", path, input_name(index), $realtime);
+      moved = '0;
+      if (falling_at < edge_at) begin
+        spoil();
+        if (edge_ready && edge_en && !edge_pd && !edge_we) q = 'x;
+      end
+      spoil_next = 1;
+    end
+  endtask
+
+  // coding
+  // In a byte whose MSB is 0 the other seven bits are inverted, on writing and again on
+  // reading, so the one function codes and decodes.
+  function automatic logic [15:0] coded(input logic [15:0] word);
+    return word ^ {1'b0, {7{code & ~word[15]}}, 1'b0, {7{code & ~word[7]}}};
+  endfunction
+
+  // write
+  // Truncated columns are not written and keep what they hold.
+  task automatic write(input logic [3:0] address);
+    memory[address] = (coded(d) & ~truncated) | (memory[address] & truncated);
   endtask
 
   // spoiled access
@@ -193,22 +266,34 @@ module chroma_lb_model #(
   endtask
 
   // read
-  // Unknown bits count as discharging and as changing q, the worst case. At a corner
-  // without energy figures every energy is NaN, so that no sum can pass for a number.
+  // Unknown bits count as discharging and as changing q, the worst case. Truncated bits
+  // neither discharge nor change q. At a corner or in a mode without energy figures every
+  // energy is NaN, so that no sum can pass for a number.
   task automatic read(input logic [3:0] address);
-    logic [15:0] word;
-    word = memory[address];
+    logic [15:0] stored, word, counted;
+    logic [1:0]  signs;
+    stored = memory[address];
+    signs = {stored[15], stored[7]};
+    word = coded(stored) & ~truncated;
+    counted = ~TRUNCATED_BITS | ~{16{truncate}};
     reads++;
-    if (ENERGY_CHARACTERISED)
-      read_energy_pj = FIXED_PJ
-                     + BIT_PJ * $countbits(word ^ PROBABLE_WORD, 1'b1, 1'bx)
-                     + OUTPUT_PJ * $countbits(word ^ q_settled, 1'b1, 1'bx)
-                     + GROUP_PJ * changed_groups;
+    if (mode_characterised())
+      read_energy_pj = (truncate ? FIXED_TRUNCATED_PJ : FIXED_PJ)
+                     + BIT_PJ * $countbits((stored ^ PROBABLE_WORD) & counted, 1'b1, 1'bx)
+                     + OUTPUT_PJ * $countbits((word ^ q_settled) & counted, 1'b1, 1'bx)
+                     + GROUP_PJ * changed_groups
+                     + (code ? DECODE_PJ * $countbits(~signs, 1'b1, 1'bx) : 0.0);
     else
       read_energy_pj = not_a_number;
     read_energy_total_pj += read_energy_pj;
     launch(word);
   endtask
+
+  function automatic bit mode_characterised();
+    // Icarus misreads $isunknown of a concatenation, so each pin is tested alone.
+    return ENERGY_CHARACTERISED && !$isunknown(code) && !$isunknown(truncate)
+        && (!code || DECODE_CHARACTERISED) && (!truncate || TRUNCATED_CHARACTERISED);
+  endfunction
 
   // idle cycle
   // An awake cycle with en low clocks the input latches and the sequencer's pd flop.
@@ -225,7 +310,7 @@ module chroma_lb_model #(
   endtask
 
   always @(landing)
-    if (landing.launch > dropped) q = landing.launch == spoiled ? 'x : landing.word;
+    if (landing.launch > dropped) q = landing.launch == spoiled ? 'x : landing.word & ~truncated;
 
   // predecoder groups
   task automatic count_groups(input logic [3:0] address);
@@ -236,17 +321,20 @@ module chroma_lb_model #(
     address_known = 1;
   endtask
 
-  // expected read energy from the written words
+  // expected read energy from the written words, in the mode in force
   function automatic real expected_read_energy_pj();
-    real non_probable, toggling;
-    if (!ENERGY_CHARACTERISED || $isunknown(words) || words < 2 || accesses == 0) return not_a_number;
+    real non_probable, toggling, decoded;
+    if (!mode_characterised() || $isunknown(words) || words < 2 || accesses == 0) return not_a_number;
     non_probable = 0;
     toggling = 0;
     for (int bit_index = 0; bit_index < 16; bit_index++) begin
+      if (truncate && TRUNCATED_BITS[bit_index]) continue;
       non_probable += real'(PROBABLE_WORD[bit_index] ? words - ones[bit_index] : ones[bit_index]) / words;
       toggling += real'(toggles[bit_index]) / (words - 1);
     end
-    return FIXED_PJ + BIT_PJ * non_probable + OUTPUT_PJ * toggling + GROUP_PJ * real'(group_changes) / accesses;
+    decoded = real'(2 * words - ones[15] - ones[7]) / words;
+    return (truncate ? FIXED_TRUNCATED_PJ : FIXED_PJ) + BIT_PJ * non_probable + OUTPUT_PJ * toggling
+         + GROUP_PJ * real'(group_changes) / accesses + (code ? DECODE_PJ * decoded : 0.0);
   endfunction
 
 endmodule

@@ -6,15 +6,16 @@ module model_timing_tb;
   logic [3:0]  addr = 0;
   logic [15:0] d = 0;
   logic [2:0]  wake_cycles = 3'd1;
+  logic        code = 0, truncate = 0;
   logic [15:0] typical_q, slow_q;
   logic        typical_ready, slow_ready;
   real         read_at, typical_moved_at, slow_moved_at;
   int          typical_moves, slow_moves;
 
   chroma_lb_model #(.CORNER("tt")) typical (
-    .clk, .en, .we, .addr, .d, .q(typical_q), .pd, .wake_cycles, .ready(typical_ready), .rst_n);
+    .clk, .en, .we, .addr, .d, .q(typical_q), .pd, .wake_cycles, .code, .truncate, .ready(typical_ready), .rst_n);
   chroma_lb_model #(.CORNER("ss_1v62_m40")) slow (
-    .clk, .en, .we, .addr, .d, .q(slow_q), .pd, .wake_cycles, .ready(slow_ready), .rst_n);
+    .clk, .en, .we, .addr, .d, .q(slow_q), .pd, .wake_cycles, .code, .truncate, .ready(slow_ready), .rst_n);
 
   always #5 clk = !clk;
   initial #100000 $fatal(1, "model_timing_tb ran past 100 us");
@@ -73,6 +74,7 @@ module model_window_tb;
   logic [3:0]  addr = 0;
   logic [15:0] d = 0;
   logic [2:0]  wake_cycles = 3'd1;
+  logic        code = 0, truncate = 0;
   logic [15:0] q;
   logic        ready;
   int          flagged_before;
@@ -136,6 +138,7 @@ module model_power_down_tb;
   logic [3:0]  addr = 0;
   logic [15:0] d = 0;
   logic [2:0]  wake_cycles = 3'd3;
+  logic        code = 0, truncate = 0;
   logic [15:0] q;
   logic        ready;
 
@@ -199,6 +202,7 @@ module model_energy_tb;
   logic [3:0]  addr = 0;
   logic [15:0] d = 0;
   logic [2:0]  wake_cycles = 3'd1;
+  logic        code = 0, truncate = 0;
   logic [15:0] q, slow_q;
   logic        ready, slow_ready;
   int          read_index;
@@ -206,7 +210,7 @@ module model_energy_tb;
   chroma_lb_model #(.CORNER("tt"), .FIXED_PJ(0.5), .BIT_PJ(0.125), .OUTPUT_PJ(0.03125), .GROUP_PJ(0.25),
                     .IDLE_PJ(0.0625)) dut (.*);
   chroma_lb_model #(.CORNER("ss_1v62_m40")) slow (
-    .clk, .en, .we, .addr, .d, .q(slow_q), .pd, .wake_cycles, .ready(slow_ready), .rst_n);
+    .clk, .en, .we, .addr, .d, .q(slow_q), .pd, .wake_cycles, .code, .truncate, .ready(slow_ready), .rst_n);
 
   always #5 clk = !clk;
   initial #100000 $fatal(1, "model_energy_tb ran past 100 us");
@@ -257,6 +261,7 @@ module model_expected_tb;
   logic [3:0]  addr = 0;
   logic [15:0] d = 0;
   logic [2:0]  wake_cycles = 3'd1;
+  logic        code = 0, truncate = 0;
   logic [15:0] q;
   logic        ready;
 
@@ -284,6 +289,192 @@ module model_expected_tb;
     access(0, 0, 0, 16'h0);
     $display("words = %0d", dut.words);
     $display("expected_pj = %.9f", dut.expected_read_energy_pj());
+    $display("violations = %0d", dut.violations);
+    $finish;
+  end
+
+endmodule
+
+
+module model_code_tb;
+
+  logic        clk = 0, en = 0, we = 0, pd = 0, rst_n;
+  logic [3:0]  addr = 0;
+  logic [15:0] d = 0;
+  logic [2:0]  wake_cycles = 3'd1;
+  logic        code = 1, truncate = 0;
+  logic [15:0] q;
+  logic        ready;
+  int          read_index;
+
+  chroma_lb_model #(.CORNER("tt"), .FIXED_PJ(0.5), .BIT_PJ(0.125), .OUTPUT_PJ(0.03125), .GROUP_PJ(0.25),
+                    .IDLE_PJ(0.0625), .DECODE_PJ(0.0078125), .FIXED_TRUNCATED_PJ(0.375)) dut (.*);
+
+  always #5 clk = !clk;
+  initial #100000 $fatal(1, "model_code_tb ran past 100 us");
+
+  task automatic access(input logic enable, input logic write, input logic [3:0] address, input logic [15:0] data);
+    @(negedge clk);
+    {en, we, addr, d} = {enable, write, address, data};
+  endtask
+
+  task automatic read(input logic [3:0] address);
+    access(1, 0, address, 16'h0);
+    access(0, 0, address, 16'h0);
+    read_index++;
+    $display("read%0d_q = %h", read_index, q);
+    $display("read%0d_pj = %.9f", read_index, dut.read_energy_pj);
+  endtask
+
+  initial begin
+    #1 rst_n = 0;
+    #20 rst_n = 1;
+    wait (ready);
+    access(1, 1, 3, 16'h7D86);
+    access(1, 1, 4, 16'h8479);
+    access(1, 1, 5, 16'h7F7F);
+    access(1, 1, 7, 16'hFFFF);
+    access(0, 0, 7, 16'h0);
+    for (int address = 3; address < 8; address++)
+      if (address != 6) $display("stored%0d = %h", address, dut.memory[address]);
+
+    read(3);
+    read(4);
+    read(5);
+
+    // truncation, once en has been low for two edges
+    access(0, 0, 5, 16'h0);
+    @(negedge clk) truncate = 1;
+    #0.01 $display("truncated_q = %h", q);
+    access(1, 1, 7, 16'h7D7D);
+    access(0, 0, 7, 16'h0);
+    $display("stored7_truncated = %h", dut.memory[7]);
+    read(7);
+    read(5);
+    $display("violations = %0d", dut.violations);
+    $finish;
+  end
+
+endmodule
+
+
+module model_mode_expected_tb;
+
+  logic        clk = 0, en = 0, we = 0, pd = 0, rst_n;
+  logic [3:0]  addr = 0;
+  logic [15:0] d = 0;
+  logic [2:0]  wake_cycles = 3'd1;
+  logic        low = 0, high = 1;
+  logic [15:0] plain_q, coded_q, truncated_q;
+  logic        plain_ready, coded_ready, truncated_ready;
+
+  chroma_lb_model #(.CORNER("tt"), .FIXED_PJ(0.5), .BIT_PJ(0.125), .OUTPUT_PJ(0.03125), .GROUP_PJ(0.25),
+                    .DECODE_PJ(0.0078125), .FIXED_TRUNCATED_PJ(0.375)) plain (
+    .clk, .en, .we, .addr, .d, .q(plain_q), .pd, .wake_cycles, .code(low), .truncate(low), .ready(plain_ready), .rst_n);
+  chroma_lb_model #(.CORNER("tt"), .FIXED_PJ(0.5), .BIT_PJ(0.125), .OUTPUT_PJ(0.03125), .GROUP_PJ(0.25),
+                    .DECODE_PJ(0.0078125), .FIXED_TRUNCATED_PJ(0.375)) coded (
+    .clk, .en, .we, .addr, .d, .q(coded_q), .pd, .wake_cycles, .code(high), .truncate(low), .ready(coded_ready), .rst_n);
+  chroma_lb_model #(.CORNER("tt"), .FIXED_PJ(0.5), .BIT_PJ(0.125), .OUTPUT_PJ(0.03125), .GROUP_PJ(0.25),
+                    .DECODE_PJ(0.0078125), .FIXED_TRUNCATED_PJ(0.375)) truncated (
+    .clk, .en, .we, .addr, .d, .q(truncated_q), .pd, .wake_cycles, .code(high), .truncate(high), .ready(truncated_ready), .rst_n);
+
+  always #5 clk = !clk;
+  initial #100000 $fatal(1, "model_mode_expected_tb ran past 100 us");
+
+  task automatic access(input logic enable, input logic write, input logic [3:0] address, input logic [15:0] data);
+    @(negedge clk);
+    {en, we, addr, d} = {enable, write, address, data};
+  endtask
+
+  initial begin
+    #1 rst_n = 0;
+    #20 rst_n = 1;
+    wait (plain_ready && coded_ready && truncated_ready);
+    access(1, 1, 0, 16'h8080);
+    access(1, 1, 1, 16'h0081);
+    access(1, 1, 5, 16'h8001);
+    access(1, 1, 15, 16'h7F7F);
+    access(0, 0, 0, 16'h0);
+    $display("plain_pj = %.9f", plain.expected_read_energy_pj());
+    $display("coded_pj = %.9f", coded.expected_read_energy_pj());
+    $display("truncated_pj = %.9f", truncated.expected_read_energy_pj());
+    $display("violations = %0d", plain.violations + coded.violations + truncated.violations);
+    $finish;
+  end
+
+endmodule
+
+
+module model_mode_rule_tb;
+
+  logic        clk = 0, en = 0, we = 0, pd = 0, rst_n;
+  logic [3:0]  addr = 0;
+  logic [15:0] d = 0;
+  logic [2:0]  wake_cycles = 3'd1;
+  logic        code = 0, truncate = 0;
+  logic [15:0] q;
+  logic        ready;
+  int          flagged_before;
+
+  chroma_lb_model #(.CORNER("tt")) dut (.*);
+
+  always #5 clk = !clk;
+  initial #100000 $fatal(1, "model_mode_rule_tb ran past 100 us");
+
+  task automatic access(input logic enable, input logic write, input logic [3:0] address, input logic [15:0] data);
+    @(negedge clk);
+    {en, we, addr, d} = {enable, write, address, data};
+  endtask
+
+  task automatic report(input string name);
+    #0.01;
+    $display("%0s_violations = %0d", name, dut.violations - flagged_before);
+    flagged_before = dut.violations;
+  endtask
+
+  initial begin
+    #1 rst_n = 0;
+    #20 rst_n = 1;
+    wait (ready);
+    access(1, 1, 2, 16'h1234);
+    access(1, 1, 3, 16'h5678);
+    access(0, 0, 0, 16'h0);
+    access(0, 0, 0, 16'h0);
+    flagged_before = dut.violations;
+
+    // en low at the last two edges
+    @(negedge clk) code = 1;
+    report("quiet");
+    @(negedge clk) code = 0;
+    report("quiet_again");
+
+    // a read in flight, clk still high
+    access(1, 0, 2, 16'h0);
+    @(posedge clk) #1 code = 1;
+    report("during_read");
+    access(0, 0, 0, 16'h0);
+    $display("during_read_q = %h", q);
+
+    // en low at one edge only
+    @(negedge clk) code = 0;
+    report("one_edge");
+
+    // en high for the next access, which is spoiled
+    access(0, 0, 0, 16'h0);
+    access(0, 0, 0, 16'h0);
+    access(1, 0, 3, 16'h0);
+    #1 truncate = 1;
+    report("en_high");
+    access(0, 0, 0, 16'h0);
+    $display("en_high_q = %h", q);
+
+    // a read after a lawful change is whole again
+    access(0, 0, 0, 16'h0);
+    @(negedge clk) truncate = 0;
+    report("restored");
+    access(1, 0, 3, 16'h0);
+    access(0, 0, 0, 16'h0);
+    $display("restored_q = %h", q);
     $display("violations = %0d", dut.violations);
     $finish;
   end

@@ -189,6 +189,117 @@ class ExpectedEnergy(unittest.TestCase):
         self.assertEqual(self.figures["expected_one_pj"], "nan")
 
 
+# the figures that model_code_tb and model_mode_expected_tb add for the modes
+DECODE_PJ, FIXED_TRUNCATED_PJ = 0.0078125, 0.375
+
+
+def mode_energy(non_probable, changed_outputs, changed_groups, decoded_bytes, truncated=False):
+    fixed = FIXED_TRUNCATED_PJ if truncated else FIXED_PJ
+    return fixed + BIT_PJ * non_probable + OUTPUT_PJ * changed_outputs + GROUP_PJ * changed_groups + DECODE_PJ * decoded_bytes
+
+
+class Coding(unittest.TestCase):
+    # In code 1, 0x7D86, 0x8479, 0x7F7F and 0xFFFF are written to addresses 3, 4, 5 and 7 and
+    # 3, 4 and 5 are read. Then truncate rises, 0x7D7D is written to 7, and 7 and 5 are read.
+    # Counted by hand, as non-probable stored bits against 0x8080 (truncated bits left out), q
+    # bits changed, groups changed and bytes read with MSB 0:
+    #   3, stored 0x0286, q from 0 to 0x7D86:         4, 9, 1, 1
+    #   4, stored 0x8406, q 0x7D86 to 0x8479:         4, 14, 2, 1
+    #   5, stored 0x0000, q 0x8479 to 0x7F7F:         2, 9, 1, 2
+    #   7, stored 0x0307, q stays 0x7C78, truncated:  2, 0, 0, 2
+    #   5, stored 0x0000, q stays 0x7C78, truncated:  2, 0, 1, 2
+    HAND_COUNTS = ((4, 9, 1, 1, False), (4, 14, 2, 1, False), (2, 9, 1, 2, False), (2, 0, 0, 2, True), (2, 0, 1, 2, True))
+    READ_WORDS = ("7d86", "8479", "7f7f", "7c78", "7c78")
+
+    @classmethod
+    def setUpClass(cls):
+        cls.figures, cls.text = simulate("model_code_tb")
+
+    def test_stored_words(self):
+        # each byte with MSB 0 keeps its MSB and stores the other seven bits inverted
+        for address, word in ((3, "0286"), (4, "8406"), (5, "0000"), (7, "ffff")):
+            with self.subTest(address=address):
+                self.assertEqual(self.figures[f"stored{address}"], word)
+
+    def test_words_read_back(self):
+        for index, word in enumerate(self.READ_WORDS, 1):
+            with self.subTest(read=index):
+                self.assertEqual(self.figures[f"read{index}_q"], word)
+
+    def test_truncated_columns_keep_their_bits(self):
+        # 0x7D7D codes to 0x0202, and bits 9, 8, 2, 1 and 0 keep the 1s of 0xFFFF
+        self.assertEqual(self.figures["stored7_truncated"], "0307")
+
+    def test_truncate_clears_q(self):
+        self.assertEqual(self.figures["truncated_q"], "7c78")
+
+    def test_each_read(self):
+        for index, counts in enumerate(self.HAND_COUNTS, 1):
+            with self.subTest(read=index):
+                self.assertAlmostEqual(float(self.figures[f"read{index}_pj"]), mode_energy(*counts), delta=1e-9)
+
+    def test_no_violation(self):
+        self.assertEqual(self.figures["violations"], "0")
+
+
+class ModeExpectedEnergy(unittest.TestCase):
+    # The words of ExpectedEnergy written to three models, in code 0, code 1 and code 1 with
+    # truncation. Counted by hand:
+    #   code 1, stored 0x8080, 0x7F81, 0x807E, 0x0000: non-probable 0, 9, 7 and 2, bytes
+    #     with MSB 0 0, 1, 1 and 2, toggles of the words read as in code 0
+    #   truncated, stored 0x8080, 0x7C80, 0x8078, 0x0000: non-probable 0, 6, 5 and 2, read
+    #     0x8080, 0x0080, 0x8000, 0x7C78 with toggles 1, 2 and 10
+    @classmethod
+    def setUpClass(cls):
+        cls.figures, cls.text = simulate("model_mode_expected_tb")
+
+    def test_code_zero_as_before(self):
+        expected = read_energy(ExpectedEnergy.NON_PROBABLE, ExpectedEnergy.TOGGLING, ExpectedEnergy.GROUPS)
+        self.assertAlmostEqual(float(self.figures["plain_pj"]), expected, delta=1e-6)
+
+    def test_code_one(self):
+        expected = mode_energy(18 / 4, ExpectedEnergy.TOGGLING, ExpectedEnergy.GROUPS, 4 / 4)
+        self.assertAlmostEqual(float(self.figures["coded_pj"]), expected, delta=1e-6)
+
+    def test_truncated(self):
+        expected = mode_energy(13 / 4, 13 / 3, ExpectedEnergy.GROUPS, 4 / 4, truncated=True)
+        self.assertAlmostEqual(float(self.figures["truncated_pj"]), expected, delta=1e-6)
+
+    def test_no_violation(self):
+        self.assertEqual(self.figures["violations"], "0")
+
+
+class ModeRule(unittest.TestCase):
+    # code and truncate changed with en low at two edges, during a read, with en low at one
+    # edge, and with en high for the next read
+
+    @classmethod
+    def setUpClass(cls):
+        cls.figures, cls.text = simulate("model_mode_rule_tb")
+
+    def test_lawful_changes(self):
+        self.assertEqual(self.figures["quiet_violations"], "0")
+        self.assertEqual(self.figures["quiet_again_violations"], "0")
+        self.assertEqual(self.figures["restored_violations"], "0")
+        self.assertEqual(self.figures["restored_q"], "5678")
+
+    def test_change_during_a_read(self):
+        self.assertEqual(self.figures["during_read_violations"], "1")
+        self.assertEqual(self.figures["during_read_q"], "xxxx")
+
+    def test_change_after_one_quiet_edge(self):
+        self.assertEqual(self.figures["one_edge_violations"], "1")
+
+    def test_change_before_a_read(self):
+        self.assertEqual(self.figures["en_high_violations"], "1")
+        self.assertEqual(self.figures["en_high_q"], "xxxx")
+
+    def test_printed_and_counted(self):
+        self.assertEqual(self.text.count("mode change violation on code"), 2)
+        self.assertEqual(self.text.count("mode change violation on truncate"), 1)
+        self.assertEqual(self.figures["violations"], "3")
+
+
 class MissingSource(unittest.TestCase):
     def test_missing_testbench(self):
         with tempfile.TemporaryDirectory() as folder:
