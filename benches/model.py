@@ -36,6 +36,14 @@ COMPARED_WORDS = (0x8080, 0x8281, 0x8479, 0x807F, 0x7B86, 0x5555, 0x7F7F)
 ALTERNATION_ADDRESS = 7
 ALTERNATION = (0xAAAA, 0x5555)
 
+# modes: the truncated columns, and the mode runs of the blocks, one read of BLOCK_WORD between
+# reads of it
+TRUNCATED_BITS = 0x0307
+MODE_STEADY_READ = 2
+
+# macro run in code 1, as the code-0 run without the alternation; the stored words are coded
+CODE_COMPARED_WORDS = (0x8080, 0x7F7F, 0x7B86, 0x8B2A)
+
 # words in each frame of tests/cases/frames
 FRAME_WORDS = 768
 FRAME_WIDTH = 32
@@ -44,35 +52,57 @@ FRAME_WIDTH = 32
 STREAM_SCENES = ("portrait", "foliage")
 STREAM_ROW = 10
 
-# blocks that the block run feeds from supplies of their own
+# Supply of every instance in the block run. A shared instance takes the supply named here, and
+# vdd keeps it on the macro's vdd pin. Each instance of a per-bit block takes the supply of its
+# block and bit (xdecode14 on decode14). An instance named in neither table stops the run.
 SHARED_BLOCKS = {"xsequencer": "vdd", "xready_buffer": "vdd", "xclamp_buffer": "vdd",
-                 "xcontrol": "supply_control", "xdecoder": "supply_decoder"}
-BIT_BLOCKS = {"xcolumn": "column", "xwrite": "write", "xoutput": "output"}
-
-# a type-1 column's polarity inverter shares its output stage's supply
-SHARED_BIT_BLOCKS = {"xpolarity": "output"}
+                 "xcontrol": "control", "xdecoder": "decoder"}
+BIT_BLOCKS = {"xcolumn": "column", "xwrite": "write", "xoutput": "output", "xpolarity": "output",
+              "xdecode": "decode"}
 
 
 class BenchError(Exception):
     pass
 
 
-def supply_names():
-    """Blocks on supplies of their own. The sequencer stays on the macro's vdd pin, whose 1 nH
-    feed would otherwise leave a node that KLU cannot hold at its initial value."""
-    names = ["control", "decoder"]
-    for block in BIT_BLOCKS.values():
-        names += [f"{block}{bit}" for bit in range(BITS)]
+def instance_supply(name):
+    """The block supply of an instance, or vdd for one left on the macro's vdd pin."""
+    if name in SHARED_BLOCKS:
+        return SHARED_BLOCKS[name]
+    prefix = name.rstrip("0123456789")
+    if prefix in BIT_BLOCKS and prefix != name and int(name[len(prefix):]) < BITS:
+        return f"{BIT_BLOCKS[prefix]}{name[len(prefix):]}"
+    raise BenchError(f"no supply is assigned to instance {name}")
+
+
+def supply_names(text):
+    """Blocks on supplies of their own, in the order of the top netlist. The sequencer stays on the
+    macro's vdd pin, whose 1 nH feed would otherwise leave a node that KLU cannot hold at its
+    initial value."""
+    names = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith("x") and words[0] != "xheader":
+            supply = instance_supply(words[0])
+            if supply != "vdd" and supply not in names:
+                names.append(supply)
     return names
 
 
-def block_sources():
-    return [("sequencer", "vfeed"), *((name, f"vblock_{name}") for name in supply_names())]
+def block_sources(names):
+    return [("sequencer", "vfeed"), *((name, f"vblock_{name}") for name in names)]
+
+
+def bit_of(name):
+    """The bit of a per-bit block's supply name, or None for a shared block."""
+    block = name.rstrip("0123456789")
+    return int(name[len(block):]) if block != name and block in BIT_BLOCKS.values() else None
 
 
 def block_netlist(text, root=ROOT):
     """The macro as subcircuit chroma_lb_blocks, with its header left out and each block on a
     supply port of its own, so that every block's charge can be measured on its own source."""
+    names = supply_names(text)
     lines = []
     for line in text.splitlines():
         words = line.split()
@@ -85,7 +115,7 @@ def block_netlist(text, root=ROOT):
         elif words[0] == ".subckt":
             if words[1] != "chroma_lb":
                 raise BenchError(f"the top netlist defines {words[1]}, not chroma_lb")
-            lines.append(" ".join([".subckt chroma_lb_blocks", *words[2:], *(f"supply_{name}" for name in supply_names())]))
+            lines.append(" ".join([".subckt chroma_lb_blocks", *words[2:], *(f"supply_{name}" for name in names)]))
         elif words[0] == ".ends":
             lines.append(".ends chroma_lb_blocks")
         elif words[0] == "xheader":
@@ -98,15 +128,8 @@ def block_netlist(text, root=ROOT):
 
 
 def resupplied(words):
-    name = words[0]
-    if name in SHARED_BLOCKS:
-        supply = SHARED_BLOCKS[name]
-    else:
-        prefix = name.rstrip("0123456789")
-        block = BIT_BLOCKS.get(prefix) or SHARED_BIT_BLOCKS.get(prefix)
-        if block is None or prefix == name:
-            raise BenchError(f"no supply is assigned to instance {name}")
-        supply = f"supply_{block}{name[len(prefix):]}"
+    supply = instance_supply(words[0])
+    supply = "vdd" if supply == "vdd" else f"supply_{supply}"
     return [words[0], *(supply if word in ("vdd", "vddp") else word for word in words[1:-1]), words[-1]]
 
 
@@ -126,25 +149,56 @@ def block_cycles():
 BLOCK_READS = {"steady": 2, "address": 3, "changed": 6, "idle": 9}
 
 
-def block_deck(header, netlist, top, types):
+def coded(word, code=1):
+    """The word with the seven low bits of each byte whose MSB is 0 inverted, which codes a word
+    for storing and decodes a stored one."""
+    if not code:
+        return word
+    return word ^ (0 if word & 0x8000 else 0x7F00) ^ (0 if word & 0x80 else 0x7F)
+
+
+def read_word(stored, code, truncate):
+    return coded(stored, code) & ~(TRUNCATED_BITS if truncate else 0) & 0xFFFF
+
+
+def decoded_bytes(stored, code=1):
+    return (not stored & 0x8000) + (not stored & 0x80) if code else 0
+
+
+def mode_cycles(code, truncate):
+    """Three reads of BLOCK_WORD as stored, the middle one measured, between idle cycles."""
+    read = generate.read(BLOCK_ADDRESS, read_word(BLOCK_WORD, code, truncate))
+    return [generate.idle(), read, read, read, generate.idle(addr=BLOCK_ADDRESS)]
+
+
+def mode_pins(code, truncate):
+    """The harness's mode arguments, given only outside code 0 with truncate 0, so that the code-0
+    decks stay as the harness writes them by default."""
+    return {"code": code, "truncate": truncate} if code or truncate else {}
+
+
+def block_deck(header, netlist, top, types, names, code=0, truncate=0):
+    """The block run: in code 0 the reads of BLOCK_READS, in a mode only its steady read."""
     contents = [generate.COMPLEMENT] * generate.WORDS
     contents[BLOCK_ADDRESS], contents[CHANGED_ADDRESS] = BLOCK_WORD, CHANGED_WORD
-    cycles = block_cycles()
+    cycles = mode_cycles(code, truncate) if code or truncate else block_cycles()
+    reads = {"steady": MODE_STEADY_READ} if code or truncate else BLOCK_READS
     stop = generate.edges(cycles)[-1] + generate.PERIOD / 2
-    supplies = [f"supply_{name}" for name in supply_names()]
+    supplies = [f"supply_{name}" for name in names]
     lines, times, _ = generate.harness("model blocks", cycles, contents, stop, 0.2, preamble=preamble(header, netlist, top),
                                        macro="chroma_lb_blocks", supplies=supplies, types=types, header=False,
-                                       saves=[f"{source}#branch" for _, source in block_sources()])
+                                       saves=[f"{source}#branch" for _, source in block_sources(names)],
+                                       **mode_pins(code, truncate))
     sources = ["* block supplies, each through 1 ohm"]
-    for name in supply_names():
+    for name in names:
         sources += [f"vblock_{name} feed_{name} 0 {{vdd}}", f"rblock_{name} feed_{name} supply_{name} 1",
                     f".ic v(supply_{name})={{vdd}}"]
     control = lines.index(".control")
     lines[control:control] = sources + [""]
     lines += generate.read_checks(cycles, times)
     figures = []
-    for read, index in BLOCK_READS.items():
-        for name, source in block_sources():
+    for read, index in reads.items():
+        for name, source in block_sources(names):
             figure = f"{read}_{name}"
             lines += [generate.charge_measure(f"charge_{figure}", source, times, index), f"let {figure}_pj = -charge_{figure} * level * 1e12"]
             figures.append(f"{figure}_pj")
@@ -152,12 +206,16 @@ def block_deck(header, netlist, top, types):
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-def compared_cycles():
+def compared_cycles(code=0):
+    """The macro run's accesses and its measured reads as (cycle, word). Code 1 reads its own
+    words and has no alternation."""
     read, write = generate.read, generate.write
     cycles, measured = [generate.idle()], []
-    for address, word in enumerate(COMPARED_WORDS):
+    for address, word in enumerate(CODE_COMPARED_WORDS if code else COMPARED_WORDS):
         cycles += [read(address, word)] * 3
         measured.append((len(cycles) - 2, word))
+    if code:
+        return cycles + [generate.idle()], measured
     first, second = ALTERNATION
     cycles.append(read(ALTERNATION_ADDRESS, first))
     for word in (second, first):
@@ -166,18 +224,23 @@ def compared_cycles():
     return cycles + [generate.idle()], measured
 
 
-def compared_contents():
+def compared_contents(code=0):
+    """The words written before the macro run's accesses, as written."""
     contents = [generate.CHROMA_WORDS[row % 4] for row in range(generate.WORDS)]
+    if code:
+        contents[:len(CODE_COMPARED_WORDS)] = CODE_COMPARED_WORDS
+        return contents
     contents[:len(COMPARED_WORDS)] = COMPARED_WORDS
     contents[ALTERNATION_ADDRESS] = ALTERNATION[0]
     return contents
 
 
-def macro_deck(header, netlist, top, types):
-    cycles, measured = compared_cycles()
+def macro_deck(header, netlist, top, types, code=0):
+    cycles, measured = compared_cycles(code)
     stop = generate.edges(cycles)[-1] + generate.PERIOD / 2
-    lines, times, _ = generate.harness("model macro", cycles, compared_contents(), stop, 0.2, preamble=preamble(header, netlist, top),
-                                       types=types, saves=["vfeed#branch"])
+    stored = [coded(word, code) for word in compared_contents(code)]
+    lines, times, _ = generate.harness("model macro", cycles, stored, stop, 0.2, preamble=preamble(header, netlist, top),
+                                       types=types, saves=["vfeed#branch"], **mode_pins(code, 0))
     lines += generate.read_checks(cycles, times)
     figures = []
     for index, _ in measured:
@@ -211,34 +274,55 @@ def non_probable(word, types):
     return sum((word >> bit & 1) != types[bit] for bit in range(BITS))
 
 
-def block_energies(values, read):
+def block_energies(values, read, names):
     """Energy of one measured read by block group, in pJ."""
     groups = {}
-    for name, _ in block_sources():
+    for name, _ in block_sources(names):
         group = name.rstrip("0123456789")
         groups[group] = groups.get(group, 0.0) + values[f"{read}_{name}_pj"]
     return groups
 
 
-def bit_slice(values, read, bit):
-    return sum(values[f"{read}_{block}{bit}_pj"] for block in BIT_BLOCKS.values())
+def bit_slice(values, read, bit, names):
+    """Energy of every block of one bit, in pJ; a bit that has none fails."""
+    supplies = [name for name in names if bit_of(name) == bit]
+    if not supplies:
+        raise BenchError(f"no block of bit {bit} has a supply of its own")
+    return sum(values[f"{read}_{name}_pj"] for name in supplies)
 
 
-def parameters(values, types):
+def parameters(values, types, names):
     """FIXED_PJ, BIT_PJ, OUTPUT_PJ, GROUP_PJ and IDLE_PJ of the model from the block run's energies."""
     discharging = [bit for bit in range(BITS) if (BLOCK_WORD >> bit & 1) != types[bit]]
     holding = [bit for bit in range(BITS) if bit not in discharging]
     if not discharging or not holding:
         raise BenchError("the block word must hold both probable and non-probable bits")
-    bit_pj = (sum(bit_slice(values, "steady", bit) for bit in discharging) / len(discharging)
-              - sum(bit_slice(values, "steady", bit) for bit in holding) / len(holding))
+    bit_pj = (sum(bit_slice(values, "steady", bit, names) for bit in discharging) / len(discharging)
+              - sum(bit_slice(values, "steady", bit, names) for bit in holding) / len(holding))
 
-    total = {read: sum(block_energies(values, read).values()) for read in BLOCK_READS}
+    total = {read: sum(block_energies(values, read, names).values()) for read in BLOCK_READS}
     fixed_pj = total["steady"] - bit_pj * len(discharging)
     group_pj = (total["address"] - total["steady"]) / CHANGED_GROUPS
     changed = CHANGED_WORD ^ 0xFFFF
     output_pj = (total["changed"] - total["steady"] - bit_pj * (non_probable(changed, types) - len(discharging))) / BITS
     return {"fixed_pj": fixed_pj, "bit_pj": bit_pj, "output_pj": output_pj, "group_pj": group_pj, "idle_pj": total["idle"]}
+
+
+def mode_parameters(plain, coded_values, truncated_values, found, types, names):
+    """DECODE_PJ and FIXED_TRUNCATED_PJ from the steady read of BLOCK_WORD in code 0, in code 1 and
+    in code 1 with truncation. Decoding is the difference of the first two, for each byte read
+    with MSB 0, and the truncated fixed part is what the third leaves once its discharged
+    columns and its decoding are taken off."""
+    steady = {mode: sum(block_energies(values, "steady", names).values())
+              for mode, values in (("plain", plain), ("coded", coded_values), ("truncated", truncated_values))}
+    decoded = decoded_bytes(BLOCK_WORD)
+    if not decoded:
+        raise BenchError("the block word has no byte with MSB 0, so the block run cannot measure decoding")
+    decode_pj = (steady["coded"] - steady["plain"]) / decoded
+    counted = [bit for bit in range(BITS) if not TRUNCATED_BITS >> bit & 1]
+    discharging = sum((BLOCK_WORD >> bit & 1) != types[bit] for bit in counted)
+    fixed_truncated_pj = steady["truncated"] - found["bit_pj"] * discharging - decode_pj * decoded
+    return {"decode_pj": decode_pj, "fixed_truncated_pj": fixed_truncated_pj}
 
 
 def worst_error(model, macro):
@@ -253,24 +337,24 @@ def worst_error(model, macro):
     return max(errors)
 
 
-def model_testbench(parameters_pj, corner):
+def model_testbench(parameters_pj, corner, code=0):
     """An Icarus testbench that runs the macro run's accesses through the model and prints the
     energy of each measured read."""
-    cycles, measured = compared_cycles()
+    cycles, measured = compared_cycles(code)
     measured_indices = {index for index, _ in measured}
     overrides = ", ".join(f".{name.upper()}({value:.6f})" for name, value in parameters_pj.items())
     lines = ["`timescale 1ns/1ps", "module model_energy_bench;", "",
              "  logic clk = 0, en = 0, we = 0, pd = 0;", "  logic rst_n;", "  logic [3:0] addr = 0;", "  logic [15:0] d = 0;",
-             "  logic [2:0] wake_cycles = 3'd1;", "  logic [15:0] q;", "  logic ready;", "",
+             "  logic [2:0] wake_cycles = 3'd1;", f"  logic code = {code}, truncate = 0;", "  logic [15:0] q;", "  logic ready;", "",
              f"  chroma_lb_model #(.CORNER(\"{corner}\"), {overrides}) dut (",
-             "    .clk, .en, .we, .addr, .d, .q, .pd, .wake_cycles, .ready, .rst_n);", "",
+             "    .clk, .en, .we, .addr, .d, .q, .pd, .wake_cycles, .code, .truncate, .ready, .rst_n);", "",
              f"  always #{generate.PERIOD / 2:g} clk = !clk;", "",
              "  // inputs are set 1 ns after an edge and sampled at the next one",
              "  task automatic access(input logic enable, input logic write, input logic [3:0] address, input logic [15:0] data);",
              "    en = enable;", "    we = write;", "    addr = address;", "    d = data;", "    @(posedge clk);", "    #1;",
              "  endtask", "", "  initial begin", "    #1 rst_n = 0;", "    #1 rst_n = 1;", "    wait (ready);", "    @(negedge clk);", ""]
     lines.append("    // contents, written before the compared accesses")
-    for address, word in enumerate(compared_contents()):
+    for address, word in enumerate(compared_contents(code)):
         lines.append(f"    access(1, 1, 4'd{address}, 16'h{word:04X});")
     lines.append("    access(0, 0, 4'd0, 16'h0000);")
     lines.append("")
@@ -284,17 +368,17 @@ def model_testbench(parameters_pj, corner):
     return "\n".join(lines) + "\n"
 
 
-def frames_testbench(parameters_pj, corner, frames):
+def frames_testbench(parameters_pj, corner, frames, code=0, truncate=0):
     """An Icarus testbench that writes every word of the frames through the model, each frame row
     of consecutive words to consecutive addresses as a line buffer fills, and prints the model's
     expected read energy from the statistics that it counted."""
     overrides = ", ".join(f".{name.upper()}({value:.6f})" for name, value in parameters_pj.items())
     lines = ["`timescale 1ns/1ps", "module model_frames_bench;", "",
              "  logic clk = 0, en = 0, we = 0, pd = 0;", "  logic rst_n;", "  logic [3:0] addr = 0;", "  logic [15:0] d = 0;",
-             "  logic [2:0] wake_cycles = 3'd1;", "  logic [15:0] q;", "  logic ready;",
-             f"  logic [15:0] frame [{FRAME_WORDS}];", "",
+             "  logic [2:0] wake_cycles = 3'd1;", f"  logic code = {code}, truncate = {truncate};", "  logic [15:0] q;",
+             "  logic ready;", f"  logic [15:0] frame [{FRAME_WORDS}];", "",
              f"  chroma_lb_model #(.CORNER(\"{corner}\"), {overrides}) dut (",
-             "    .clk, .en, .we, .addr, .d, .q, .pd, .wake_cycles, .ready, .rst_n);", "",
+             "    .clk, .en, .we, .addr, .d, .q, .pd, .wake_cycles, .code, .truncate, .ready, .rst_n);", "",
              f"  always #{generate.PERIOD / 2:g} clk = !clk;", "",
              "  task automatic write_frame();",
              f"    for (int index = 0; index < {FRAME_WORDS}; index++) begin",
@@ -309,20 +393,24 @@ def frames_testbench(parameters_pj, corner, frames):
     return "\n".join(lines) + "\n"
 
 
-def frames_energy(folder, parameters_pj, corner, frames_folder=ROOT / "tests/cases/frames"):
+# frames runs by mode, as (name, code, truncate)
+FRAMES_MODES = (("frames", 0, 0), ("frames_code", 1, 0), ("frames_truncated", 1, 1))
+
+
+def frames_energy(folder, parameters_pj, corner, frames_folder=ROOT / "tests/cases/frames", code=0, truncate=0, name="frames"):
     frames = sorted(Path(frames_folder).glob("*.hex"))
     if not frames:
         raise BenchError(f"no frames in {frames_folder}")
-    bench = folder / "model_frames_bench.sv"
-    bench.write_text(frames_testbench(parameters_pj, corner, frames))
-    program = folder / "model_frames_bench.vvp"
+    bench = folder / f"model_{name}_bench.sv"
+    bench.write_text(frames_testbench(parameters_pj, corner, frames, code, truncate))
+    program = folder / f"model_{name}_bench.vvp"
     sources = [str(ROOT / "model/chroma_lb_model.sv"), str(ROOT / "rtl/bit_statistics.sv"), str(bench)]
     run(["iverilog", *icarus.sequencer_arguments(), "-I", str(ROOT / "model"), "-s", "model_frames_bench", "-o", str(program), *sources],
-        folder / "frames_compile.log", ICARUS_MINUTES, folder)
-    text = run(["vvp", "-n", str(program)], folder / "frames_run.log", ICARUS_MINUTES, folder)
+        folder / f"{name}_compile.log", ICARUS_MINUTES, folder)
+    text = run(["vvp", "-n", str(program)], folder / f"{name}_run.log", ICARUS_MINUTES, folder)
     values = read_printed(text, ["frame_words", "frames_pj", "violations"])
     if values["violations"]:
-        raise BenchError("the model flagged a timing violation in the frames run, see frames_run.log")
+        raise BenchError(f"the model flagged a timing violation in the frames run, see {name}_run.log")
     if values["frame_words"] != FRAME_WORDS * len(frames):
         raise BenchError(f"the model counted {values['frame_words']:g} frame words, not {FRAME_WORDS * len(frames)}")
     return values["frames_pj"]
@@ -341,9 +429,10 @@ def stream_testbench(parameters_pj, corner, words):
     overrides = ", ".join(f".{name.upper()}({value:.6f})" for name, value in parameters_pj.items())
     lines = ["`timescale 1ns/1ps", "module model_stream_bench;", "",
              "  logic clk = 0, en = 0, we = 0, pd = 0;", "  logic rst_n;", "  logic [3:0] addr = 0;", "  logic [15:0] d = 0;",
-             "  logic [2:0] wake_cycles = 3'd1;", "  logic [15:0] q;", "  logic ready;", "  real total = 0;", "",
+             "  logic [2:0] wake_cycles = 3'd1;", "  logic code = 0, truncate = 0;", "  logic [15:0] q;", "  logic ready;",
+             "  real total = 0;", "",
              f"  chroma_lb_model #(.CORNER(\"{corner}\"), {overrides}) dut (",
-             "    .clk, .en, .we, .addr, .d, .q, .pd, .wake_cycles, .ready, .rst_n);", "",
+             "    .clk, .en, .we, .addr, .d, .q, .pd, .wake_cycles, .code, .truncate, .ready, .rst_n);", "",
              f"  always #{generate.PERIOD / 2:g} clk = !clk;", "",
              "  task automatic access(input logic write, input logic [3:0] address, input logic [15:0] data);",
              "    {en, we, addr, d} = {1'b1, write, address, data};", "    @(posedge clk);", "    #3;", "  endtask", "",
@@ -396,18 +485,19 @@ def simulate(folder, name, deck, names):
     return values
 
 
-def model_energies(folder, parameters_pj, corner):
-    bench = folder / "model_energy_bench.sv"
-    bench.write_text(model_testbench(parameters_pj, corner))
-    program = folder / "model_energy_bench.vvp"
+def model_energies(folder, parameters_pj, corner, code=0):
+    name = "model_code" if code else "model"
+    bench = folder / f"{name}_energy_bench.sv"
+    bench.write_text(model_testbench(parameters_pj, corner, code))
+    program = folder / f"{name}_energy_bench.vvp"
     sources = [str(ROOT / "model/chroma_lb_model.sv"), str(ROOT / "rtl/bit_statistics.sv"), str(bench)]
     run(["iverilog", *icarus.sequencer_arguments(), "-I", str(ROOT / "model"), "-s", "model_energy_bench", "-o", str(program), *sources],
-        folder / "model_compile.log", ICARUS_MINUTES, folder)
-    text = run(["vvp", "-n", str(program)], folder / "model_run.log", ICARUS_MINUTES, folder)
-    _, measured = compared_cycles()
+        folder / f"{name}_compile.log", ICARUS_MINUTES, folder)
+    text = run(["vvp", "-n", str(program)], folder / f"{name}_run.log", ICARUS_MINUTES, folder)
+    _, measured = compared_cycles(code)
     values = read_printed(text, [f"read{index}_pj" for index, _ in measured] + ["violations"])
     if values["violations"] or "_wrong = 1" in text:
-        raise BenchError("the model flagged a timing violation or read a word wrong, see model_run.log")
+        raise BenchError(f"the model flagged a timing violation or read a word wrong, see {name}_run.log")
     return [values[f"read{index}_pj"] for index, _ in measured]
 
 
@@ -423,20 +513,35 @@ def main():
     try:
         text = top.read_text()
         types = top_netlist.column_types(text)
+        names = supply_names(text)
         blocks_top = folder / "chroma_lb_blocks.spice"
         blocks_top.write_text(block_netlist(text))
 
-        block_names = ["bit_errors", *(f"{read}_{name}_pj" for read in BLOCK_READS for name, _ in block_sources())]
-        block_values = simulate(folder, "blocks", block_deck(header, netlist, blocks_top, types), block_names)
-        found = parameters(block_values, types)
+        # every deck is written before the first run, so that a deck that cannot be made stops the bench at once
+        decks = {"blocks": block_deck(header, netlist, blocks_top, types, names),
+                 "blocks_code": block_deck(header, netlist, blocks_top, types, names, code=1),
+                 "blocks_truncated": block_deck(header, netlist, blocks_top, types, names, code=1, truncate=1),
+                 "macro": macro_deck(header, netlist, top, types),
+                 "macro_code": macro_deck(header, netlist, top, types, code=1)}
 
-        _, measured = compared_cycles()
-        macro_names = ["bit_errors", *(f"read{index}_pj" for index, _ in measured)]
-        macro_values = simulate(folder, "macro", macro_deck(header, netlist, top, types), macro_names)
-        macro = [macro_values[f"read{index}_pj"] for index, _ in measured]
-        model = model_energies(folder, found, corner)
-        error = worst_error(model, macro)
-        frames_pj = frames_energy(folder, found, corner)
+        block_names = ["bit_errors", *(f"{read}_{name}_pj" for read in BLOCK_READS for name, _ in block_sources(names))]
+        block_values = simulate(folder, "blocks", decks["blocks"], block_names)
+        found = parameters(block_values, types, names)
+        steady_names = ["bit_errors", *(f"steady_{name}_pj" for name, _ in block_sources(names))]
+        mode_values = {run: simulate(folder, run, decks[run], steady_names) for run in ("blocks_code", "blocks_truncated")}
+        found |= mode_parameters(block_values, mode_values["blocks_code"], mode_values["blocks_truncated"], found, types, names)
+
+        errors, compared = {}, {}
+        for code, run in ((0, "macro"), (1, "macro_code")):
+            _, measured = compared_cycles(code)
+            macro_values = simulate(folder, run, decks[run], ["bit_errors", *(f"read{index}_pj" for index, _ in measured)])
+            macro = [macro_values[f"read{index}_pj"] for index, _ in measured]
+            model = model_energies(folder, found, corner, code)
+            errors[code] = worst_error(model, macro)
+            compared[code] = list(zip(measured, model, macro))
+
+        frames_figures = {name: frames_energy(folder, found, corner, code=code, truncate=truncate, name=name)
+                          for name, code, truncate in FRAMES_MODES}
         streams = {scene: stream_energy(folder, found, corner, stream_words(ROOT / f"tests/cases/frames/{scene}.hex"), scene)
                    for scene in STREAM_SCENES}
     except (BenchError, icarus.IcarusError, OSError, ValueError) as problem:
@@ -444,15 +549,19 @@ def main():
         return 1
 
     with open(folder / "model_words.txt", "w", encoding="utf-8") as handle:
-        handle.write("word k model_pj macro_pj error_pct\n")
-        for (_, word), modelled, simulated in zip(measured, model, macro):
-            handle.write(f"{word:04X} {non_probable(word, types)} {modelled:.4f} {simulated:.4f} {(modelled - simulated) / simulated * 100:+.2f}\n")
+        handle.write("code word k model_pj macro_pj error_pct\n")
+        for code, rows in compared.items():
+            for (_, word), modelled, simulated in rows:
+                handle.write(f"{code} {word:04X} {non_probable(coded(word, code), types)} {modelled:.4f} {simulated:.4f} "
+                             f"{(modelled - simulated) / simulated * 100:+.2f}\n")
     for name, value in found.items():
         print(f"{name} = {value:.4f}")
-    for group, value in block_energies(block_values, "steady").items():
+    for group, value in block_energies(block_values, "steady", names).items():
         print(f"steady_{group}_pj = {value:.4f}")
-    print(f"energy_error_pct = {error:.3f}")
-    print(f"frames_pj = {frames_pj:.4f}")
+    print(f"energy_error_pct = {errors[0]:.3f}")
+    print(f"energy_code_error_pct = {errors[1]:.3f}")
+    for name, value in frames_figures.items():
+        print(f"{name}_pj = {value:.4f}")
     for scene, value in streams.items():
         print(f"stream_{scene}_pj = {value:.4f}")
     return 0

@@ -4,6 +4,7 @@ import tempfile
 import tomllib
 import unittest
 from pathlib import Path
+from unittest import mock
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT / "cells"), str(ROOT / "benches")]
@@ -11,6 +12,7 @@ import model  # noqa: E402
 import top_netlist  # noqa: E402
 
 TYPES = top_netlist.column_types(top_netlist.netlist())
+NAMES = model.supply_names(top_netlist.netlist())
 
 # energies that a block run would give for known parameters, in pJ
 PERIPHERY = {"control": 0.5, "decoder": 0.2, "sequencer": 0.05}
@@ -19,26 +21,35 @@ BIT, OUTPUT, GROUP = 0.15, 0.02, 0.03
 IDLE = {"control": 0.07, "decoder": 0.001, "sequencer": 0.04}
 
 
-def block_values(bit=BIT, output=OUTPUT, group=GROUP):
+def block_values(bit=BIT, output=OUTPUT, group=GROUP, names=NAMES):
     words = {"steady": (model.BLOCK_WORD, 0, 0), "address": (model.BLOCK_WORD, 0, model.CHANGED_GROUPS),
              "changed": (model.CHANGED_WORD ^ 0xFFFF, 0xFFFF, 0)}
     values = {f"idle_{name}_pj": energy for name, energy in IDLE.items()}
-    for name in ("column", "write", "output"):
-        values |= {f"idle_{name}{index}_pj": 0.0001 for index in range(16)}
+    values |= {f"idle_{name}_pj": 0.0001 for name in names if model.bit_of(name) is not None}
     for read, (word, changed, groups) in words.items():
         for name, energy in PERIPHERY.items():
             values[f"{read}_{name}_pj"] = energy + (group * groups if name == "control" else 0)
-        for index in range(16):
+        for name in names:
+            index = model.bit_of(name)
+            if index is None:
+                continue
+            block = name.rstrip("0123456789")
             discharges = (word >> index & 1) != TYPES[index]
-            values[f"{read}_column{index}_pj"] = SLICE["column"] + bit * discharges
-            values[f"{read}_write{index}_pj"] = SLICE["write"]
-            values[f"{read}_output{index}_pj"] = SLICE["output"] + output * (changed >> index & 1)
+            values[f"{read}_{name}_pj"] = SLICE.get(block, 0.0) + (bit * discharges if block == "column" else 0) + \
+                (output * (changed >> index & 1) if block == "output" else 0)
+    return values
+
+
+def steady_values(extra, names=NAMES):
+    """A mode run's steady read: the code-0 steady read with extra pJ on control."""
+    values = {key: value for key, value in block_values(names=names).items() if key.startswith("steady_")}
+    values["steady_control_pj"] += extra
     return values
 
 
 class Parameters(unittest.TestCase):
     def test_known_parameters_come_back(self):
-        found = model.parameters(block_values(), TYPES)
+        found = model.parameters(block_values(), TYPES, NAMES)
         fixed = sum(PERIPHERY.values()) + 16 * sum(SLICE.values())
         self.assertAlmostEqual(found["fixed_pj"], fixed, places=9)
         self.assertAlmostEqual(found["bit_pj"], BIT, places=9)
@@ -47,7 +58,7 @@ class Parameters(unittest.TestCase):
         self.assertAlmostEqual(found["idle_pj"], sum(IDLE.values()) + 48 * 0.0001, places=9)
 
     def test_each_term_moves_alone(self):
-        doubled = model.parameters(block_values(bit=2 * BIT), TYPES)
+        doubled = model.parameters(block_values(bit=2 * BIT), TYPES, NAMES)
         self.assertAlmostEqual(doubled["bit_pj"], 2 * BIT, places=9)
         self.assertAlmostEqual(doubled["output_pj"], OUTPUT, places=9)
         self.assertAlmostEqual(doubled["group_pj"], GROUP, places=9)
@@ -56,11 +67,115 @@ class Parameters(unittest.TestCase):
         values = block_values()
         del values["changed_output3_pj"]
         with self.assertRaises(KeyError):
-            model.parameters(values, TYPES)
+            model.parameters(values, TYPES, NAMES)
+
+    def test_decode_blocks_join_their_bits(self):
+        # per-bit decoding on bits 14 to 8 and 6 to 0, each on a supply of its own
+        names = NAMES + [f"decode{bit}" for bit in range(16) if bit not in (15, 7)]
+        found = model.parameters(block_values(names=names), TYPES, names)
+        self.assertAlmostEqual(found["bit_pj"], BIT, places=9)
+
+    def test_bit_without_a_block_fails(self):
+        with self.assertRaises(model.BenchError):
+            model.bit_slice(block_values(), "steady", 3, [name for name in NAMES if model.bit_of(name) != 3])
+
+
+class ModeParameters(unittest.TestCase):
+    # BLOCK_WORD 0x0F8F has one byte with MSB 0, and four discharging bits outside the truncated
+    # ones (15, 11, 10 and 3)
+    DECODE, SAVED = 0.09, 0.3
+
+    def found(self, decode=DECODE, saved=SAVED):
+        plain = block_values()
+        found = model.parameters(plain, TYPES, NAMES)
+        steady = sum(value for key, value in plain.items() if key.startswith("steady_"))
+        truncated_extra = decode - saved - BIT * (9 - 4)
+        modes = model.mode_parameters(plain, steady_values(decode), steady_values(truncated_extra), found, TYPES, NAMES)
+        return modes, found["fixed_pj"], steady
+
+    def test_known_answer(self):
+        modes, fixed, _ = self.found()
+        self.assertAlmostEqual(modes["decode_pj"], self.DECODE, places=9)
+        self.assertAlmostEqual(modes["fixed_truncated_pj"], fixed - self.SAVED, places=9)
+
+    def test_decoding_scales(self):
+        modes, _, _ = self.found(decode=2 * self.DECODE)
+        self.assertAlmostEqual(modes["decode_pj"], 2 * self.DECODE, places=9)
+
+    def test_cheaper_coded_read_gives_negative_decoding(self):
+        modes, _, _ = self.found(decode=-self.DECODE)
+        self.assertAlmostEqual(modes["decode_pj"], -self.DECODE, places=9)
+
+    def test_missing_supply_fails(self):
+        plain = block_values()
+        found = model.parameters(plain, TYPES, NAMES)
+        coded = steady_values(0.1)
+        del coded["steady_column4_pj"]
+        with self.assertRaises(KeyError):
+            model.mode_parameters(plain, coded, steady_values(0.0), found, TYPES, NAMES)
+
+
+class Coding(unittest.TestCase):
+    def test_known_words(self):
+        for word, stored in ((0x7D86, 0x0286), (0x8479, 0x8406), (0x7F7F, 0x0000), (0x8080, 0x8080), (0x0081, 0x7F81)):
+            with self.subTest(word=hex(word)):
+                self.assertEqual(model.coded(word), stored)
+                self.assertEqual(model.coded(word, 0), word)
+
+    def test_lossless(self):
+        self.assertEqual([model.coded(model.coded(word)) for word in range(1 << 16)], list(range(1 << 16)))
+
+    def test_truncated_read(self):
+        # the case of 0x7D7D written with truncation over 0xFFFF: stored 0x0307, read 0x7C78
+        self.assertEqual(model.read_word(0x0307, 1, 1), 0x7C78)
+        self.assertEqual(model.read_word(0x0307, 0, 1), 0x0000)
+        self.assertEqual(model.read_word(0x0000, 1, 0), 0x7F7F)
+        self.assertEqual(model.read_word(0x0000, 1, 1), 0x7C78)
+
+    def test_decoded_bytes(self):
+        self.assertEqual([model.decoded_bytes(word) for word in (0x8080, 0x0F8F, 0x8F0F, 0x0000)], [0, 1, 1, 2])
+        self.assertEqual(model.decoded_bytes(0x0000, 0), 0)
+
+    def test_mode_runs_expect_the_word_read(self):
+        for code, truncate, word in ((1, 0, 0x708F), (1, 1, 0x708F & ~0x0307)):
+            cycles = model.mode_cycles(code, truncate)
+            self.assertEqual([cycle.expect for cycle in cycles if cycle.expect is not None], [word] * 3)
+            self.assertIsNotNone(cycles[model.MODE_STEADY_READ].expect)
+
+
+class ModeDecks(unittest.TestCase):
+    def harness_call(self, deck, *arguments, **more):
+        with mock.patch.object(model.generate, "harness", return_value=([".control"], [5.0 + 10 * index for index in range(40)], None)) as harness:
+            deck("header.spice", "cells.spice", "top.spice", TYPES, *arguments, **more)
+        return harness.call_args
+
+    def test_code_zero_decks_use_the_default_pins(self):
+        self.assertNotIn("code", self.harness_call(model.macro_deck).kwargs)
+        self.assertNotIn("truncate", self.harness_call(model.block_deck, NAMES).kwargs)
+
+    def test_macro_in_code_one_starts_from_coded_words(self):
+        call = self.harness_call(model.macro_deck, code=1)
+        self.assertEqual(call.kwargs["code"], 1)
+        self.assertEqual(call.kwargs["truncate"], 0)
+        stored = call.args[2]
+        self.assertEqual(stored[:4], [0x8080, 0x0000, 0x0486, 0x8B55])
+
+    def test_truncated_block_run(self):
+        call = self.harness_call(model.block_deck, NAMES, code=1, truncate=1)
+        self.assertEqual((call.kwargs["code"], call.kwargs["truncate"]), (1, 1))
+        self.assertEqual(call.args[2][model.BLOCK_ADDRESS], model.BLOCK_WORD)
+
+    def test_code_run_compares_its_own_words(self):
+        cycles, measured = model.compared_cycles(1)
+        self.assertEqual([word for _, word in measured], list(model.CODE_COMPARED_WORDS))
+        self.assertFalse([cycle for cycle in cycles if cycle.we])
+        for index, word in measured:
+            self.assertEqual([cycles[index + step].expect for step in (-1, 0, 1)], [word] * 3)
 
 
 class FramesEnergy(unittest.TestCase):
-    PARAMETERS = {"fixed_pj": 0.5, "bit_pj": 0.125, "output_pj": 0.03125, "group_pj": 0.25, "idle_pj": 0.0625}
+    PARAMETERS = {"fixed_pj": 0.5, "bit_pj": 0.125, "output_pj": 0.03125, "group_pj": 0.25, "idle_pj": 0.0625,
+                  "decode_pj": 0.0078125, "fixed_truncated_pj": 0.375}
 
     def frames(self, folder, words):
         for index, word in enumerate(words):
@@ -83,6 +198,29 @@ class FramesEnergy(unittest.TestCase):
             frames = self.frames(folder / "frames", [0x7F7F, 0x7F7F])
             found = model.frames_energy(folder, self.PARAMETERS, "tt", frames)
         self.assertAlmostEqual(found, 0.5 + 16 * 0.125 + 1.25 * 0.25, places=5)
+
+    def test_modes(self):
+        # 0x7F7F is stored as 0x0000 in code 1: two non-probable bits and two decoded bytes, and
+        # with truncation the same, on the truncated fixed part
+        with tempfile.TemporaryDirectory() as folder:
+            folder = Path(folder)
+            (folder / "frames").mkdir()
+            frames = self.frames(folder / "frames", [0x7F7F, 0x7F7F])
+            coded = model.frames_energy(folder, self.PARAMETERS, "tt", frames, code=1, name="frames_code")
+            truncated = model.frames_energy(folder, self.PARAMETERS, "tt", frames, code=1, truncate=1, name="frames_truncated")
+        self.assertAlmostEqual(coded, 0.5 + 2 * 0.125 + 1.25 * 0.25 + 2 * 0.0078125, places=5)
+        self.assertAlmostEqual(truncated, 0.375 + 2 * 0.125 + 1.25 * 0.25 + 2 * 0.0078125, places=5)
+
+    def test_truncation_drops_the_low_bits(self):
+        # 0x8387 differs from 0x8080 only in truncated bits 9, 8, 2, 1 and 0
+        with tempfile.TemporaryDirectory() as folder:
+            folder = Path(folder)
+            (folder / "frames").mkdir()
+            frames = self.frames(folder / "frames", [0x8387, 0x8387])
+            plain = model.frames_energy(folder, self.PARAMETERS, "tt", frames)
+            truncated = model.frames_energy(folder, self.PARAMETERS, "tt", frames, code=1, truncate=1, name="frames_truncated")
+        self.assertAlmostEqual(plain, 0.5 + 5 * 0.125 + 1.25 * 0.25, places=5)
+        self.assertAlmostEqual(truncated, 0.375 + 1.25 * 0.25, places=5)
 
     def test_no_frames_fail(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -169,6 +307,21 @@ class Printed(unittest.TestCase):
 
 
 class BlockNetlist(unittest.TestCase):
+    def test_decoding_instances_take_their_own_supplies(self):
+        text = top_netlist.netlist().replace("xoutput14 ", "xdecode14 sn14 select_high read_data14 vddp vss decode\nxoutput14 ")
+        blocks = model.block_netlist(text)
+        self.assertIn("xdecode14 sn14 select_high read_data14 supply_decode14 vss decode", blocks)
+        self.assertIn("supply_decode14", blocks.splitlines()[[line.startswith(".subckt") for line in blocks.splitlines()].index(True)])
+        self.assertIn("decode14", model.supply_names(text))
+
+    def test_instance_supplies(self):
+        self.assertEqual(model.instance_supply("xdecode14"), "decode14")
+        self.assertEqual(model.instance_supply("xpolarity7"), "output7")
+        self.assertEqual(model.instance_supply("xsequencer"), "vdd")
+        for name in ("xcode_select", "xdecode", "xdecode16", "xcolumnx"):
+            with self.subTest(name=name), self.assertRaises(model.BenchError):
+                model.instance_supply(name)
+
     def test_every_block_has_its_own_supply(self):
         text = model.block_netlist(top_netlist.netlist())
         instances = [line.split() for line in text.splitlines() if line.startswith("x")]
