@@ -98,7 +98,7 @@ module chroma_lb_model #(
   // The ones are counted on the words as stored, which set the discharged columns, and the
   // toggles on the words as they will be read, which set the q bits that change.
   assign truncated = {16{truncate}} & TRUNCATED_BITS;
-  assign stored_word = coded(d) & ~truncated;
+  assign stored_word = coded(d, code) & ~truncated;
   assign read_word = d & ~truncated;
 
   bit_statistics #(.WIDTH(16), .COUNT_WIDTH(32)) statistics (
@@ -216,14 +216,14 @@ module chroma_lb_model #(
   // coding
   // In a byte whose MSB is 0 the other seven bits are inverted, on writing and again on
   // reading, so the one function codes and decodes.
-  function automatic logic [15:0] coded(input logic [15:0] word);
-    return word ^ {1'b0, {7{code & ~word[15]}}, 1'b0, {7{code & ~word[7]}}};
+  function automatic logic [15:0] coded(input logic [15:0] word, input logic enable);
+    return word ^ {1'b0, {7{enable & ~word[15]}}, 1'b0, {7{enable & ~word[7]}}};
   endfunction
 
   // write
   // Truncated columns are not written and keep what they hold.
   task automatic write(input logic [3:0] address);
-    memory[address] = (coded(d) & ~truncated) | (memory[address] & truncated);
+    memory[address] = (coded(d, code) & ~truncated) | (memory[address] & truncated);
   endtask
 
   // spoiled access
@@ -274,7 +274,7 @@ module chroma_lb_model #(
     logic [1:0]  signs;
     stored = memory[address];
     signs = {stored[15], stored[7]};
-    word = coded(stored) & ~truncated;
+    word = coded(stored, code) & ~truncated;
     counted = ~TRUNCATED_BITS | ~{16{truncate}};
     reads++;
     if (mode_characterised())

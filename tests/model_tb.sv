@@ -364,9 +364,9 @@ module model_mode_expected_tb;
   logic [3:0]  addr = 0;
   logic [15:0] d = 0;
   logic [2:0]  wake_cycles = 3'd1;
-  logic        low = 0, high = 1;
-  logic [15:0] plain_q, coded_q, truncated_q;
-  logic        plain_ready, coded_ready, truncated_ready;
+  logic        low = 0, high = 1, late = 0;
+  logic [15:0] plain_q, coded_q, truncated_q, late_q;
+  logic        plain_ready, coded_ready, truncated_ready, late_ready;
 
   chroma_lb_model #(.CORNER("tt"), .FIXED_PJ(0.5), .BIT_PJ(0.125), .OUTPUT_PJ(0.03125), .GROUP_PJ(0.25),
                     .DECODE_PJ(0.0078125), .FIXED_TRUNCATED_PJ(0.375)) plain (
@@ -377,6 +377,9 @@ module model_mode_expected_tb;
   chroma_lb_model #(.CORNER("tt"), .FIXED_PJ(0.5), .BIT_PJ(0.125), .OUTPUT_PJ(0.03125), .GROUP_PJ(0.25),
                     .DECODE_PJ(0.0078125), .FIXED_TRUNCATED_PJ(0.375)) truncated (
     .clk, .en, .we, .addr, .d, .q(truncated_q), .pd, .wake_cycles, .code(high), .truncate(high), .ready(truncated_ready), .rst_n);
+  chroma_lb_model #(.CORNER("tt"), .FIXED_PJ(0.5), .BIT_PJ(0.125), .OUTPUT_PJ(0.03125), .GROUP_PJ(0.25),
+                    .DECODE_PJ(0.0078125), .FIXED_TRUNCATED_PJ(0.375)) late_truncated (
+    .clk, .en, .we, .addr, .d, .q(late_q), .pd, .wake_cycles, .code(high), .truncate(late), .ready(late_ready), .rst_n);
 
   always #5 clk = !clk;
   initial #100000 $fatal(1, "model_mode_expected_tb ran past 100 us");
@@ -398,7 +401,12 @@ module model_mode_expected_tb;
     $display("plain_pj = %.9f", plain.expected_read_energy_pj());
     $display("coded_pj = %.9f", coded.expected_read_energy_pj());
     $display("truncated_pj = %.9f", truncated.expected_read_energy_pj());
-    $display("violations = %0d", plain.violations + coded.violations + truncated.violations);
+
+    // truncation raised after the words were written
+    access(0, 0, 0, 16'h0);
+    @(negedge clk) late = 1;
+    $display("late_pj = %.9f", late_truncated.expected_read_energy_pj());
+    $display("violations = %0d", plain.violations + coded.violations + truncated.violations + late_truncated.violations);
     $finish;
   end
 

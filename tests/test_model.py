@@ -265,6 +265,12 @@ class ModeExpectedEnergy(unittest.TestCase):
         expected = mode_energy(13 / 4, 13 / 3, ExpectedEnergy.GROUPS, 4 / 4, truncated=True)
         self.assertAlmostEqual(float(self.figures["truncated_pj"]), expected, delta=1e-6)
 
+    def test_truncation_raised_after_writing(self):
+        # The words were stored whole, and the truncated bits are left out of the count: the
+        # same figure as the model that truncated them on writing.
+        expected = mode_energy(13 / 4, 13 / 3, ExpectedEnergy.GROUPS, 4 / 4, truncated=True)
+        self.assertAlmostEqual(float(self.figures["late_pj"]), expected, delta=1e-6)
+
     def test_no_violation(self):
         self.assertEqual(self.figures["violations"], "0")
 
