@@ -36,13 +36,16 @@ COMPARED_WORDS = (0x8080, 0x8281, 0x8479, 0x807F, 0x7B86, 0x5555, 0x7F7F)
 ALTERNATION_ADDRESS = 7
 ALTERNATION = (0xAAAA, 0x5555)
 
-# modes: the truncated columns, and the mode runs of the blocks, one read of BLOCK_WORD between
-# reads of it
+# Modes. The block and macro runs go on in code 1 after their code-0 reads, and the block run then
+# in truncation, so that each mode costs cycles and no run of its own. A pin changes MODE_CHANGE_NS
+# after the edge of an idle cycle that follows another, where en has been low for a whole cycle
+# and the next cycle's inputs have not moved yet.
 TRUNCATED_BITS = 0x0307
-MODE_STEADY_READ = 2
+MODE_CHANGE_NS = 0.5
 
-# macro run in code 1, as the code-0 run without the alternation; the stored words are coded
+# macro run in code 1: each word read three times at CODE_ADDRESS and on, stored coded
 CODE_COMPARED_WORDS = (0x8080, 0x7F7F, 0x7B86, 0x8B2A)
+CODE_ADDRESS = 8
 
 # words in each frame of tests/cases/frames
 FRAME_WORDS = 768
@@ -56,9 +59,9 @@ STREAM_ROW = 10
 # vdd keeps it on the macro's vdd pin. Each instance of a per-bit block takes the supply of its
 # block and bit (xdecode14 on decode14). An instance named in neither table stops the run.
 SHARED_BLOCKS = {"xsequencer": "vdd", "xready_buffer": "vdd", "xclamp_buffer": "vdd",
-                 "xcontrol": "control", "xdecoder": "decoder"}
+                 "xcontrol": "control", "xdecoder": "decoder", "xtruncation": "truncation"}
 BIT_BLOCKS = {"xcolumn": "column", "xwrite": "write", "xoutput": "output", "xpolarity": "output",
-              "xdecode": "decode"}
+              "xdecode": "decode", "xread_code": "read_code", "xwrite_code": "write_code"}
 
 
 class BenchError(Exception):
@@ -138,15 +141,23 @@ def preamble(header, netlist, top):
 
 
 def block_cycles():
+    """The block run's accesses, and its mode changes as (cycle, pin, level): in code 1 and then in
+    truncation, three reads of BLOCK_WORD as stored, the middle one measured."""
     read, write = generate.read, generate.write
-    return [generate.idle(), read(BLOCK_ADDRESS, BLOCK_WORD), read(BLOCK_ADDRESS, BLOCK_WORD), read(BLOCK_ADDRESS, BLOCK_WORD),
-            read(CHANGED_ADDRESS, CHANGED_WORD), write(CHANGED_ADDRESS, CHANGED_WORD ^ 0xFFFF),
-            read(CHANGED_ADDRESS, CHANGED_WORD ^ 0xFFFF), read(CHANGED_ADDRESS, CHANGED_WORD ^ 0xFFFF),
-            *[generate.idle(addr=CHANGED_ADDRESS)] * 3, generate.idle()]
+    cycles = [generate.idle(), read(BLOCK_ADDRESS, BLOCK_WORD), read(BLOCK_ADDRESS, BLOCK_WORD), read(BLOCK_ADDRESS, BLOCK_WORD),
+              read(CHANGED_ADDRESS, CHANGED_WORD), write(CHANGED_ADDRESS, CHANGED_WORD ^ 0xFFFF),
+              read(CHANGED_ADDRESS, CHANGED_WORD ^ 0xFFFF), read(CHANGED_ADDRESS, CHANGED_WORD ^ 0xFFFF),
+              *[generate.idle(addr=CHANGED_ADDRESS)] * 3, generate.idle()]
+    switches = [(len(cycles) - 1, "code", 1)]
+    cycles += [read(BLOCK_ADDRESS, read_word(BLOCK_WORD, 1, 0))] * 3 + [generate.idle()] * 2
+    switches.append((len(cycles) - 1, "truncate", 1))
+    cycles += [read(BLOCK_ADDRESS, read_word(BLOCK_WORD, 1, 1))] * 3 + [generate.idle()]
+    return cycles, switches
 
 
-# steady read, read before the address change, read after the write, idle cycle between idle cycles
-BLOCK_READS = {"steady": 2, "address": 3, "changed": 6, "idle": 9}
+# steady read, read before the address change, read after the write, idle cycle between idle cycles,
+# and the steady read in code 1 and in truncation
+BLOCK_READS = {"steady": 2, "address": 3, "changed": 6, "idle": 9, "code": 13, "truncated": 18}
 
 
 def coded(word, code=1):
@@ -165,30 +176,29 @@ def decoded_bytes(stored, code=1):
     return (not stored & 0x8000) + (not stored & 0x80) if code else 0
 
 
-def mode_cycles(code, truncate):
-    """Three reads of BLOCK_WORD as stored, the middle one measured, between idle cycles."""
-    read = generate.read(BLOCK_ADDRESS, read_word(BLOCK_WORD, code, truncate))
-    return [generate.idle(), read, read, read, generate.idle(addr=BLOCK_ADDRESS)]
+def switch_modes(lines, times, switches):
+    """The harness drives code and truncate at 0 from static sources; each pin that switches gets
+    a source that steps at MODE_CHANGE_NS after the edge of its cycle."""
+    for pin in sorted({pin for _, pin, _ in switches}):
+        steps = [(0.0, 0), *((times[index] + MODE_CHANGE_NS, level) for index, name, level in switches if name == pin)]
+        found = [number for number, line in enumerate(lines) if line.startswith(f"vsource_{pin} ")]
+        if len(found) != 1:
+            raise BenchError(f"the harness wrote {len(found)} sources vsource_{pin}, not one, so {pin} cannot be switched")
+        lines[found[0]] = f"vsource_{pin} source_{pin} 0 {generate.piecewise(steps)}"
+    return lines
 
 
-def mode_pins(code, truncate):
-    """The harness's mode arguments, given only outside code 0 with truncate 0, so that the code-0
-    decks stay as the harness writes them by default."""
-    return {"code": code, "truncate": truncate} if code or truncate else {}
-
-
-def block_deck(header, netlist, top, types, names, code=0, truncate=0):
-    """The block run: in code 0 the reads of BLOCK_READS, in a mode only its steady read."""
+def block_deck(header, netlist, top, types, names):
+    """The block run, in code 0 with the reads of BLOCK_READS, then in code 1 and in truncation."""
     contents = [generate.COMPLEMENT] * generate.WORDS
     contents[BLOCK_ADDRESS], contents[CHANGED_ADDRESS] = BLOCK_WORD, CHANGED_WORD
-    cycles = mode_cycles(code, truncate) if code or truncate else block_cycles()
-    reads = {"steady": MODE_STEADY_READ} if code or truncate else BLOCK_READS
+    cycles, switches = block_cycles()
     stop = generate.edges(cycles)[-1] + generate.PERIOD / 2
     supplies = [f"supply_{name}" for name in names]
     lines, times, _ = generate.harness("model blocks", cycles, contents, stop, 0.2, preamble=preamble(header, netlist, top),
                                        macro="chroma_lb_blocks", supplies=supplies, types=types, header=False,
-                                       saves=[f"{source}#branch" for _, source in block_sources(names)],
-                                       **mode_pins(code, truncate))
+                                       saves=[f"{source}#branch" for _, source in block_sources(names)])
+    switch_modes(lines, times, switches)
     sources = ["* block supplies, each through 1 ohm"]
     for name in names:
         sources += [f"vblock_{name} feed_{name} 0 {{vdd}}", f"rblock_{name} feed_{name} supply_{name} 1",
@@ -197,7 +207,7 @@ def block_deck(header, netlist, top, types, names, code=0, truncate=0):
     lines[control:control] = sources + [""]
     lines += generate.read_checks(cycles, times)
     figures = []
-    for read, index in reads.items():
+    for read, index in BLOCK_READS.items():
         for name, source in block_sources(names):
             figure = f"{read}_{name}"
             lines += [generate.charge_measure(f"charge_{figure}", source, times, index), f"let {figure}_pj = -charge_{figure} * level * 1e12"]
@@ -206,44 +216,48 @@ def block_deck(header, netlist, top, types, names, code=0, truncate=0):
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-def compared_cycles(code=0):
-    """The macro run's accesses and its measured reads as (cycle, word). Code 1 reads its own
-    words and has no alternation."""
+def compared_cycles():
+    """The macro run's accesses, its measured reads as (cycle, word, code) and its change to code 1
+    as (cycle, pin, level)."""
     read, write = generate.read, generate.write
     cycles, measured = [generate.idle()], []
-    for address, word in enumerate(CODE_COMPARED_WORDS if code else COMPARED_WORDS):
+    for address, word in enumerate(COMPARED_WORDS):
         cycles += [read(address, word)] * 3
-        measured.append((len(cycles) - 2, word))
-    if code:
-        return cycles + [generate.idle()], measured
+        measured.append((len(cycles) - 2, word, 0))
     first, second = ALTERNATION
     cycles.append(read(ALTERNATION_ADDRESS, first))
     for word in (second, first):
         cycles += [write(ALTERNATION_ADDRESS, word), read(ALTERNATION_ADDRESS, word), read(ALTERNATION_ADDRESS, word)]
-        measured.append((len(cycles) - 2, word))
-    return cycles + [generate.idle()], measured
+        measured.append((len(cycles) - 2, word, 0))
+    cycles += [generate.idle()] * 2
+    switches = [(len(cycles) - 1, "code", 1)]
+    for address, word in enumerate(CODE_COMPARED_WORDS, CODE_ADDRESS):
+        cycles += [read(address, word)] * 3
+        measured.append((len(cycles) - 2, word, 1))
+    return cycles + [generate.idle()], measured, switches
 
 
-def compared_contents(code=0):
-    """The words written before the macro run's accesses, as written."""
-    contents = [generate.CHROMA_WORDS[row % 4] for row in range(generate.WORDS)]
-    if code:
-        contents[:len(CODE_COMPARED_WORDS)] = CODE_COMPARED_WORDS
-        return contents
-    contents[:len(COMPARED_WORDS)] = COMPARED_WORDS
-    contents[ALTERNATION_ADDRESS] = ALTERNATION[0]
+def compared_contents():
+    """The words written before the macro run's accesses as (word, code), the code-1 words first."""
+    contents = [(generate.CHROMA_WORDS[row % 4], 0) for row in range(generate.WORDS)]
+    contents[:len(COMPARED_WORDS)] = [(word, 0) for word in COMPARED_WORDS]
+    contents[ALTERNATION_ADDRESS] = (ALTERNATION[0], 0)
+    contents[CODE_ADDRESS:CODE_ADDRESS + len(CODE_COMPARED_WORDS)] = [(word, 1) for word in CODE_COMPARED_WORDS]
     return contents
 
 
-def macro_deck(header, netlist, top, types, code=0):
-    cycles, measured = compared_cycles(code)
+def macro_deck(header, netlist, top, types):
+    """The macro run. The harness stores its contents as given in code 0, so the code-1 words are
+    given coded."""
+    cycles, measured, switches = compared_cycles()
     stop = generate.edges(cycles)[-1] + generate.PERIOD / 2
-    stored = [coded(word, code) for word in compared_contents(code)]
+    stored = [coded(word, code) for word, code in compared_contents()]
     lines, times, _ = generate.harness("model macro", cycles, stored, stop, 0.2, preamble=preamble(header, netlist, top),
-                                       types=types, saves=["vfeed#branch"], **mode_pins(code, 0))
+                                       types=types, saves=["vfeed#branch"])
+    switch_modes(lines, times, switches)
     lines += generate.read_checks(cycles, times)
     figures = []
-    for index, _ in measured:
+    for index, _, _ in measured:
         lines += [generate.charge_measure(f"charge_read{index}", "vfeed", times, index), f"let read{index}_pj = -charge_read{index} * level * 1e12"]
         figures.append(f"read{index}_pj")
     lines += generate.report(["bit_errors", *figures])
@@ -300,7 +314,7 @@ def parameters(values, types, names):
     bit_pj = (sum(bit_slice(values, "steady", bit, names) for bit in discharging) / len(discharging)
               - sum(bit_slice(values, "steady", bit, names) for bit in holding) / len(holding))
 
-    total = {read: sum(block_energies(values, read, names).values()) for read in BLOCK_READS}
+    total = {read: sum(block_energies(values, read, names).values()) for read in ("steady", "address", "changed", "idle")}
     fixed_pj = total["steady"] - bit_pj * len(discharging)
     group_pj = (total["address"] - total["steady"]) / CHANGED_GROUPS
     changed = CHANGED_WORD ^ 0xFFFF
@@ -308,17 +322,16 @@ def parameters(values, types, names):
     return {"fixed_pj": fixed_pj, "bit_pj": bit_pj, "output_pj": output_pj, "group_pj": group_pj, "idle_pj": total["idle"]}
 
 
-def mode_parameters(plain, coded_values, truncated_values, found, types, names):
-    """DECODE_PJ and FIXED_TRUNCATED_PJ from the steady read of BLOCK_WORD in code 0, in code 1 and
+def mode_parameters(values, found, types, names):
+    """DECODE_PJ and FIXED_TRUNCATED_PJ from the steady reads of BLOCK_WORD in code 0, in code 1 and
     in code 1 with truncation. Decoding is the difference of the first two, for each byte read
     with MSB 0, and the truncated fixed part is what the third leaves once its discharged
     columns and its decoding are taken off."""
-    steady = {mode: sum(block_energies(values, "steady", names).values())
-              for mode, values in (("plain", plain), ("coded", coded_values), ("truncated", truncated_values))}
+    steady = {read: sum(block_energies(values, read, names).values()) for read in ("steady", "code", "truncated")}
     decoded = decoded_bytes(BLOCK_WORD)
     if not decoded:
         raise BenchError("the block word has no byte with MSB 0, so the block run cannot measure decoding")
-    decode_pj = (steady["coded"] - steady["plain"]) / decoded
+    decode_pj = (steady["code"] - steady["steady"]) / decoded
     counted = [bit for bit in range(BITS) if not TRUNCATED_BITS >> bit & 1]
     discharging = sum((BLOCK_WORD >> bit & 1) != types[bit] for bit in counted)
     fixed_truncated_pj = steady["truncated"] - found["bit_pj"] * discharging - decode_pj * decoded
@@ -337,15 +350,16 @@ def worst_error(model, macro):
     return max(errors)
 
 
-def model_testbench(parameters_pj, corner, code=0):
-    """An Icarus testbench that runs the macro run's accesses through the model and prints the
-    energy of each measured read."""
-    cycles, measured = compared_cycles(code)
-    measured_indices = {index for index, _ in measured}
+def model_testbench(parameters_pj, corner):
+    """An Icarus testbench that runs the macro run's accesses through the model, with code changed
+    at the same times, and prints the energy of each measured read."""
+    cycles, measured, switches = compared_cycles()
+    measured_indices = {index for index, _, _ in measured}
+    switched = {index: (pin, level) for index, pin, level in switches}
     overrides = ", ".join(f".{name.upper()}({value:.6f})" for name, value in parameters_pj.items())
     lines = ["`timescale 1ns/1ps", "module model_energy_bench;", "",
              "  logic clk = 0, en = 0, we = 0, pd = 0;", "  logic rst_n;", "  logic [3:0] addr = 0;", "  logic [15:0] d = 0;",
-             "  logic [2:0] wake_cycles = 3'd1;", f"  logic code = {code}, truncate = 0;", "  logic [15:0] q;", "  logic ready;", "",
+             "  logic [2:0] wake_cycles = 3'd1;", "  logic code = 1, truncate = 0;", "  logic [15:0] q;", "  logic ready;", "",
              f"  chroma_lb_model #(.CORNER(\"{corner}\"), {overrides}) dut (",
              "    .clk, .en, .we, .addr, .d, .q, .pd, .wake_cycles, .code, .truncate, .ready, .rst_n);", "",
              f"  always #{generate.PERIOD / 2:g} clk = !clk;", "",
@@ -353,14 +367,22 @@ def model_testbench(parameters_pj, corner, code=0):
              "  task automatic access(input logic enable, input logic write, input logic [3:0] address, input logic [15:0] data);",
              "    en = enable;", "    we = write;", "    addr = address;", "    d = data;", "    @(posedge clk);", "    #1;",
              "  endtask", "", "  initial begin", "    #1 rst_n = 0;", "    #1 rst_n = 1;", "    wait (ready);", "    @(negedge clk);", ""]
-    lines.append("    // contents, written before the compared accesses")
-    for address, word in enumerate(compared_contents(code)):
-        lines.append(f"    access(1, 1, 4'd{address}, 16'h{word:04X});")
-    lines.append("    access(0, 0, 4'd0, 16'h0000);")
+    contents = list(enumerate(compared_contents()))
+    lines.append("    // contents, written before the compared accesses, the code-1 words first")
+    for code in (1, 0):
+        lines += [f"    access(1, 1, 4'd{address}, 16'h{word:04X});" for address, (word, written) in contents if written == code]
+        lines += ["    access(0, 0, 4'd0, 16'h0000);"] * 2
+        if code:
+            lines += ["    code = 0;", "    #0.5;"]
     lines.append("")
     lines.append("    // the macro run's accesses, each printed after its edge")
     for index, cycle in enumerate(cycles):
-        lines.append(f"    access({cycle.en}, {cycle.we}, 4'd{cycle.addr}, 16'h{cycle.data:04X});")
+        if index in switched:
+            pin, level = switched[index]
+            lines += [f"    {{en, we, addr, d}} = {{1'b{cycle.en}, 1'b{cycle.we}, 4'd{cycle.addr}, 16'h{cycle.data:04X}}};",
+                      "    @(posedge clk);", f"    #{MODE_CHANGE_NS:g} {pin} = {level};", f"    #{1 - MODE_CHANGE_NS:g};"]
+        else:
+            lines.append(f"    access({cycle.en}, {cycle.we}, 4'd{cycle.addr}, 16'h{cycle.data:04X});")
         if index in measured_indices:
             lines += ["    #3;", f"    $display(\"read{index}_pj = %.6f\", dut.read_energy_pj);",
                       f"    if (q !== 16'h{cycle.expect:04X}) $display(\"read{index}_wrong = 1\");"]
@@ -485,20 +507,20 @@ def simulate(folder, name, deck, names):
     return values
 
 
-def model_energies(folder, parameters_pj, corner, code=0):
-    name = "model_code" if code else "model"
+def model_energies(folder, parameters_pj, corner):
+    name = "model"
     bench = folder / f"{name}_energy_bench.sv"
-    bench.write_text(model_testbench(parameters_pj, corner, code))
+    bench.write_text(model_testbench(parameters_pj, corner))
     program = folder / f"{name}_energy_bench.vvp"
     sources = [str(ROOT / "model/chroma_lb_model.sv"), str(ROOT / "rtl/bit_statistics.sv"), str(bench)]
     run(["iverilog", *icarus.sequencer_arguments(), "-I", str(ROOT / "model"), "-s", "model_energy_bench", "-o", str(program), *sources],
         folder / f"{name}_compile.log", ICARUS_MINUTES, folder)
     text = run(["vvp", "-n", str(program)], folder / f"{name}_run.log", ICARUS_MINUTES, folder)
-    _, measured = compared_cycles(code)
-    values = read_printed(text, [f"read{index}_pj" for index, _ in measured] + ["violations"])
+    _, measured, _ = compared_cycles()
+    values = read_printed(text, [f"read{index}_pj" for index, _, _ in measured] + ["violations"])
     if values["violations"] or "_wrong = 1" in text:
-        raise BenchError(f"the model flagged a timing violation or read a word wrong, see {name}_run.log")
-    return [values[f"read{index}_pj"] for index, _ in measured]
+        raise BenchError(f"the model flagged a timing or mode violation or read a word wrong, see {name}_run.log")
+    return [values[f"read{index}_pj"] for index, _, _ in measured]
 
 
 def main():
@@ -517,28 +539,19 @@ def main():
         blocks_top = folder / "chroma_lb_blocks.spice"
         blocks_top.write_text(block_netlist(text))
 
-        # every deck is written before the first run, so that a deck that cannot be made stops the bench at once
-        decks = {"blocks": block_deck(header, netlist, blocks_top, types, names),
-                 "blocks_code": block_deck(header, netlist, blocks_top, types, names, code=1),
-                 "blocks_truncated": block_deck(header, netlist, blocks_top, types, names, code=1, truncate=1),
-                 "macro": macro_deck(header, netlist, top, types),
-                 "macro_code": macro_deck(header, netlist, top, types, code=1)}
-
         block_names = ["bit_errors", *(f"{read}_{name}_pj" for read in BLOCK_READS for name, _ in block_sources(names))]
-        block_values = simulate(folder, "blocks", decks["blocks"], block_names)
+        block_values = simulate(folder, "blocks", block_deck(header, netlist, blocks_top, types, names), block_names)
         found = parameters(block_values, types, names)
-        steady_names = ["bit_errors", *(f"steady_{name}_pj" for name, _ in block_sources(names))]
-        mode_values = {run: simulate(folder, run, decks[run], steady_names) for run in ("blocks_code", "blocks_truncated")}
-        found |= mode_parameters(block_values, mode_values["blocks_code"], mode_values["blocks_truncated"], found, types, names)
+        found |= mode_parameters(block_values, found, types, names)
 
-        errors, compared = {}, {}
-        for code, run in ((0, "macro"), (1, "macro_code")):
-            _, measured = compared_cycles(code)
-            macro_values = simulate(folder, run, decks[run], ["bit_errors", *(f"read{index}_pj" for index, _ in measured)])
-            macro = [macro_values[f"read{index}_pj"] for index, _ in measured]
-            model = model_energies(folder, found, corner, code)
-            errors[code] = worst_error(model, macro)
-            compared[code] = list(zip(measured, model, macro))
+        _, measured, _ = compared_cycles()
+        macro_names = ["bit_errors", *(f"read{index}_pj" for index, _, _ in measured)]
+        macro_values = simulate(folder, "macro", macro_deck(header, netlist, top, types), macro_names)
+        macro = [macro_values[f"read{index}_pj"] for index, _, _ in measured]
+        model = model_energies(folder, found, corner)
+        errors = {code: worst_error([modelled for modelled, (_, _, read_code) in zip(model, measured) if read_code == code],
+                                    [simulated for simulated, (_, _, read_code) in zip(macro, measured) if read_code == code])
+                  for code in (0, 1)}
 
         frames_figures = {name: frames_energy(folder, found, corner, code=code, truncate=truncate, name=name)
                           for name, code, truncate in FRAMES_MODES}
@@ -550,10 +563,9 @@ def main():
 
     with open(folder / "model_words.txt", "w", encoding="utf-8") as handle:
         handle.write("code word k model_pj macro_pj error_pct\n")
-        for code, rows in compared.items():
-            for (_, word), modelled, simulated in rows:
-                handle.write(f"{code} {word:04X} {non_probable(coded(word, code), types)} {modelled:.4f} {simulated:.4f} "
-                             f"{(modelled - simulated) / simulated * 100:+.2f}\n")
+        for (_, word, code), modelled, simulated in zip(measured, model, macro):
+            handle.write(f"{code} {word:04X} {non_probable(coded(word, code), types)} {modelled:.4f} {simulated:.4f} "
+                         f"{(modelled - simulated) / simulated * 100:+.2f}\n")
     for name, value in found.items():
         print(f"{name} = {value:.4f}")
     for group, value in block_energies(block_values, "steady", names).items():

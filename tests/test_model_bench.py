@@ -40,10 +40,14 @@ def block_values(bit=BIT, output=OUTPUT, group=GROUP, names=NAMES):
     return values
 
 
-def steady_values(extra, names=NAMES):
-    """A mode run's steady read: the code-0 steady read with extra pJ on control."""
-    values = {key: value for key, value in block_values(names=names).items() if key.startswith("steady_")}
-    values["steady_control_pj"] += extra
+def with_modes(values, decode, truncated_extra):
+    """Block values with the code-1 and truncated steady reads: the code-0 steady read with extra
+    pJ on control."""
+    values = dict(values)
+    steady = {key: value for key, value in values.items() if key.startswith("steady_")}
+    for read, extra in (("code", decode), ("truncated", truncated_extra)):
+        values |= {key.replace("steady_", f"{read}_", 1): value for key, value in steady.items()}
+        values[f"{read}_control_pj"] += extra
     return values
 
 
@@ -82,37 +86,35 @@ class Parameters(unittest.TestCase):
 
 class ModeParameters(unittest.TestCase):
     # BLOCK_WORD 0x0F8F has one byte with MSB 0, and four discharging bits outside the truncated
-    # ones (15, 11, 10 and 3)
+    # ones (15, 11, 10 and 3) of its nine
     DECODE, SAVED = 0.09, 0.3
 
     def found(self, decode=DECODE, saved=SAVED):
         plain = block_values()
         found = model.parameters(plain, TYPES, NAMES)
-        steady = sum(value for key, value in plain.items() if key.startswith("steady_"))
-        truncated_extra = decode - saved - BIT * (9 - 4)
-        modes = model.mode_parameters(plain, steady_values(decode), steady_values(truncated_extra), found, TYPES, NAMES)
-        return modes, found["fixed_pj"], steady
+        values = with_modes(plain, decode, decode - saved - BIT * (9 - 4))
+        return model.mode_parameters(values, found, TYPES, NAMES), found["fixed_pj"]
 
     def test_known_answer(self):
-        modes, fixed, _ = self.found()
+        modes, fixed = self.found()
         self.assertAlmostEqual(modes["decode_pj"], self.DECODE, places=9)
         self.assertAlmostEqual(modes["fixed_truncated_pj"], fixed - self.SAVED, places=9)
 
     def test_decoding_scales(self):
-        modes, _, _ = self.found(decode=2 * self.DECODE)
+        modes, _ = self.found(decode=2 * self.DECODE)
         self.assertAlmostEqual(modes["decode_pj"], 2 * self.DECODE, places=9)
 
     def test_cheaper_coded_read_gives_negative_decoding(self):
-        modes, _, _ = self.found(decode=-self.DECODE)
+        modes, _ = self.found(decode=-self.DECODE)
         self.assertAlmostEqual(modes["decode_pj"], -self.DECODE, places=9)
 
     def test_missing_supply_fails(self):
         plain = block_values()
         found = model.parameters(plain, TYPES, NAMES)
-        coded = steady_values(0.1)
-        del coded["steady_column4_pj"]
+        values = with_modes(plain, 0.1, 0.0)
+        del values["code_column4_pj"]
         with self.assertRaises(KeyError):
-            model.mode_parameters(plain, coded, steady_values(0.0), found, TYPES, NAMES)
+            model.mode_parameters(values, found, TYPES, NAMES)
 
 
 class Coding(unittest.TestCase):
@@ -136,41 +138,83 @@ class Coding(unittest.TestCase):
         self.assertEqual([model.decoded_bytes(word) for word in (0x8080, 0x0F8F, 0x8F0F, 0x0000)], [0, 1, 1, 2])
         self.assertEqual(model.decoded_bytes(0x0000, 0), 0)
 
-    def test_mode_runs_expect_the_word_read(self):
-        for code, truncate, word in ((1, 0, 0x708F), (1, 1, 0x708F & ~0x0307)):
-            cycles = model.mode_cycles(code, truncate)
-            self.assertEqual([cycle.expect for cycle in cycles if cycle.expect is not None], [word] * 3)
-            self.assertIsNotNone(cycles[model.MODE_STEADY_READ].expect)
-
-
-class ModeDecks(unittest.TestCase):
-    def harness_call(self, deck, *arguments, **more):
-        with mock.patch.object(model.generate, "harness", return_value=([".control"], [5.0 + 10 * index for index in range(40)], None)) as harness:
-            deck("header.spice", "cells.spice", "top.spice", TYPES, *arguments, **more)
-        return harness.call_args
-
-    def test_code_zero_decks_use_the_default_pins(self):
-        self.assertNotIn("code", self.harness_call(model.macro_deck).kwargs)
-        self.assertNotIn("truncate", self.harness_call(model.block_deck, NAMES).kwargs)
-
-    def test_macro_in_code_one_starts_from_coded_words(self):
-        call = self.harness_call(model.macro_deck, code=1)
-        self.assertEqual(call.kwargs["code"], 1)
-        self.assertEqual(call.kwargs["truncate"], 0)
-        stored = call.args[2]
-        self.assertEqual(stored[:4], [0x8080, 0x0000, 0x0486, 0x8B55])
-
-    def test_truncated_block_run(self):
-        call = self.harness_call(model.block_deck, NAMES, code=1, truncate=1)
-        self.assertEqual((call.kwargs["code"], call.kwargs["truncate"]), (1, 1))
-        self.assertEqual(call.args[2][model.BLOCK_ADDRESS], model.BLOCK_WORD)
-
-    def test_code_run_compares_its_own_words(self):
-        cycles, measured = model.compared_cycles(1)
-        self.assertEqual([word for _, word in measured], list(model.CODE_COMPARED_WORDS))
-        self.assertFalse([cycle for cycle in cycles if cycle.we])
-        for index, word in measured:
+    def test_block_run_reads_in_each_mode(self):
+        cycles, switches = model.block_cycles()
+        self.assertEqual(switches, [(11, "code", 1), (16, "truncate", 1)])
+        for read, word in (("code", 0x708F), ("truncated", 0x708F & ~0x0307)):
+            index = model.BLOCK_READS[read]
             self.assertEqual([cycles[index + step].expect for step in (-1, 0, 1)], [word] * 3)
+            self.assertEqual({cycles[index + step].addr for step in (-1, 0, 1)}, {model.BLOCK_ADDRESS})
+
+    def test_code_zero_part_unchanged(self):
+        cycles, _ = model.block_cycles()
+        reads = {read: index for read, index in model.BLOCK_READS.items() if read not in ("code", "truncated")}
+        self.assertEqual(reads, {"steady": 2, "address": 3, "changed": 6, "idle": 9})
+        self.assertEqual([cycles[index].expect for index in (2, 3, 6)], [0x0F8F, 0x0F8F, 0x5555 ^ 0xFFFF])
+
+
+class ModeChanges(unittest.TestCase):
+    # a mode pin changes after the edge of an idle cycle that follows another, before the next
+    # cycle's inputs move
+
+    def test_every_change_follows_two_idle_cycles(self):
+        for cycles, switches in (model.block_cycles(), model.compared_cycles()[::2]):
+            for index, _, _ in switches:
+                self.assertEqual([cycles[index - 1].en, cycles[index].en], [0, 0])
+        self.assertLess(model.MODE_CHANGE_NS, 1.0)
+
+    def test_switched_source(self):
+        lines = ["vsource_en source_en 0 pwl(0 0)", "vsource_code source_code 0 pwl(0 0)", "vsource_truncate source_truncate 0 pwl(0 0)"]
+        model.switch_modes(lines, [5.0, 15.0, 25.0], [(1, "code", 1)])
+        self.assertEqual(lines[1], "vsource_code source_code 0 pwl(0 {0} 15.4000n {0} 15.5000n {vdd})")
+        self.assertEqual(lines[2], "vsource_truncate source_truncate 0 pwl(0 0)")
+
+    def test_harness_without_the_pin_fails(self):
+        with self.assertRaises(model.BenchError):
+            model.switch_modes(["vsource_en source_en 0 pwl(0 0)"], [5.0], [(0, "code", 1)])
+
+    def test_two_sources_fail(self):
+        lines = ["vsource_code source_code 0 pwl(0 0)"] * 2
+        with self.assertRaises(model.BenchError):
+            model.switch_modes(lines, [5.0], [(0, "code", 1)])
+
+
+class MacroRun(unittest.TestCase):
+    def harness_call(self, deck, *arguments):
+        lines = [".control", "vsource_code source_code 0 pwl(0 0)", "vsource_truncate source_truncate 0 pwl(0 0)"]
+        times = [5.0 + 10 * index for index in range(60)]
+        with mock.patch.object(model.generate, "harness", return_value=(lines, times, None)) as harness:
+            deck("header.spice", "cells.spice", "top.spice", TYPES, *arguments)
+        return harness.call_args, lines, times
+
+    def test_code_one_words_stored_coded(self):
+        # the harness stores its contents as given in code 0
+        call, _, _ = self.harness_call(model.macro_deck)
+        stored = call.args[2]
+        self.assertEqual(stored[8:12], [0x8080, 0x0000, 0x0486, 0x8B55])
+        self.assertEqual(stored[:7], list(model.COMPARED_WORDS))
+        self.assertNotIn("code", call.kwargs)
+
+    def test_code_switched_in_the_deck(self):
+        _, lines, times = self.harness_call(model.macro_deck)
+        index = model.compared_cycles()[2][0][0]
+        self.assertEqual(index, 30)
+        self.assertTrue(lines[1].endswith("305.4000n {0} 305.5000n {vdd})"))
+        self.assertEqual(lines[2], "vsource_truncate source_truncate 0 pwl(0 0)")
+
+    def test_block_run_switches_both_pins(self):
+        # after the edges of cycles 11 and 16
+        _, lines, _ = self.harness_call(model.block_deck, NAMES)
+        sources = {line.split()[0]: line for line in lines if line.startswith("vsource_")}
+        self.assertTrue(sources["vsource_code"].endswith("115.4000n {0} 115.5000n {vdd})"))
+        self.assertTrue(sources["vsource_truncate"].endswith("165.4000n {0} 165.5000n {vdd})"))
+
+    def test_code_reads_compare_their_own_words(self):
+        cycles, measured, _ = model.compared_cycles()
+        self.assertEqual([word for _, word, code in measured if code], list(model.CODE_COMPARED_WORDS))
+        self.assertEqual([word for _, word, code in measured if not code], [*model.COMPARED_WORDS, *model.ALTERNATION[::-1]])
+        for index, word, _ in measured:
+            self.assertEqual([cycles[index + step].expect for step in (0, 1)], [word] * 2)
 
 
 class FramesEnergy(unittest.TestCase):
@@ -316,6 +360,8 @@ class BlockNetlist(unittest.TestCase):
 
     def test_instance_supplies(self):
         self.assertEqual(model.instance_supply("xdecode14"), "decode14")
+        self.assertEqual(model.instance_supply("xread_code15"), "read_code15")
+        self.assertEqual(model.instance_supply("xtruncation"), "truncation")
         self.assertEqual(model.instance_supply("xpolarity7"), "output7")
         self.assertEqual(model.instance_supply("xsequencer"), "vdd")
         for name in ("xcode_select", "xdecode", "xdecode16", "xcolumnx"):
