@@ -508,18 +508,17 @@ def simulate(folder, name, deck, names):
 
 
 def model_energies(folder, parameters_pj, corner):
-    name = "model"
-    bench = folder / f"{name}_energy_bench.sv"
+    bench = folder / "model_energy_bench.sv"
     bench.write_text(model_testbench(parameters_pj, corner))
-    program = folder / f"{name}_energy_bench.vvp"
+    program = folder / "model_energy_bench.vvp"
     sources = [str(ROOT / "model/chroma_lb_model.sv"), str(ROOT / "rtl/bit_statistics.sv"), str(bench)]
     run(["iverilog", *icarus.sequencer_arguments(), "-I", str(ROOT / "model"), "-s", "model_energy_bench", "-o", str(program), *sources],
-        folder / f"{name}_compile.log", ICARUS_MINUTES, folder)
-    text = run(["vvp", "-n", str(program)], folder / f"{name}_run.log", ICARUS_MINUTES, folder)
+        folder / "model_compile.log", ICARUS_MINUTES, folder)
+    text = run(["vvp", "-n", str(program)], folder / "model_run.log", ICARUS_MINUTES, folder)
     _, measured, _ = compared_cycles()
     values = read_printed(text, [f"read{index}_pj" for index, _, _ in measured] + ["violations"])
     if values["violations"] or "_wrong = 1" in text:
-        raise BenchError(f"the model flagged a timing or mode violation or read a word wrong, see {name}_run.log")
+        raise BenchError("the model flagged a timing or mode violation or read a word wrong, see model_run.log")
     return [values[f"read{index}_pj"] for index, _, _ in measured]
 
 
