@@ -155,6 +155,64 @@ class Energy(unittest.TestCase):
             self.assertEqual(sum(generate.storage_value(types, word, bit) for bit in range(16)), k)
 
 
+class Decode(unittest.TestCase):
+    def run_decode(self, decoded, plain, supply="vfeed"):
+        cycles = [idle()] * 8
+        times = generate.edges(cycles)
+        per_cycle = [10e-3] * 8
+        per_cycle[2], per_cycle[5] = decoded, plain
+        lines = [f"{supply} feed 0 1.8", cycle_current(times, per_cycle)]
+        measures = generate.decode_measures(times, 2, 5)
+        return simulate(lines, times[-1] + PERIOD, measures, ["decode_pj", "read_decoded_pj", "read_plain_pj"])
+
+    def pj(self, amperes):
+        return amperes * VOLTS * PERIOD * 1e-9 * 1e12
+
+    def test_known_energy_of_one_byte(self):
+        values, _ = self.run_decode(1.4e-3, 1.0e-3)
+        self.assertAlmostEqual(values["read_decoded_pj"], self.pj(1.4e-3), delta=0.01 * self.pj(1.4e-3))
+        # two bytes decoded in the one read
+        self.assertAlmostEqual(values["decode_pj"], self.pj(0.2e-3), delta=0.05 * self.pj(0.2e-3))
+
+    def test_cheaper_decoded_read_gives_negative(self):
+        values, _ = self.run_decode(1.0e-3, 1.4e-3)
+        self.assertAlmostEqual(values["decode_pj"], -self.pj(0.2e-3), delta=0.05 * self.pj(0.2e-3))
+
+    def test_missing_supply_gives_no_figure(self):
+        values, _ = self.run_decode(1.4e-3, 1.0e-3, supply="vother")
+        self.assertNotIsInstance(values.get("decode_pj"), float)
+
+
+class Rbl(unittest.TestCase):
+    def run_rbl(self, pulses, missing=()):
+        lines = []
+        for bit in (9, 8, 2, 1, 0):
+            if bit in missing:
+                continue
+            time, level = pulses.get(bit, (20.0, 0.001))
+            lines.append(f"vrbl{bit} {generate.RBL_NODE.format(bit=bit)} 0 pwl(0 0 {time - 1}n 0 {time}n {level} {time + 1}n 0)")
+        measures = ["let start_errors = 0", *generate.rbl_measures(5.0, 35.0)]
+        return simulate(lines, 40.0, measures, [])[0]
+
+    def test_highest_rbl_in_either_order(self):
+        for first, second in ((0.03, 0.08), (0.08, 0.03)):
+            with self.subTest(first=first):
+                values = self.run_rbl({9: (12.0, first), 0: (25.0, second)})
+                self.assertAlmostEqual(values["rbl_mv"], 80, delta=1)
+
+    def test_dip_below_vss_counts(self):
+        values = self.run_rbl({2: (15.0, -0.06), 8: (18.0, 0.02)})
+        self.assertAlmostEqual(values["rbl_mv"], 60, delta=1)
+
+    def test_rise_outside_the_window_is_not_counted(self):
+        values = self.run_rbl({1: (38.0, 0.5), 8: (18.0, 0.02)})
+        self.assertAlmostEqual(values["rbl_mv"], 20, delta=1)
+
+    def test_missing_column_fails(self):
+        values = self.run_rbl({9: (12.0, 0.03)}, missing=(8,))
+        self.assertEqual(values["rbl_mv"], "failed")
+
+
 class StartCheck(unittest.TestCase):
     def run_start(self, lost):
         types = {bit: int(bit in (7, 15)) for bit in range(16)}
@@ -179,6 +237,24 @@ class StartCheck(unittest.TestCase):
         values, _ = self.run_start(((3, 0), (12, 15)))
         self.assertEqual(values["start_errors"], 2)
         self.assertEqual(values["figure"], "failed")
+
+    def test_cells_given_are_counted_alone(self):
+        types = {bit: int(bit in (7, 15)) for bit in range(16)}
+        words = [0x8080] * 16
+        lines = [f"vcell{row}_{bit} {generate.storage_node(row, bit)} 0 {VOLTS * (bit == 2 and row in (4, 6))}"
+                 for row in range(16) for bit in range(16)]
+        cells = [(4, bit) for bit in (9, 8, 2, 1, 0)]
+        values, _ = simulate(lines, 5.0, generate.storage_errors(types, words, 2.0, "kept", cells), ["kept"])
+        self.assertEqual(values["kept"], 1)
+
+    def test_node_that_cannot_be_measured_counts(self):
+        types = {bit: int(bit in (7, 15)) for bit in range(16)}
+        words = [0x8080] * 16
+        lines = [f"vcell{row}_{bit} {generate.storage_node(row, bit)} 0 0" for row in range(16) for bit in range(16)
+                 if (row, bit) != (4, 9)]
+        cells = [(4, bit) for bit in (9, 8, 2, 1, 0)]
+        values, _ = simulate(lines, 5.0, generate.storage_errors(types, words, 2.0, "kept", cells), ["kept"])
+        self.assertEqual(values["kept"], 1)
 
 
 class Floor(unittest.TestCase):
