@@ -77,7 +77,9 @@ def netlist():
         "",
         "* modes",
         "xtruncation truncate pchb clamp discharge truncate_on truncate_off pchb_truncated clamp_truncated vdd vddp vss truncation",
-        *(f"xwrite_code{msb} d{msb} code invert{msb} invert_b{msb} vddp vss code_select" for msb in BYTE_MSBS),
+        *(f"xwrite_code{msb} d{msb} code data_gate data_gate_b invert{msb} invert_b{msb} vddp vss code_select" for msb in BYTE_MSBS),
+        *(f"xread_truncation{msb} select{msb} select_b{msb} truncate_on truncate_off plain_truncated{msb} plain_truncated_b{msb} "
+          f"invert_truncated{msb} invert_truncated_b{msb} vddp vss read_truncation" for msb in BYTE_MSBS),
     ]
 
     for bit in range(BITS):
@@ -105,8 +107,9 @@ def netlist():
                 lines.append(f"xpolarity{bit} sn{bit} clamp {zero} vddp vss polarity")
             lines.append(f"xread_code{bit} {zero} code select{bit} select_b{bit} vddp vss read_code")
         else:
-            passing = "truncate_off truncate_on" if truncated else "vddp vss"
-            lines.append(f"xdecode{bit} {data} code select{msb} select_b{msb} {passing} clamp read_data{bit} vddp vss read_decode")
+            gates = (f"plain_truncated{msb} plain_truncated_b{msb} invert_truncated{msb} invert_truncated_b{msb}" if truncated
+                     else f"select_b{msb} select{msb} select{msb} select_b{msb}")
+            lines.append(f"xdecode{bit} {data} code {gates} clamp read_data{bit} vddp vss read_decode")
             data = f"read_data{bit}"
         clamp = "clamp_truncated" if truncated else "clamp"
         lines.append(f"xoutput{bit} {data} sample sample_b {clamp} q{bit} vddp vdd vss data_out")
@@ -158,14 +161,19 @@ def column_types(text):
 
 def decode_sources(text):
     """{bit: the bit whose sn selects its decoder}, for every decoded bit of a top netlist, traced
-    from each decoder's select through a read_code to the sn behind it."""
+    from each decoder's invert gate, through a read_truncation where there is one, to a read_code
+    and the sn behind it."""
     found, selectors, decoders = stages(text), {}, {}
     for line in text.splitlines():
         words = line.split()
         if words and words[0].startswith("xread_code") and words[-1] == "read_code":
             selectors[words[3]] = words[1]
         elif words and words[0].startswith("xdecode") and words[-1] == "read_decode":
-            decoders[int(words[0][len("xdecode"):])] = words[3]
+            decoders[int(words[0][len("xdecode"):])] = words[5]
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith("xread_truncation") and words[-1] == "read_truncation" and words[1] in selectors:
+            selectors[words[7]] = selectors[words[1]]
     sources = {}
     for bit, select in decoders.items():
         behind = [source for source in range(BITS) if traced(selectors.get(select), found, f"sn{source}") is not None]

@@ -65,7 +65,7 @@ class Modes(unittest.TestCase):
         self.assertEqual(sources, {bit: 15 if bit > 7 else 7 for bit in range(16) if bit not in (15, 7)})
 
     def test_low_byte_decoded_from_high_msb_is_seen(self):
-        text = top_netlist.netlist().replace("xdecode3 sn3 code select7 select_b7", "xdecode3 sn3 code select15 select_b15")
+        text = top_netlist.netlist().replace("xdecode3 sn3 code select_b7 select7 select7 select_b7", "xdecode3 sn3 code select_b15 select15 select15 select_b15")
         self.assertEqual(top_netlist.decode_sources(text)[3], 15)
 
     def test_decoder_without_read_code_fails(self):
