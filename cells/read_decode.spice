@@ -9,8 +9,8 @@ XMip1 sn_b sn vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 XMip2 sn_b code vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min, static
 
 * sn or its complement
-* The gates come from the byte's select, with both gates off in a truncated column, so in code 0
-* sn reaches the latch through one transfer gate that never switches.
+* The gates come from the byte's select, and in a truncated column both are off while truncate
+* is high. In code 0 sn reaches the latch through one transfer gate that never switches.
 XMpn sn plain read_data vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min, a light select load
 XMpp sn plain_b read_data vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min, a light select load
 XMnn sn_b invert read_data vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min, a light select load

@@ -7,8 +7,8 @@ XMon2 truncate_on truncate_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=
 XMop2 truncate_on truncate_off vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min, static
 
 * pchb of the truncated columns
-* A transfer gate in place of an or gate keeps these five precharge gates on the same edges as
-* the other eleven.
+* A transfer gate in place of an or gate keeps these five precharge gates within a transfer
+* gate's delay of the other eleven.
 XMpn pchb truncate_off pchb_truncated vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ five precharge gates and wire behind it
 XMpp pchb truncate_on pchb_truncated vddp sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ five precharge gates, high before rwl
 XMpu pchb_truncated truncate_off vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min, holds the precharge off while truncated
