@@ -520,7 +520,8 @@ RW_HOLD = 0.1
 CI_RUN = ", one thread, in a CI run with seven runs at once"
 RUN_TIME = {"rw": "4.5 minutes at tt and 6.4 at sf_1v62_m40" + CI_RUN, "energy": "4.8 minutes at tt" + CI_RUN,
             "sleep": "3.3 minutes at tt and 3.8 at sf_1v62_m40" + CI_RUN, "standby": "5.0 minutes at ff_1v98_125" + CI_RUN,
-            "rw_code": "about 250 s of CPU at tt and fs_1v98_125 and 290 s at ss_1v62_m40, one thread, with two runs at once",
+            "rw_code": "about 255 s of CPU at tt, ff_1v98_125 and fs_1v98_125, 290 s at ss_1v62_m40 and 320 s at sf_1v62_m40, one thread, "
+                       "with two runs at once",
             "truncation": "about 180 s of CPU at tt and ff_1v98_125, one thread, with two runs at once",
             "energy_code": "about 170 s of CPU at tt, one thread, with two runs at once"}
 
