@@ -61,7 +61,8 @@ STREAM_ROW = 10
 SHARED_BLOCKS = {"xsequencer": "vdd", "xready_buffer": "vdd", "xclamp_buffer": "vdd",
                  "xcontrol": "control", "xdecoder": "decoder", "xtruncation": "truncation"}
 BIT_BLOCKS = {"xcolumn": "column", "xwrite": "write", "xoutput": "output", "xpolarity": "output",
-              "xdecode": "decode", "xread_code": "read_code", "xwrite_code": "write_code"}
+              "xdecode": "decode", "xread_code": "read_code", "xwrite_code": "write_code",
+              "xread_truncation": "read_truncation"}
 
 
 class BenchError(Exception):
