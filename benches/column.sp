@@ -43,7 +43,7 @@ xdecoder a0 a1 a2 a3 read_pulse write_pulse clamp
 * type-0 column
 xcolumn wbl wblb wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 pchb 0 sn vdd vddp 0 read_column
-xwrite d data_gate data_gate_b write_pulse wbl wblb vddp 0 write_driver
+xwrite d 0 vddp 0 vddp data_gate data_gate_b write_pulse wbl wblb vddp 0 write_driver
 xoutput sn sample sample_b clamp q vddp vdd 0 data_out
 xload q 0 0 bench bench sink sky130_fd_sc_hd__buf_1
 cload q 0 5f

@@ -15,10 +15,10 @@ TYPES = top_netlist.column_types(top_netlist.netlist())
 NAMES = model.supply_names(top_netlist.netlist())
 
 # energies that a block run would give for known parameters, in pJ
-PERIPHERY = {"control": 0.5, "decoder": 0.2, "sequencer": 0.05}
+PERIPHERY = {"control": 0.5, "decoder": 0.2, "sequencer": 0.05, "truncation": 0.004}
 SLICE = {"column": 0.01, "write": 0.002, "output": 0.003}
 BIT, OUTPUT, GROUP = 0.15, 0.02, 0.03
-IDLE = {"control": 0.07, "decoder": 0.001, "sequencer": 0.04}
+IDLE = {"control": 0.07, "decoder": 0.001, "sequencer": 0.04, "truncation": 0.0005}
 
 
 def block_values(bit=BIT, output=OUTPUT, group=GROUP, names=NAMES):
@@ -59,7 +59,8 @@ class Parameters(unittest.TestCase):
         self.assertAlmostEqual(found["bit_pj"], BIT, places=9)
         self.assertAlmostEqual(found["output_pj"], OUTPUT, places=9)
         self.assertAlmostEqual(found["group_pj"], GROUP, places=9)
-        self.assertAlmostEqual(found["idle_pj"], sum(IDLE.values()) + 48 * 0.0001, places=9)
+        per_bit = sum(model.bit_of(name) is not None for name in NAMES)
+        self.assertAlmostEqual(found["idle_pj"], sum(IDLE.values()) + per_bit * 0.0001, places=9)
 
     def test_each_term_moves_alone(self):
         doubled = model.parameters(block_values(bit=2 * BIT), TYPES, NAMES)
