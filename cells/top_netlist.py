@@ -40,7 +40,7 @@ def column_instance(bit, ports):
     rbl at vss, and is tied off in the others."""
     truncated = bit in TRUNCATED_COLUMNS
     nets = {"wbl": f"wbl{bit}", "wblb": f"wblb{bit}", "sn": f"sn{bit}", "vdd": "vdd", "vddp": "vddp", "vss": "vss",
-            "pchb": "pchb_truncated" if truncated else "pchb", "hold": "truncate_on" if truncated else "vss"}
+            "pchb": "pchb_truncated" if truncated else "pchb", "hold": "hold_truncated" if truncated else "vss"}
     nets |= {f"wwl{row}": f"wwl{row}" for row in range(WORDS)} | {f"rwl{row}": f"rwl{row}" for row in range(WORDS)}
     unknown = [port for port in ports if port not in nets]
     if unknown:
@@ -76,7 +76,8 @@ def netlist():
         f"cwire_clk clk vss {CLOCK_WIRE}",
         "",
         "* modes",
-        "xtruncation truncate pchb clamp discharge truncate_on truncate_off pchb_truncated clamp_truncated vdd vddp vss truncation",
+        "xtruncation truncate pchb clamp discharge truncate_on truncate_off pchb_truncated clamp_truncated hold_truncated "
+        "clamp_sense_truncated vdd vddp vss truncation",
         *(f"xwrite_code{msb} d{msb} code data_gate data_gate_b invert{msb} invert_b{msb} vddp vss code_select" for msb in BYTE_MSBS),
         *(f"xread_truncation{msb} select{msb} select_b{msb} truncate_on truncate_off plain_truncated{msb} plain_truncated_b{msb} "
           f"invert_truncated{msb} invert_truncated_b{msb} vddp vss read_truncation" for msb in BYTE_MSBS),
@@ -109,7 +110,8 @@ def netlist():
         else:
             gates = (f"plain_truncated{msb} plain_truncated_b{msb} invert_truncated{msb} invert_truncated_b{msb}" if truncated
                      else f"select_b{msb} select{msb} select{msb} select_b{msb}")
-            lines.append(f"xdecode{bit} {data} code {gates} clamp read_data{bit} vddp vss read_decode")
+            sense_clamp = "clamp_sense_truncated" if truncated else "clamp"
+            lines.append(f"xdecode{bit} {data} code {gates} {sense_clamp} read_data{bit} vddp vss read_decode")
             data = f"read_data{bit}"
         clamp = "clamp_truncated" if truncated else "clamp"
         lines.append(f"xoutput{bit} {data} sample sample_b {clamp} q{bit} vddp vdd vss data_out")

@@ -78,6 +78,13 @@ Ports
    * - wake_cycles[2:0]
      - input
      - Static. Clock cycles from release to ready, 1 to 7 (0 acts as 1).
+   * - code
+     - input
+     - Static. 1 stores each byte whose MSB is 0 with its other seven bits inverted and inverts them
+       again on reading (sign-magnitude coding), 0 stores words as written.
+   * - truncate
+     - input
+     - Static. 1 leaves bits 9, 8, 2, 1 and 0 unwritten and unprecharged, and reads them as 0.
    * - ready
      - output
      - Accesses are taken while it is high.
@@ -105,6 +112,25 @@ vddp is discharged to 0 V. The array keeps its contents on vdd. Power-down is re
 edge at which pd is sampled low. vddp ramps up and ready rises wake_cycles - 1/2 clock periods later.
 rst_n low puts the macro in power-down at once, and its release is followed by a wake-up as after
 a release of pd.
+
+Coding and truncation
+---------------------
+
+Chroma bytes cluster around 128, where the MSB is close to even and the other bits follow it. In
+code 1 a byte with MSB 0 is stored with its seven other bits inverted, so that a byte near 128 on
+either side is stored with most of its low bits 0, the probable value of those columns. The coding
+is lossless and needs no extra column. The write drivers invert the data after the same input delay
+as the data, so the input timing is unchanged. On reading, each bit other than the MSBs passes a
+transfer-gate multiplexer ahead of its output latch, which selects the sense output or its
+complement from the MSB column of the same byte. The sample pulse opens the latch after the
+decoding has settled, so q still changes once per read.
+
+With truncate at 1, bits 9, 8, 2, 1 and 0 keep their precharge off, their read bitlines are held at
+vss by an nfet, writes to them are gated off and their output latches stay cleared, so those q bits
+read 0 whatever the code. The cells keep what they held before truncation.
+
+Both pins are static. They may change only while en has been low for a whole clock cycle, and data
+written with one value of code must be read with the same value. The model flags any other change.
 
 Input timing
 ------------

@@ -167,8 +167,7 @@ Second release
 The second-release plan was read by one reviewer who had only the specification and the plan, and
 who worked cases by hand from the recorded figures, and a reading of the landed first release on the
 transistors added three more. The cases below keep that reading's numbers (11 to 19), which are not
-those of the table above. A case marked open belongs to a part that is not built yet, and the part
-named will cover it.
+those of the table above.
 
 .. list-table::
    :header-rows: 1
@@ -185,8 +184,9 @@ named will cover it.
      - serious
      - The decoding sits ahead of the latch, the MSB column's sn is buffered to the load of the others,
        and the sample delay covers the decoding.
-     - open, with the coding mode: rw in code 1 at every corner (extra q edges) and the column's sample
-       margin at the latch input in code 1
+     - rw_code bench at every corner (``code_function_corners``, ``code_single_q_edge``,
+       ``code_read_access``), and ``column_code_sample_margin`` at the latch input in code 1, over 30
+       samples at every corner
    * - 12
      - A replica column timing sample left 0.05 to 0.1 ns of nominal margin, less than the replica's
        skew under mismatch.
@@ -206,21 +206,21 @@ named will cover it.
        and the macro disagree on every byte below 128.
      - moderate
      - Truncated bits read 0 whatever the code.
-     - open, with the truncation mode: the truncation run at tt and ff_1v98_125 and the model bench in
-       truncation
+     - truncation bench at tt and ff_1v98_125 (``truncation_function``, ``truncation_write_kept``), and
+       the model bench, which reads the truncated bits as 0 in its code-1 comparison
    * - 15
      - The frame budgets did not close once the replica and the decoding select swing were counted.
      - moderate
      - No replica, decoding budgeted as its own row, frame budgets of 1.95, 1.75 and 1.35 pJ.
-     - ``frames_energy`` (code 0) and the energy rows ``read_energy_probable``, ``read_energy_bit`` and
-       ``idle_energy``. The decoding row and the code-1 frame rows are open, with the coding and
-       truncation modes.
+     - ``frames_energy``, ``frames_energy_code`` and ``frames_energy_truncated`` by the model,
+       ``decode_energy`` in the energy_code bench, ``model_energy_code``, and the energy rows
+       ``read_energy_probable``, ``read_energy_bit`` and ``idle_energy``
    * - 16
      - A truncated rbl left floating leaks up through the off precharge when hot, is restored by the
        keeper and discharges again at the next read.
      - moderate
      - Truncated rbls are held at vss by an nfet switched by truncate.
-     - open, with the truncation mode: the truncation run at ff_1v98_125
+     - ``truncation_rbl`` in the truncation bench at tt and ff_1v98_125
    * - 17
      - The sequencer's counter clock gate stayed enabled while awake, 0.163 pJ in every cycle.
      - serious

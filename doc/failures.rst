@@ -230,3 +230,43 @@ device in series with the 4 pF 314 s. The CI run of commit 1dfe97d took 147 CPU 
 budget of 130. Running at most four simulations at once in place of seven did not help (155 CPU
 minutes in the CI run of commit ff0409f), because a run costs the same CPU time either way, and it
 was taken back. The budget stays open in signoff/pending.
+
+MSB writes lost at ss with the coding on the latch node
+-------------------------------------------------------
+
+The first write coding hung the select nand on the MSB's write data latch node. The added load slowed
+that node, and writes of the MSB columns failed at ss_1v62_m40 within the write window. The MSB is
+now latched in code_select beside the data with the same input delay, and the nand hangs on the
+latch's complement (stored_b), so the latch node keeps the write driver's light load.
+
+Read energy per bit raised by a series truncation gate
+------------------------------------------------------
+
+A first read decoder put a gate in series with every column's output path for truncation, and
+read_energy_bit rose to 0.1276 pJ against 0.12 pJ at tt. Truncation moved into the select gates of
+the five truncated columns (read_truncation), which turn both mux gates off, and the bit slope came
+back under its budget.
+
+Mode pins read as unknown in the model
+--------------------------------------
+
+The model first checked code and truncate with $isunknown on a concatenation of the pins, which
+Icarus returned as 1 with both pins driven. Each pin is now tested on its own.
+
+Model parameter cut short
+-------------------------
+
+The corner_figure argument of the model was too short to carry FIXED_TRUNCATED_PJ, which came out
+truncated to a wrong value. The argument was widened to 256 bits.
+
+Truncated read bitlines raised at wake-up
+-----------------------------------------
+
+With the rbl hold gate of the truncated columns on truncate_on, the truncation bench at tt saw those
+rbls rise to 107 mV while vddp ramped at wake-up, against 50 mV. truncate_on rises behind vddp, and
+the sense outputs, held low by the clamp, keep the keepers on until ready. Moving the precharge
+transfer gate's pfet onto truncate alone did not change it (108 mV). With the hold gate driven from
+truncate through two inverters on vdd, so that it is on before the wake-up starts, the figure was
+28 mV at tt and 44 mV at ff_1v98_125, where the keepers still fought the hold until ready rose. The
+sense output clamp of the truncated columns is now released while truncate is high, so their sn
+rises with vddp and turns the keeper off, and the figure at ff_1v98_125 fell to 22 mV (16 mV at tt, and 25 mV at fs_1v98_125, which no row holds).

@@ -85,7 +85,7 @@ class Modes(unittest.TestCase):
     def test_hold_port_wired_by_name(self):
         ports = top_netlist.column_ports()
         held = ports[:ports.index("pchb") + 1] + ["hold"] + ports[ports.index("pchb") + 1:]
-        self.assertEqual(top_netlist.column_instance(9, held).split()[35:37], ["pchb_truncated", "truncate_on"])
+        self.assertEqual(top_netlist.column_instance(9, held).split()[35:37], ["pchb_truncated", "hold_truncated"])
         self.assertEqual(top_netlist.column_instance(10, held).split()[35:37], ["pchb", "vss"])
 
     def test_unknown_column_port_fails(self):

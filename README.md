@@ -150,6 +150,8 @@ the design of this commit, and met every row there (doc/crossings.rst).
 | q[15:0] | output | read data, held through writes until the next read, and low from power-down entry until the first read after release |
 | pd | input | power-down request |
 | wake_cycles[2:0] | input | static, clock cycles from release to ready, 1 to 7 (0 acts as 1) |
+| code | input | static, 1 stores each byte whose MSB is 0 with its other seven bits inverted and decodes them on reading |
+| truncate | input | static, 1 leaves bits 9, 8, 2, 1 and 0 unwritten and unprecharged, and reads them as 0 |
 | ready | output | accesses are taken while it is high |
 | rst_n | input | asynchronous reset, low at power-up, which puts the macro in power-down |
 | vdd, vss | supply | 1.62 to 1.98 V |
@@ -176,6 +178,38 @@ before completes, and an access presented at that edge is ignored, because contr
 en. ready falls just after the edge, which clamps every wordline and holds q low. The header turns off
 at the following falling edge and vddp is discharged to 0 V. Power-down is released at the rising
 edge at which pd is sampled low. vddp ramps up and ready rises wake_cycles - 1/2 clock periods later.
+
+## Coding and truncation
+
+Half the bits of a chroma byte are close to even on the project's frames, because the samples
+cluster around 128 where the MSB flips and the low bits follow it. In code 1 each byte whose MSB is 0
+is stored with its other seven bits inverted (sign-magnitude coding), so a byte near 128 on either
+side is stored with most of its low bits at the probable value 0. On the frames of tests/cases/frames
+this takes a word from 8.29 to 5.22 non-probable bits, and truncation with it to 3.02. The coding is
+lossless and adds no column.
+
+| Part | Cell | What it does |
+|---|---|---|
+| write coding | cells/code_select.spice, one a byte | latches the byte's MSB beside the data, after the same input delay, and drives invert to the byte's seven other write drivers |
+| write driver | cells/write_driver.spice | inverts its data while invert is high, and writes nothing while truncated |
+| select buffer | cells/read_code.spice, one a byte | buffers the MSB column's sn, gated by code, into select and select_b |
+| decoder | cells/read_decode.spice, one a bit but the MSBs | a transfer-gate multiplexer ahead of the output latch, sn or its complement |
+| truncation | cells/truncation.spice, cells/read_truncation.spice | holds the five truncated columns' pchb high and their rbl at vss, clears their output latches and turns their decoder gates off |
+
+The decoding sits ahead of the output latch, and the latch opens after the select has settled, so q
+still moves once per read in code 1. An XOR after the latch would glitch q when a stored low bit and
+the MSB change together. With truncate at 1 the truncated columns are neither precharged nor written,
+their read bitlines are held at vss by the hold nfet under the precharge, and their q bits read 0.
+The hold gate is driven from truncate on vdd, and the sense outputs of these columns are not clamped
+while truncated, so through a wake-up the hold is on and the keepers are off.
+
+Both pins are static. They may change only while en has been low for a whole clock cycle, and data
+written in one code must be read in the same code. The model flags any other change and spoils the
+accesses around it.
+
+Truncation costs picture quality. benches/psnr.py reads the frames of tests/cases/frames, clears
+bits 9, 8, 2, 1 and 0 and prints the PSNR of the chroma against the original: 38.04 dB over both
+components, 42.69 dB for Cr (bits 9 and 8) and 35.84 dB for Cb (bits 2, 1 and 0).
 
 ## Header and decoupling
 
@@ -244,7 +278,7 @@ violation is printed, counted in `violations` and turns the access it spoils int
 
 ```systemverilog
 chroma_lb_model #(.CORNER("ss_1v62_m40")) line_buffer (
-  .clk, .en, .we, .addr, .d, .q, .pd, .wake_cycles, .ready, .rst_n);
+  .clk, .en, .we, .addr, .d, .q, .pd, .wake_cycles, .code, .truncate, .ready, .rst_n);
 ```
 
 ```
@@ -264,10 +298,13 @@ Each read's energy is
 where k is the number of bits of the word read that differ from the probable word 0x8080, c the
 number of q bits that the read changes and g the number of predecoder groups (addr[1:0] and
 addr[3:2]) whose address changed since the access before. A clock cycle with ready high and en low
-costs IDLE_PJ. The model keeps the last read's energy (read_energy_pj), their sum, the number of
+costs IDLE_PJ. In code 1 each byte read whose stored MSB is 0 adds DECODE_PJ, and k counts the bits
+as stored. With truncate at 1 the fixed part is FIXED_TRUNCATED_PJ and the five truncated bits count
+neither in k nor in c. A change of code or truncate that breaks the rule of the Coding and truncation
+section is printed, counted in `violations` and spoils the accesses around it. The model keeps the last read's energy (read_energy_pj), their sum, the number of
 reads, the number of idle cycles and their energy, and prints the totals at the end of the
 simulation. expected_read_energy_pj() gives the mean read energy from the 0/1 and toggle probabilities
-that it has counted on the words written. Write energy is not modelled. Each timing and energy figure is a parameter, with per-corner values in
+that it has counted on the words written, in the mode in force. Write energy is not modelled. Each timing and energy figure is a parameter, with per-corner values in
 model/chroma_lb_corners.svh. The energy figures are measured at tt only, so at the other corners the
 model prints that read energy is not characterised and returns NaN.
 
@@ -283,10 +320,18 @@ input still in its window: the middle one of three reads of the probable word, 0
 0x807F, 0x7B86, 0x5555 and the complement, and the first read after each write of an alternation
 between 0xAAAA and 0x5555 at one address, in which all sixteen q bits change.
 
+Both runs then go on in code 1, with the pin changed after an idle cycle that follows another. The
+block run reads the stored word 0x0F8F steadily in code 1 and then with truncate at 1. DECODE_PJ is
+the difference from the code-0 read for its one byte with MSB 0, and FIXED_TRUNCATED_PJ what the
+truncated read leaves once its discharged columns and its decoding are taken off. The macro run reads
+0x8080, 0x7F7F, 0x7B86 and 0x8B2A three times each, stored coded, and the middle read of each is
+compared with the model in code 1 (energy_code_error_pct).
+
 With the same figures the model bench writes every frame of tests/cases/frames through the model, a
 frame row of consecutive words to consecutive addresses as a line buffer fills, and prints the
-model's expected read energy from the statistics that it counted (frames_pj, held by the project's
-row frames_energy). It also writes the first 16 words of row 10 of the portrait and foliage frames
+model's expected read energy from the statistics that it counted, in code 0 (frames_pj), in code 1
+(frames_code_pj) and in code 1 with truncation (frames_truncated_pj), which the project's rows
+frames_energy, frames_energy_code and frames_energy_truncated hold. It also writes the first 16 words of row 10 of the portrait and foliage frames
 to addresses 0 to 15, reads them back in order and prints the model's mean read energy of those
 reads (stream_portrait_pj, stream_foliage_pj).
 
