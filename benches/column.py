@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Read, sample and write timing of the type-0 column from the waveforms of benches/column.sp."""
+"""Read, sample and write timing of the read column from the waveforms of benches/column.sp."""
 
 import math
 import os
@@ -16,10 +16,12 @@ COLUMNS = {
     "sn": "v(sn)",
     "q": "v(xcolumn.xcell0_q)",
     "qb": "v(xcolumn.xcell0_qb)",
+    "select": "v(select)",
+    "decoded": "v(read_data_decoded)",
 }
 MINIMUM_POINTS = 20
 
-# sn counts as settled once it has covered this share of its swing to vddp
+# a rising node counts as settled once it has covered this share of its swing to vddp
 SETTLED_SHARE = 0.9
 
 
@@ -116,27 +118,45 @@ def write(waves, pulse, value, limit):
     return flips[0] - rise, fall - flips[0]
 
 
-def discharging_read(waves, pulse):
-    """(read time, sample margin) of the read of a 1 through rwl0."""
+def rise_in_read(waves, signal, pulse):
+    """(half vddp, settled) crossing times of a node that rises from low in the read through pulse."""
     time = waves["time"]
     rise, fall = pulse
     supply = value_at(time, waves["vddp"], rise)
-    start = value_at(time, waves["sn"], rise)
+    start = value_at(time, waves[signal], rise)
     if start >= supply / 2:
-        raise WaveformError(f"sn is already high at the rwl0 rise at {rise * 1e9:.3f} ns")
+        raise WaveformError(f"{signal} is already high at the rwl0 rise at {rise * 1e9:.3f} ns")
 
-    sense = [value - supply / 2 for value in waves["sn"]]
-    trips = crossings(time, sense, True, rise, fall)
+    trips = crossings(time, [value - supply / 2 for value in waves[signal]], True, rise, fall)
     if not trips:
-        raise WaveformError(f"sn never crosses half vddp in the read at {rise * 1e9:.3f} ns")
+        raise WaveformError(f"{signal} never crosses half vddp in the read at {rise * 1e9:.3f} ns")
     target = start + SETTLED_SHARE * (supply - start)
-    settled = crossings(time, [value - target for value in waves["sn"]], True, rise, fall)
+    settled = crossings(time, [value - target for value in waves[signal]], True, rise, fall)
     if not settled:
-        raise WaveformError(f"sn never settles in the read at {rise * 1e9:.3f} ns")
+        raise WaveformError(f"{signal} never settles in the read at {rise * 1e9:.3f} ns")
+    return trips[0], settled[0]
+
+
+def discharging_read(waves, pulse):
+    """Times from the rwl0 rise and sample margins of the read of a 1 through rwl0. In code 1 the
+    same read flips the byte's select, and the decoded bit's latch input follows it."""
+    time = waves["time"]
+    rise, fall = pulse
+    supply = value_at(time, waves["vddp"], rise)
     sample = crossings(time, [value - supply / 2 for value in waves["sample"]], True, rise, fall)
     if not sample:
         raise WaveformError(f"sample never rises in the read at {rise * 1e9:.3f} ns")
-    return trips[0] - rise, sample[0] - settled[0]
+
+    sense_trip, sense_settled = rise_in_read(waves, "sn", pulse)
+    select_trip, _ = rise_in_read(waves, "select", pulse)
+    decoded_trip, decoded_settled = rise_in_read(waves, "decoded", pulse)
+    return {
+        "read_ns": (sense_trip - rise) * 1e9,
+        "sample_margin_ns": (sample[0] - sense_settled) * 1e9,
+        "select_ns": (select_trip - rise) * 1e9,
+        "code_read_ns": (decoded_trip - rise) * 1e9,
+        "code_sample_margin_ns": (sample[0] - decoded_settled) * 1e9,
+    }
 
 
 def probable_read(waves, pulse):
@@ -166,14 +186,12 @@ def figures(waves):
 
     write_one_ns, margin_one_ns = (value * 1e9 for value in write(waves, writes[0], 1, reads[0][0]))
     write_zero_ns, margin_zero_ns = (value * 1e9 for value in write(waves, writes[1], 0, reads[1][0]))
-    read_ns, sample_margin_ns = (value * 1e9 for value in discharging_read(waves, reads[0]))
     return {
         "write_one_ns": write_one_ns,
         "write_zero_ns": write_zero_ns,
         "write_ns": max(write_one_ns, write_zero_ns),
         "write_margin_ns": min(margin_one_ns, margin_zero_ns),
-        "read_ns": read_ns,
-        "sample_margin_ns": sample_margin_ns,
+        **discharging_read(waves, reads[0]),
         "probable_trips": probable_read(waves, reads[1]),
     }
 

@@ -13,6 +13,9 @@ read column with its control, decoder, write driver and output
 .include ../cells/row_decoder.spice
 .include ../cells/write_driver.spice
 .include ../cells/data_out.spice
+.include ../cells/polarity.spice
+.include ../cells/read_code.spice
+.include ../cells/read_decode.spice
 
 * supplies
 vvdd vdd 0 {vdd}
@@ -40,30 +43,57 @@ xdecoder a0 a1 a2 a3 read_pulse write_pulse clamp
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 vddp 0 row_decoder
 
-* type-0 column
+* byte's MSB column, code 1
+* The write driver is left unswapped, so d is the cell's q and a 1 is the non-probable read that
+* discharges rbl. The swap of wbl and wblb in a type-1 column only renames the data. code is tied
+* to vddp, which loads sn a little more than code 0, where the nand's series device is off.
 xcolumn wbl wblb wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 pchb 0 sn vdd vddp 0 read_column
 xwrite d 0 vddp 0 vddp data_gate data_gate_b write_pulse wbl wblb vddp 0 write_driver
-xoutput sn sample sample_b clamp q vddp vdd 0 data_out
+xpolarity sn clamp read_data vddp 0 polarity
+xread_code sn vddp select select_b vddp 0 read_code
+xoutput read_data sample sample_b clamp q vddp vdd 0 data_out
 xload q 0 0 bench bench sink sky130_fd_sc_hd__buf_1
 cload q 0 5f
+
+* decoded bit in code 1
+* Its own column reads the probable 0, so rbl is tied high as the precharge holds it, and the
+* extra pfet stands for the keeper gate that the column hangs on sn.
+xsense_decoded vddp sn_decoded vddp 0 sense
+xkeeper_decoded vddp sn_decoded vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdecode sn_decoded vddp select_b select select select_b clamp read_data_decoded vddp 0 read_decode
+xoutput_decoded read_data_decoded sample sample_b clamp q_decoded vddp vdd 0 data_out
+cload_decoded q_decoded 0 5f
 
 * the fifteen other columns
 * Each line that moves carries one kit device for each kind of gate that the other fifteen
 * columns hang on it, with m for their count. Source, drain and body sit on the rail, so the
-* channel charge is the largest that those gates see.
+* channel charge is the largest that those gates see. sample and sample_b count fourteen,
+* because the decoded bit's output stage is one of the fifteen.
 xother_rwl 0 rwl0 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ read stack gates
 xother_wwl 0 wwl0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=30 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two access gates a cell
 xother_pchb vddp pchb vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge gates
-xother_sample_n 0 sample 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ data_out input gate
-xother_sample_p vddp sample vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ data_out feedback gate
-xother_sample_b_n 0 sample_b 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ data_out feedback gate
-xother_sample_b_p vddp sample_b vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ data_out input gate
+xother_sample_n 0 sample 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=14 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ data_out input gate
+xother_sample_p vddp sample vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=14 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ data_out feedback gate
+xother_sample_b_n 0 sample_b 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=14 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ data_out feedback gate
+xother_sample_b_p vddp sample_b vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=14 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ data_out input gate
 xother_write_pulse 0 write_pulse 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 m=30 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ write driver pull-downs
 xother_gate_n 0 data_gate 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ d latch transfer gates
 xother_gate_p vddp data_gate vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ d latch keepers
 xother_gate_b_p vddp data_gate_b vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ d latch transfer gates
 xother_gate_b_n 0 data_gate_b 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ d latch keepers
+
+* the byte's other decoders
+* Bits 10 to 14 share select15, so four more read_decode hang on select and select_b besides the
+* one above, and read_truncation15 hangs two nfets and two pfets on each line for bits 8 and 9.
+xother_select_n 0 select 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ invert gates, one truncation nor
+xother_select_p vddp select vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plain_b gates, one truncation nand
+xother_select_wide_n 0 select 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ truncation nand
+xother_select_wide_p vddp select vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ truncation nor
+xother_select_b_n 0 select_b 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plain gates, one truncation nor
+xother_select_b_p vddp select_b vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ invert_b gates, one truncation nand
+xother_select_b_wide_n 0 select_b 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ truncation nand
+xother_select_b_wide_p vddp select_b vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ truncation nor
 
 * wiring of the fifteen other columns
 * rwl0, wwl0 and pchb get 15 times one column's wiring as extracted from the drawn column
@@ -74,10 +104,13 @@ cwire_pchb pchb 0 9.365f
 
 * periphery wire estimates
 * sample gets none, as in the top netlist, because a lighter sample rises earlier and leaves
-* less margin. The write lines keep 8 fF, which only slows the write.
+* less margin. The write lines keep 8 fF, which only slows the write. select and select_b run
+* across one byte, half the width of the write lines, and get half their estimate.
 cwire_write_pulse write_pulse 0 8f
 cwire_data_gate data_gate 0 8f
 cwire_data_gate_b data_gate_b 0 8f
+cwire_select select 0 4f
+cwire_select_b select_b 0 4f
 cwire_clk clk 0 3f
 
 * array contents
@@ -104,12 +137,12 @@ cwire_clk clk 0 3f
 * The 0.1 ns step limit keeps enough points on the tail of sn. At ss_1v62_m40 the sample margin
 * came out 69 ps below that of a 20 ps limit with 0.5 ns, and 17 ps below with 0.1 ns.
 .control
-save vddp rwl0 wwl0 pchb sample sn xcolumn.xcell0_q xcolumn.xcell0_qb
+save vddp rwl0 wwl0 pchb sample sn xcolumn.xcell0_q xcolumn.xcell0_qb select read_data_decoded
 tran 20p 38.5n 0 0.1n
 rusage all
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata column.txt v(vddp) v(rwl0) v(wwl0) v(pchb) v(sample) v(sn) v(xcolumn.xcell0_q) v(xcolumn.xcell0_qb)
+wrdata column.txt v(vddp) v(rwl0) v(wwl0) v(pchb) v(sample) v(sn) v(xcolumn.xcell0_q) v(xcolumn.xcell0_qb) v(select) v(read_data_decoded)
 .endc
 .end
