@@ -1,5 +1,5 @@
 read column with its control, decoder, write driver and output
-* run time about 12 s a run, one thread, and 30 minutes for the 155 runs of a CI run
+* run time about 11 s a run, one thread, and 28 minutes of CPU for the 155 runs at the five corners
 .param vdd=1.8
 .option klu
 .include ../cells/bitcell.spice

@@ -91,7 +91,10 @@ schematic.
 
 The column bench of signoff/read_column.toml holds one extracted column with its control, row
 decoder, write driver and output stage, and draws 30 fixed-seed mismatch samples at each corner.
-The worst sample at each corner is given below, from the same CI run.
+The column is read as a byte's MSB in code 1, through its polarity inverter and read_code, and one
+decoded bit's read_decode and output stage hang on its select. The worst sample at each corner is
+given below, from the same CI run, which came before the code-1 rows (column_code_sample_margin
+and its nominal row) and before the MSB's loads were added to the bench.
 
 | Row | Limit | tt | ss_1v62_m40 | sf_1v62_m40 | ff_1v98_125 | fs_1v98_125 |
 |---|---|---|---|---|---|---|
@@ -102,6 +105,9 @@ The worst sample at each corner is given below, from the same CI run.
 
 The column's sample margin is smallest with fs at 1.98 V and -40 C, which is not a corner of the
 sign-off. In the crossing run of doc/crossings.rst there the worst of 30 samples was 0.296 ns.
+That run came before the code-1 rows. With the present bench, one run there without mismatch gave
+0.285 ns at sn and 0.133 ns at the decoded bit's latch input in code 1, which is below the 0.15 ns
+limit of the sign-off corners.
 
 In the energy run at tt, a read between reads of the same word took the energy below for a word
 with k non-probable bits. The probable word 0x8080 is k = 0 and its complement k = 16. The slope
@@ -331,7 +337,7 @@ the read energy that they imply.
 | sequencer | benches/sequencer.py | failures | a few seconds |
 | sequencer_reset | benches/sequencer_reset.py | unknown_outputs | a few seconds |
 | sequencer_flow | flow/sequencer_flow.py | violations, setup_slack_ns, hold_slack_ns | 1.7 min |
-| column | benches/column.sp, benches/column.py | read_ns, sample_margin_ns, probable_trips, write_ns, write_margin_ns | about 15 s a sample |
+| column | benches/column.sp, benches/column.py | read_ns, sample_margin_ns, select_ns, code_read_ns, code_sample_margin_ns, probable_trips, write_ns, write_margin_ns | about 15 s a sample |
 
 Each ngspice run uses one thread, and the times are wall times in the CI run of commit 1dfe97d, with
 seven runs at once on this 8-core machine. A macro-level run holds about 3 GB. The macro benches start from the array contents
