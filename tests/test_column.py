@@ -215,11 +215,10 @@ def gate_loads(instances, nets, cells, prefix=""):
             if gate in loads:
                 loads[gate][(model, float(settings["w"]), float(settings["l"]))] += count
         elif model in cells:
-            ports, body = cells[model]
-            inner = {port: node for port, node in zip(ports, nodes)}
-            watched = {port: node for port, node in inner.items() if node in loads}
-            if not watched:
+            if not any(node in loads for node in nodes):
                 continue
+            ports, body = cells[model]
+            inner = dict(zip(ports, nodes))
             # internal nets get a prefix of their own so that they never meet an outer name
             scope = f"{prefix}{words[0]}."
             renamed = []
@@ -242,8 +241,7 @@ class CodeLoads(unittest.TestCase):
 
     def test_bench_gates_match_the_macro(self):
         cells = subcircuits()
-        ports, body = cells["chroma_lb"]
-        macro = gate_loads(body, set(self.PAIRS), cells)
+        macro = gate_loads(cells["chroma_lb"][1], set(self.PAIRS), cells)
         bench = gate_loads(top_instances(os.path.join(ROOT, "benches", "column.sp")), set(self.PAIRS.values()), cells)
         for macro_net, bench_net in self.PAIRS.items():
             with self.subTest(net=macro_net):
