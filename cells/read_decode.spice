@@ -1,20 +1,20 @@
-.subckt read_decode sn code plain plain_b invert invert_b clamp read_data vddp vss
+.subckt read_decode sn sn_pass select select_b select_pass clamp read_data vddp vss
 
-* complement of sn, held high in code 0
-* A plain inverter would switch in every non-probable read although its output is only used in
-* code 1, so code gates it.
-XMin1 sn_b sn sn_b_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 $ min, two in series, sn on top
-XMin2 sn_b_mid code vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 $ min, static
-XMip1 sn_b sn vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min, its rise is in the precharge phase
-XMip2 sn_b code vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min, static
+* sn passed, while select is low
+* In code 0 sn reaches the latch through these two gates, which never switch. A truncated column
+* takes sn_pass through read_truncation and select_pass from read_code, so both devices are off
+* while truncate is high. The pfet is cut at its gate, not in series, because it carries the
+* rising read_data of a code 0 read.
+XMpn sn_pass select_b read_data vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 $ min, a light select_b load, drain shared with XMin2
+XMpp sn select_pass read_data vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 $ min, a light select load, drain shared with XMip2
 
-* sn or its complement
-* The gates come from the byte's select, and in a truncated column both are off while truncate
-* is high. In code 0 sn reaches the latch through one transfer gate that never switches.
-XMpn sn plain read_data vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min, a light select load
-XMpp sn plain_b read_data vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min, a light select load
-XMnn sn_b invert read_data vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min, a light select load
-XMnp sn_b invert_b read_data vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min, a light select load
+* sn inverted, while select is high
+* select sits next to read_data and sn next to the rail, so that neither stack node moves in
+* code 0 or while a stored 0 is decoded.
+XMin2 read_data select down_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 $ min, a light select load
+XMin1 down_mid sn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 $ min, a light sn load
+XMip2 read_data select_b up_mid vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 $ min, a light select_b load
+XMip1 up_mid sn vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 $ min, a light sn load
 
 * sense output hold
 * sn is low in power-down and would be coupled below vss as vddp discharges.

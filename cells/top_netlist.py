@@ -78,8 +78,6 @@ def netlist():
         "* modes",
         "xtruncation truncate pchb clamp discharge truncate_on truncate_off pchb_truncated clamp_truncated vdd vddp vss truncation",
         *(f"xwrite_code{msb} d{msb} code data_gate data_gate_b invert{msb} invert_b{msb} vddp vss code_select" for msb in BYTE_MSBS),
-        *(f"xread_truncation{msb} select{msb} select_b{msb} truncate_on truncate_off plain_truncated{msb} plain_truncated_b{msb} "
-          f"invert_truncated{msb} invert_truncated_b{msb} vddp vss read_truncation" for msb in BYTE_MSBS),
     ]
 
     for bit in range(BITS):
@@ -105,11 +103,13 @@ def netlist():
             if not type_one:
                 zero = f"msb_zero{bit}"
                 lines.append(f"xpolarity{bit} sn{bit} clamp {zero} vddp vss polarity")
-            lines.append(f"xread_code{bit} {zero} code select{bit} select_b{bit} vddp vss read_code")
+            lines.append(f"xread_code{bit} {zero} code truncate_off select{bit} select_b{bit} select_truncated{bit} vddp vss read_code")
         else:
-            gates = (f"plain_truncated{msb} plain_truncated_b{msb} invert_truncated{msb} invert_truncated_b{msb}" if truncated
-                     else f"select_b{msb} select{msb} select{msb} select_b{msb}")
-            lines.append(f"xdecode{bit} {data} code {gates} clamp read_data{bit} vddp vss read_decode")
+            passed, select_pass = data, f"select{msb}"
+            if truncated:
+                passed, select_pass = f"sn_kept{bit}", f"select_truncated{msb}"
+                lines.append(f"xread_truncation{bit} {data} truncate_on truncate_off {passed} vss read_truncation")
+            lines.append(f"xdecode{bit} {data} {passed} select{msb} select_b{msb} {select_pass} clamp read_data{bit} vddp vss read_decode")
             data = f"read_data{bit}"
         clamp = "clamp_truncated" if truncated else "clamp"
         lines.append(f"xoutput{bit} {data} sample sample_b {clamp} q{bit} vddp vdd vss data_out")
@@ -126,7 +126,7 @@ def stages(text):
         if words and words[0].startswith("xpolarity") and words[-1] == "polarity":
             found[words[3]] = (words[1], True)
         elif words and words[0].startswith("xdecode") and words[-1] == "read_decode":
-            found[words[8]] = (words[1], False)
+            found[words[7]] = (words[1], False)
     return found
 
 
@@ -161,25 +161,22 @@ def column_types(text):
 
 def decode_sources(text):
     """{bit: the bit whose sn selects its decoder}, for every decoded bit of a top netlist, traced
-    from each decoder's invert gate, through a read_truncation where there is one, to a read_code
-    and the sn behind it."""
+    from each of the decoder's three select inputs to a read_code and the sn behind it. The three
+    must come from the same sn."""
     found, selectors, decoders = stages(text), {}, {}
     for line in text.splitlines():
         words = line.split()
         if words and words[0].startswith("xread_code") and words[-1] == "read_code":
-            selectors[words[3]] = words[1]
+            selectors |= {net: words[1] for net in words[4:7]}
         elif words and words[0].startswith("xdecode") and words[-1] == "read_decode":
-            decoders[int(words[0][len("xdecode"):])] = words[5]
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].startswith("xread_truncation") and words[-1] == "read_truncation" and words[1] in selectors:
-            selectors[words[7]] = selectors[words[1]]
+            decoders[int(words[0][len("xdecode"):])] = words[3:6]
     sources = {}
-    for bit, select in decoders.items():
-        behind = [source for source in range(BITS) if traced(selectors.get(select), found, f"sn{source}") is not None]
-        if len(behind) != 1:
-            raise ValueError(f"xdecode{bit} selects from {select}, which no read_code drives from one sn")
-        sources[bit] = behind[0]
+    for bit, selects in decoders.items():
+        behind = [[source for source in range(BITS) if traced(selectors.get(select), found, f"sn{source}") is not None]
+                  for select in selects]
+        if any(len(found_sources) != 1 for found_sources in behind) or len({found_sources[0] for found_sources in behind}) != 1:
+            raise ValueError(f"xdecode{bit} selects from {' '.join(selects)}, which no single read_code drives from one sn")
+        sources[bit] = behind[0][0]
     return sources
 
 

@@ -65,8 +65,21 @@ class Modes(unittest.TestCase):
         self.assertEqual(sources, {bit: 15 if bit > 7 else 7 for bit in range(16) if bit not in (15, 7)})
 
     def test_low_byte_decoded_from_high_msb_is_seen(self):
-        text = top_netlist.netlist().replace("xdecode3 sn3 code select_b7 select7 select7 select_b7", "xdecode3 sn3 code select_b15 select15 select15 select_b15")
+        text = top_netlist.netlist().replace("xdecode3 sn3 sn3 select7 select_b7 select7 ", "xdecode3 sn3 sn3 select15 select_b15 select15 ")
         self.assertEqual(top_netlist.decode_sources(text)[3], 15)
+
+    def test_decoder_selected_from_both_bytes_fails(self):
+        text = top_netlist.netlist().replace("xdecode3 sn3 sn3 select7 select_b7 select7 ", "xdecode3 sn3 sn3 select7 select_b15 select7 ")
+        with self.assertRaises(ValueError):
+            top_netlist.decode_sources(text)
+
+    def test_truncated_decoders_pass_the_kept_sn(self):
+        lines = {line.split()[0]: line.split() for line in top_netlist.netlist().splitlines() if line.startswith("x")}
+        for bit in (9, 8, 2, 1, 0):
+            msb = 15 if bit > 7 else 7
+            with self.subTest(bit=bit):
+                self.assertEqual(lines[f"xread_truncation{bit}"][1:5], [f"sn{bit}", "truncate_on", "truncate_off", f"sn_kept{bit}"])
+                self.assertEqual(lines[f"xdecode{bit}"][1:6], [f"sn{bit}", f"sn_kept{bit}", f"select{msb}", f"select_b{msb}", f"select_truncated{msb}"])
 
     def test_decoder_without_read_code_fails(self):
         text = "\n".join(line for line in top_netlist.netlist().splitlines() if not line.startswith("xread_code7 "))
