@@ -108,7 +108,7 @@ def netlist():
             passed, select_pass = data, f"select{msb}"
             if truncated:
                 passed, select_pass = f"sn_kept{bit}", f"select_truncated{msb}"
-                lines.append(f"xread_truncation{bit} {data} truncate_on truncate_off {passed} vss read_truncation")
+                lines.append(f"xread_truncation{bit} {data} truncate_off clamp_truncated {passed} vss read_truncation")
             lines.append(f"xdecode{bit} {data} {passed} select{msb} select_b{msb} {select_pass} clamp read_data{bit} vddp vss read_decode")
             data = f"read_data{bit}"
         clamp = "clamp_truncated" if truncated else "clamp"

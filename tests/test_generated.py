@@ -78,7 +78,7 @@ class Modes(unittest.TestCase):
         for bit in (9, 8, 2, 1, 0):
             msb = 15 if bit > 7 else 7
             with self.subTest(bit=bit):
-                self.assertEqual(lines[f"xread_truncation{bit}"][1:5], [f"sn{bit}", "truncate_on", "truncate_off", f"sn_kept{bit}"])
+                self.assertEqual(lines[f"xread_truncation{bit}"][1:5], [f"sn{bit}", "truncate_off", "clamp_truncated", f"sn_kept{bit}"])
                 self.assertEqual(lines[f"xdecode{bit}"][1:6], [f"sn{bit}", f"sn_kept{bit}", f"select{msb}", f"select_b{msb}", f"select_truncated{msb}"])
 
     def test_decoder_without_read_code_fails(self):
