@@ -9,8 +9,8 @@ XMpn sn_pass select_b read_data vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0
 XMpp sn select_pass read_data vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 $ min, a light select load, drain shared with XMip2
 
 * sn inverted, while select is high
-* select sits next to read_data and sn next to the rail, so that neither stack node moves in
-* code 0 or while a stored 0 is decoded.
+* select sits next to read_data and sn next to the rail. Both stack nodes then stay still in code
+* 0, and the select gates draw less charge in a decoding than with sn next to read_data.
 XMin2 read_data select down_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 $ min, a light select load
 XMin1 down_mid sn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 $ min, a light sn load
 XMip2 read_data select_b up_mid vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 $ min, a light select_b load
