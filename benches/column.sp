@@ -51,7 +51,7 @@ xcolumn wbl wblb wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 w
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 pchb 0 sn vdd vddp 0 read_column
 xwrite d 0 vddp 0 vddp data_gate data_gate_b write_pulse wbl wblb vddp 0 write_driver
 xpolarity sn clamp read_data vddp 0 polarity
-xread_code sn vddp select select_b vddp 0 read_code
+xread_code sn vddp vddp select select_b select_truncated vddp 0 read_code
 xoutput read_data sample sample_b clamp q vddp vdd 0 data_out
 xload q 0 0 bench bench sink sky130_fd_sc_hd__buf_1
 cload q 0 5f
@@ -61,7 +61,7 @@ cload q 0 5f
 * extra pfet stands for the keeper gate that the column hangs on sn.
 xsense_decoded vddp sn_decoded vddp 0 sense
 xkeeper_decoded vddp sn_decoded vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdecode sn_decoded vddp select_b select select select_b clamp read_data_decoded vddp 0 read_decode
+xdecode sn_decoded sn_decoded select select_b select clamp read_data_decoded vddp 0 read_decode
 xoutput_decoded read_data_decoded sample sample_b clamp q_decoded vddp vdd 0 data_out
 cload_decoded q_decoded 0 5f
 
@@ -84,16 +84,13 @@ xother_gate_b_p vddp data_gate_b vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 xother_gate_b_n 0 data_gate_b 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ d latch keepers
 
 * the byte's other decoders
-* Bits 10 to 14 share select15, so four more read_decode hang on select and select_b besides the
-* one above, and read_truncation15 hangs two nfets and two pfets on each line for bits 8 and 9.
-xother_select_n 0 select 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ invert gates, one truncation nor
-xother_select_p vddp select vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plain_b gates, one truncation nand
-xother_select_wide_n 0 select 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ truncation nand
-xother_select_wide_p vddp select vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ truncation nor
-xother_select_b_n 0 select_b 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plain gates, one truncation nor
-xother_select_b_p vddp select_b vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ invert_b gates, one truncation nand
-xother_select_b_wide_n 0 select_b 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ truncation nand
-xother_select_b_wide_p vddp select_b vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ truncation nor
+* Bits 8 to 14 share select15, so six more read_decode hang on select and select_b besides the
+* one above. The two truncated ones, bits 8 and 9, take their pass pfets from select_truncated.
+xother_select_n 0 select 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ invert stack gates
+xother_select_p vddp select vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass pfets
+xother_select_b_n 0 select_b 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass nfets
+xother_select_b_p vddp select_b vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ invert stack gates
+xother_select_truncated vddp select_truncated vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ truncated pass pfets
 
 * wiring of the fifteen other columns
 * rwl0, wwl0 and pchb get 15 times one column's wiring as extracted from the drawn column
