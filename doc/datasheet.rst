@@ -24,9 +24,10 @@ Block diagram
                   |                                                        |
      pd, rst_n  +-+-----------------+   ready, clamp   +-------------------+-+
      wake_cycles| wake_sequencer    |----------------->| data_out x16        |--> q[15:0]
-     clk ------>| (sky130_fd_sc_hd) |---+              | polarity, latch,    |
-                +-------------------+   |              | isolation NOR (vdd) |
-                                        | header_enable+---------^-----------+
+     clk ------>| (sky130_fd_sc_hd) |---+              | polarity or decoder,|
+                +-------------------+   |              | latch, isolation NOR|
+                                        | header_enable| on vdd              |
+                                        |              +---------^-----------+
                                         v                        | sn
                 +-------------------+  vddp  +-----------------+ | +-----------------------+
      vdd ------>| header            |------->| control         | | | read_column x16       |
@@ -37,11 +38,13 @@ Block diagram
                                              +--------v--------+   +-----------+-----------+
                                              | predecoder and  |-->| write_driver x16      |
                                              | wordline_driver |   | (wbl, wblb swapped on |
-                                             | with clamps     |   | bits 15 and 7)        |
+                                             | with clamps     |   | bits 15 and 7), coding|
                                              +-----------------+   +-----------------------+
+     code, truncate -> code_select, read_code and read_decode (coding), truncation (five columns)
 
-The array, the isolation NORs, the header and the sequencer are on vdd. The control, decoders, write
-drivers, precharge, sense and the polarity stage are on vddp, which the header gates.
+The array, the isolation NORs, the header, the sequencer and the truncated columns' holds and
+clears are on vdd. The control, row decoder, write drivers, precharge, sense, the polarity stage and
+the coding cells are on vddp, which the header gates.
 
 Ports
 -----
@@ -814,8 +817,10 @@ or is left out of the figures.
 - The kit has no Liberty at 125 C or 1.98 V, so the sequencer's flow is timed at 100 C and 1.60 V
   (slow) and -40 C and 1.95 V (fast).
 - The move of the sequencer's clock gate to the kit's integrated cell had no design review of its own.
-- The coding and truncation modes of the second release are not built yet, so their budgets (decoding
-  energy, the frames in code 1 and in code 1 with truncation) have no figure.
+- The code-1 sample margin at the latch input is held at the five sign-off corners. At fs with
+  1.98 V and -40 C, a crossing outside the sign-off, it is given under Coding and truncation.
+- The truncation bench runs in code 1 at tt and ff_1v98_125 only. No bench sets truncate back to 0
+  and reads back the truncated bits, which the cells keep.
 - The frame and stream figures are the model's. No transistor run reads the frames or the streams,
   and no standard-cell register file was run here for comparison.
 - The header's sizing figures (peak current, drop, leakage and ramp) come from runs of the header

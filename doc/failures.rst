@@ -244,8 +244,8 @@ Read energy per bit raised by a series truncation gate
 
 A first read decoder put a gate in series with every column's output path for truncation, and
 read_energy_bit rose to 0.1276 pJ against 0.12 pJ at tt. Truncation moved into the select gates of
-the five truncated columns (read_truncation), which turn both mux gates off, and the bit slope came
-back under its budget.
+the five truncated columns, which turned both mux gates off, and the bit slope came back under its
+budget. Those select gates were replaced later for their decoding energy (below).
 
 Mode pins read as unknown in the model
 --------------------------------------
@@ -270,3 +270,47 @@ truncate through two inverters on vdd, so that it is on before the wake-up start
 28 mV at tt and 44 mV at ff_1v98_125, where the keepers still fought the hold until ready rose. The
 sense output clamp of the truncated columns is now released while truncate is high, so their sn
 rises with vddp and turns the keeper off, and the figure at ff_1v98_125 fell to 22 mV (16 mV at tt, and 25 mV at fs_1v98_125, which no row holds).
+
+Decoding energy over its budget
+-------------------------------
+
+The first decoders cost 0.155 pJ for each byte read with MSB 0 at tt in the energy_code bench,
+against 0.12 pJ. In a copy of that deck with each block on a supply of its own, read_decode took
+0.063 pJ, read_code 0.060 pJ and the truncated columns' select gates 0.031 pJ. A deck of one byte's
+decode path showed two causes besides the select swing itself. select_b rose one stage before
+select fell, so in the precharge each decoder joined its sn complement to sn through its invert and
+plain nfets. The four select rails of each byte's truncated columns also switched in every decoding,
+and turned their plain gate off one stage late. Each decoder now inverts sn with a stack gated by
+select and select_b, which has no such path, and the truncated columns sit on the byte's select
+rails with only their pass devices cut. decode_energy came to 0.105 pJ.
+
+Decoder variants not kept
+-------------------------
+
+These were tried in the one-byte deck on the way and dropped. A series transfer gate as the
+truncation cut saved energy, but the rising read_data of a truncated bit crossed two transfer gates,
+65 to 145 ps at ss. A truncated pass nfet gated through a static nfet had its gate at vdd less a
+threshold, and the code-0 path took 100 ps at ss. Smaller select drivers saved 0.001 to 0.003 pJ
+and slowed a decoded 1 by 18 to 50 ps. A six-transistor XOR with the select rails as pass sources
+took 0.126 pJ and was 60 ps slower, because read_data rose from select, two stages after the MSB's
+sn. sn next to read_data in the inverting stacks added 0.011 to 0.023 pJ of decoding.
+
+Floating truncation cut node
+----------------------------
+
+While truncated, the node between a truncated column's sn and its pass nfet floated, and the fall of
+select_b coupled it 0.23 V below vss at every decoded read. A hold nfet on the truncated columns'
+latch clear keeps it at vss.
+
+Code-1 sample margin at fs 1.98 V -40 C
+---------------------------------------
+
+The column bench in code 1 meets 0.15 ns at the five sign-off corners, but at fs with 1.98 V and
+-40 C, a crossing outside the sign-off, its latch input margin was 0.133 ns without mismatch and
+0.092 ns in the worst of 30 samples, on the design of commit d7476e2. Three changes were run there
+without mismatch and not kept. Lengthening the sample delay's nfet stage from l = 2 to 3 um gave
+0.397 ns there but added 0.61 ns at ss_1v62_m40, where the code-1 access of 2.84 ns would pass its
+3 ns limit. The nfet stage at 2.6 um with the pfet stages at 0.65 um gave 0.142 ns, and the pfet
+stages alone at 0.65 um -0.351 ns. The chain slows at that crossing about half as much as at ss in
+every variant, so it cannot buy the margin there without the access at ss. Widening read_code's
+nand nfets from 0.84 to 1.26 um gave 0.147 ns. The miss stays open at that crossing.

@@ -7,7 +7,9 @@ is data-aware. Each column's read stack is gated so that reading the column's pr
 the precharged read bitline charged. Bits 15 and 7 are type-1 (probable value 1) and the other
 fourteen bits are type-0, so reading the probable word 0x8080 discharges no bitline. A PMOS header
 gates the periphery in power-down while the array keeps its data on vdd, and a synthesised wake-up
-sequencer raises ready a pin-set number of clock cycles after release.
+sequencer raises ready a pin-set number of clock cycles after release. Two static pins act on the
+data itself: code stores each byte in sign-magnitude form, so that chroma near 128 reads mostly
+probable bits, and truncate drops the five least significant chroma bits from the array.
 
 The macro has no feedback amplifier and no self-biased block, so no stability or start-up row
 applies to it.
@@ -26,9 +28,10 @@ all sixteen columns.
                |                                                        |
   pd, rst_n  +-+-----------------+   ready, clamp   +-------------------+-+
   wake_cycles| wake_sequencer    |----------------->| data_out x16        |--> q[15:0]
-  clk ------>| (sky130_fd_sc_hd) |---+              | polarity, latch,    |
-             +-------------------+   |              | isolation NOR (vdd) |
-                                     | header_enable+---------^-----------+
+  clk ------>| (sky130_fd_sc_hd) |---+              | polarity or decoder,|
+             +-------------------+   |              | latch, isolation NOR|
+                                     | header_enable| on vdd              |
+                                     |              +---------^-----------+
                                      v                        | sn
              +-------------------+  vddp  +-----------------+ | +-----------------------+
   vdd ------>| header            |------->| control         | | | read_column x16       |
@@ -39,12 +42,14 @@ all sixteen columns.
                                           +--------v--------+   +-----------+-----------+
                                           | predecoder and  |-->| write_driver x16      |
                                           | wordline_driver |   | (wbl, wblb swapped on |
-                                          | with clamps     |   | bits 15 and 7)        |
+                                          | with clamps     |   | bits 15 and 7), coding|
                                           +-----------------+   +-----------------------+
+  code, truncate -> code_select, read_code and read_decode (coding), truncation (five columns)
 ```
 
-The array, the isolation NORs, the header and the sequencer are on vdd. The control, decoders, write
-drivers, precharge, sense and the polarity stage are on vddp, which the header gates.
+The array, the isolation NORs, the header, the sequencer and the truncated columns' holds and
+clears are on vdd. The control, row decoder, write drivers, precharge, sense, the polarity stage and
+the coding cells are on vddp, which the header gates.
 
 ## Results
 
@@ -105,9 +110,9 @@ and its nominal row) and before the MSB's loads were added to the bench.
 
 The column's sample margin is smallest with fs at 1.98 V and -40 C, which is not a corner of the
 sign-off. In the crossing run of doc/crossings.rst there the worst of 30 samples was 0.296 ns.
-That run came before the code-1 rows. With the present bench, one run there without mismatch gave
-0.285 ns at sn and 0.133 ns at the decoded bit's latch input in code 1, which is below the 0.15 ns
-limit of the sign-off corners.
+That run came before the code-1 rows. In a run of the column bench there on commit d7476e2,
+outside CI, the worst of 30 samples was 0.247 ns at sn and 0.092 ns at the decoded bit's latch
+input in code 1, below the 0.15 ns limit of the sign-off corners (doc/failures.rst).
 
 In the energy run at tt, a read between reads of the same word took the energy below for a word
 with k non-probable bits. The probable word 0x8080 is k = 0 and its complement k = 16. The slope
@@ -376,9 +381,12 @@ the read energy that they imply.
 | energy | benches/energy.sp | read_ratio, active_mw, probable_pj, bit_pj, idle_pj, write_pj, read_k0_pj to read_k16_pj | 7.6 min at tt |
 | sleep | benches/sleep.sp | wake_ns, bits_retained, q_raised, floor_mv, vdd_dip_pct, start_errors | 6.2 min at tt, 5.6 min at sf_1v62_m40 |
 | standby | benches/standby.sp | pd_current_ua (clk running), pd_stopped_current_ua (clk stopped), start_errors | 9.3 min at ff_1v98_125 |
+| rw_code | benches/rw_code.sp | bit_errors, stored_errors, access_ns, extra_edges, start_errors | @RW_CODE_TIME@ |
+| truncation | benches/truncation.sp | bit_errors, extra_edges, written_truncated, rbl_mv, start_errors | @TRUNCATION_TIME@ |
+| energy_code | benches/energy_code.sp | decode_pj, read_decoded_pj, read_plain_pj, bit_errors | @ENERGY_CODE_TIME@ |
 | decoder | benches/decoder.sp | wrong_lines, rwl_delay_ns | about 10 s |
 | hold | benches/hold.sp, benches/snm.py | snm_mv | under 1 s a sample |
-| model | benches/model.py | energy_error_pct, fixed_pj, bit_pj, output_pj, group_pj, idle_pj, energy of each block group, frames_pj, stream_portrait_pj, stream_foliage_pj | 10.5 min at tt |
+| model | benches/model.py | energy_error_pct, energy_code_error_pct, fixed_pj, bit_pj, output_pj, group_pj, idle_pj, decode_pj, fixed_truncated_pj, energy of each block group, frames_pj, frames_code_pj, frames_truncated_pj, stream_portrait_pj, stream_foliage_pj | 10.5 min at tt |
 | sequencer | benches/sequencer.py | failures | a few seconds |
 | sequencer_reset | benches/sequencer_reset.py | unknown_outputs | a few seconds |
 | sequencer_flow | flow/sequencer_flow.py | violations, setup_slack_ns, hold_slack_ns | 1.7 min |
@@ -390,7 +398,11 @@ with `uic` and KLU and with every supply at its value, and each checks at the fi
 all 256 storage nodes hold their initial contents (start_errors), so that a start that loses a bit
 fails the run.
 
-The rw, energy, sleep and standby decks are typed out by benches/generate.py, and the top netlist
+benches/psnr.py is not a signoff bench. It prints the PSNR of the frames' chroma after truncation,
+for the datasheet.
+
+The rw, energy, sleep, standby, rw_code, truncation and energy_code decks are typed out by
+benches/generate.py, and the top netlist
 cells/chroma_lb.spice by cells/top_netlist.py. `make generate` writes them again after a change to
 either script. `make crossings` runs the shortest bench of each block at the crossings, outside CI,
 and writes doc/crossings.rst.
