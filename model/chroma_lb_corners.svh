@@ -2,12 +2,12 @@
 localparam real NOT_CHARACTERISED = -1.0;
 
 function automatic real corner_figure(input logic [127:0] corner, input logic [255:0] figure);
-  // clk to q, worst bit, rw bench with the extracted column
-  if (corner == "tt"          && figure == "ACCESS_NS")  return 1.781;
-  if (corner == "ss_1v62_m40" && figure == "ACCESS_NS")  return 2.821;
-  if (corner == "ff_1v98_125" && figure == "ACCESS_NS")  return 1.389;
-  if (corner == "sf_1v62_m40" && figure == "ACCESS_NS")  return 2.718;
-  if (corner == "fs_1v98_125" && figure == "ACCESS_NS")  return 1.564;
+  // clk to q, worst bit, the later of the rw and rw_code benches with the extracted column
+  if (corner == "tt"          && figure == "ACCESS_NS")  return 1.775;
+  if (corner == "ss_1v62_m40" && figure == "ACCESS_NS")  return 2.841;
+  if (corner == "ff_1v98_125" && figure == "ACCESS_NS")  return 1.367;
+  if (corner == "sf_1v62_m40" && figure == "ACCESS_NS")  return 2.731;
+  if (corner == "fs_1v98_125" && figure == "ACCESS_NS")  return 1.573;
 
   // input window, as driven by the rw bench
   if (corner == "tt"          && figure == "SETUP_NS")   return 1.0;
@@ -24,17 +24,14 @@ function automatic real corner_figure(input logic [127:0] corner, input logic [2
   // read energy
   // The tt figures are those of the model bench's block run at tt, and the other corners
   // have no block run.
-  if (corner == "tt"          && figure == "FIXED_PJ")   return 0.5714;
-  if (corner == "tt"          && figure == "BIT_PJ")     return 0.1035;
-  if (corner == "tt"          && figure == "OUTPUT_PJ")  return 0.0317;
-  if (corner == "tt"          && figure == "GROUP_PJ")   return 0.0924;
-  if (corner == "tt"          && figure == "IDLE_PJ")    return 0.0654;
+  if (corner == "tt"          && figure == "FIXED_PJ")   return 0.5890;
+  if (corner == "tt"          && figure == "BIT_PJ")     return 0.1171;
+  if (corner == "tt"          && figure == "OUTPUT_PJ")  return 0.0292;
+  if (corner == "tt"          && figure == "GROUP_PJ")   return 0.0906;
+  if (corner == "tt"          && figure == "IDLE_PJ")    return 0.0636;
 
-  // The macro's mode circuits are not yet in the block run, so these two are the
-  // architecture's estimates: 0.12 pJ of decoding a byte read with MSB 0, and a truncated
-  // fixed part 0.05 pJ below FIXED_PJ.
-  if (corner == "tt"          && figure == "DECODE_PJ")  return 0.12;
-  if (corner == "tt"          && figure == "FIXED_TRUNCATED_PJ") return 0.5214;
+  if (corner == "tt"          && figure == "DECODE_PJ")  return 0.0886;
+  if (corner == "tt"          && figure == "FIXED_TRUNCATED_PJ") return 0.5422;
 
   if (corner == "ss_1v62_m40" && figure == "FIXED_PJ")   return NOT_CHARACTERISED;
   if (corner == "ss_1v62_m40" && figure == "BIT_PJ")     return NOT_CHARACTERISED;

@@ -42,13 +42,13 @@ class AccessTime(unittest.TestCase):
         cls.figures, cls.text = simulate("model_timing_tb")
 
     def test_typical(self):
-        self.assertAlmostEqual(float(self.figures["typical_access_ns"]), 1.781, delta=1e-3)
+        self.assertAlmostEqual(float(self.figures["typical_access_ns"]), 1.775, delta=1e-3)
         self.assertEqual(self.figures["typical_q_before"], "0000")
         self.assertEqual(self.figures["typical_q_after"], "1234")
 
     def test_slow(self):
-        # sampled 10 ps either side of 2.821 ns, well after the tt access time
-        self.assertAlmostEqual(float(self.figures["slow_access_ns"]), 2.821, delta=1e-3)
+        # sampled 10 ps either side of 2.841 ns, well after the tt access time
+        self.assertAlmostEqual(float(self.figures["slow_access_ns"]), 2.841, delta=1e-3)
         self.assertEqual(self.figures["slow_q_before"], "0000")
         self.assertEqual(self.figures["slow_q_after"], "1234")
 
@@ -60,7 +60,7 @@ class AccessTime(unittest.TestCase):
         self.assertEqual(self.figures["typical_q_after_write"], "1234")
 
     def test_next_read(self):
-        self.assertAlmostEqual(float(self.figures["typical_second_access_ns"]), 1.781, delta=1e-3)
+        self.assertAlmostEqual(float(self.figures["typical_second_access_ns"]), 1.775, delta=1e-3)
         self.assertEqual(self.figures["typical_q_second"], "beef")
 
     def test_no_violation(self):

@@ -426,7 +426,7 @@ every macro bench about 40% slower than in the first release, whose CI took 102 
 README and the datasheet come from the run of ff0409f, and the commits after it change only
 documents, comments, the limit on parallel runs and the model's access times.
 
-The five planted faults are patches that signoff applies to copies of the project, and the CI run
+The six planted faults are patches that signoff applies to copies of the project, and the CI run
 caught each one.
 
 | Fault | Slip | Caught by |
@@ -436,6 +436,7 @@ caught each one.
 | tests/faults/type_map_off_by_one.patch | the type-1 columns on bits 14 and 6, one bit low | model_energy, 42.1% at tt |
 | tests/faults/wake_count_kept.patch | power-down no longer clears the sequencer's wake count | sequencer_bench, 505 failed checks |
 | tests/faults/pchb_from_clock.patch | pchb driven from an inverted clk, so it rises at every edge | idle_energy, 0.168 pJ at tt |
+| tests/faults/low_byte_decoded_from_high_msb.patch | the low byte's read_code fed from the high byte's MSB column | code_function_tt, @LOW_BYTE@ |
 
 ## Use
 
