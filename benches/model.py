@@ -36,6 +36,17 @@ COMPARED_WORDS = (0x8080, 0x8281, 0x8479, 0x807F, 0x7B86, 0x5555, 0x7F7F)
 ALTERNATION_ADDRESS = 7
 ALTERNATION = (0xAAAA, 0x5555)
 
+# Modes. The block and macro runs go on in code 1 after their code-0 reads, and the block run then
+# in truncation, so that each mode costs cycles and no run of its own. A pin changes MODE_CHANGE_NS
+# after the edge of an idle cycle that follows another, where en has been low for a whole cycle
+# and the next cycle's inputs have not moved yet.
+TRUNCATED_BITS = 0x0307
+MODE_CHANGE_NS = 0.5
+
+# macro run in code 1: each word read three times at CODE_ADDRESS and on, stored coded
+CODE_COMPARED_WORDS = (0x8080, 0x7F7F, 0x7B86, 0x8B2A)
+CODE_ADDRESS = 8
+
 # words in each frame of tests/cases/frames
 FRAME_WORDS = 768
 FRAME_WIDTH = 32
@@ -44,35 +55,58 @@ FRAME_WIDTH = 32
 STREAM_SCENES = ("portrait", "foliage")
 STREAM_ROW = 10
 
-# blocks that the block run feeds from supplies of their own
+# Supply of every instance in the block run. A shared instance takes the supply named here, and
+# vdd keeps it on the macro's vdd pin. Each instance of a per-bit block takes the supply of its
+# block and bit (xdecode14 on decode14). An instance named in neither table stops the run.
 SHARED_BLOCKS = {"xsequencer": "vdd", "xready_buffer": "vdd", "xclamp_buffer": "vdd",
-                 "xcontrol": "supply_control", "xdecoder": "supply_decoder"}
-BIT_BLOCKS = {"xcolumn": "column", "xwrite": "write", "xoutput": "output"}
-
-# a type-1 column's polarity inverter shares its output stage's supply
-SHARED_BIT_BLOCKS = {"xpolarity": "output"}
+                 "xcontrol": "control", "xdecoder": "decoder", "xtruncation": "truncation"}
+BIT_BLOCKS = {"xcolumn": "column", "xwrite": "write", "xoutput": "output", "xpolarity": "output",
+              "xdecode": "decode", "xread_code": "read_code", "xwrite_code": "write_code",
+              "xread_truncation": "read_truncation"}
 
 
 class BenchError(Exception):
     pass
 
 
-def supply_names():
-    """Blocks on supplies of their own. The sequencer stays on the macro's vdd pin, whose 1 nH
-    feed would otherwise leave a node that KLU cannot hold at its initial value."""
-    names = ["control", "decoder"]
-    for block in BIT_BLOCKS.values():
-        names += [f"{block}{bit}" for bit in range(BITS)]
+def instance_supply(name):
+    """The block supply of an instance, or vdd for one left on the macro's vdd pin."""
+    if name in SHARED_BLOCKS:
+        return SHARED_BLOCKS[name]
+    prefix = name.rstrip("0123456789")
+    if prefix in BIT_BLOCKS and prefix != name and int(name[len(prefix):]) < BITS:
+        return f"{BIT_BLOCKS[prefix]}{name[len(prefix):]}"
+    raise BenchError(f"no supply is assigned to instance {name}")
+
+
+def supply_names(text):
+    """Blocks on supplies of their own, in the order of the top netlist. The sequencer stays on the
+    macro's vdd pin, whose 1 nH feed would otherwise leave a node that KLU cannot hold at its
+    initial value."""
+    names = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith("x") and words[0] != "xheader":
+            supply = instance_supply(words[0])
+            if supply != "vdd" and supply not in names:
+                names.append(supply)
     return names
 
 
-def block_sources():
-    return [("sequencer", "vfeed"), *((name, f"vblock_{name}") for name in supply_names())]
+def block_sources(names):
+    return [("sequencer", "vfeed"), *((name, f"vblock_{name}") for name in names)]
+
+
+def bit_of(name):
+    """The bit of a per-bit block's supply name, or None for a shared block."""
+    block = name.rstrip("0123456789")
+    return int(name[len(block):]) if block != name and block in BIT_BLOCKS.values() else None
 
 
 def block_netlist(text, root=ROOT):
     """The macro as subcircuit chroma_lb_blocks, with its header left out and each block on a
     supply port of its own, so that every block's charge can be measured on its own source."""
+    names = supply_names(text)
     lines = []
     for line in text.splitlines():
         words = line.split()
@@ -85,7 +119,7 @@ def block_netlist(text, root=ROOT):
         elif words[0] == ".subckt":
             if words[1] != "chroma_lb":
                 raise BenchError(f"the top netlist defines {words[1]}, not chroma_lb")
-            lines.append(" ".join([".subckt chroma_lb_blocks", *words[2:], *(f"supply_{name}" for name in supply_names())]))
+            lines.append(" ".join([".subckt chroma_lb_blocks", *words[2:], *(f"supply_{name}" for name in names)]))
         elif words[0] == ".ends":
             lines.append(".ends chroma_lb_blocks")
         elif words[0] == "xheader":
@@ -98,15 +132,8 @@ def block_netlist(text, root=ROOT):
 
 
 def resupplied(words):
-    name = words[0]
-    if name in SHARED_BLOCKS:
-        supply = SHARED_BLOCKS[name]
-    else:
-        prefix = name.rstrip("0123456789")
-        block = BIT_BLOCKS.get(prefix) or SHARED_BIT_BLOCKS.get(prefix)
-        if block is None or prefix == name:
-            raise BenchError(f"no supply is assigned to instance {name}")
-        supply = f"supply_{block}{name[len(prefix):]}"
+    supply = instance_supply(words[0])
+    supply = "vdd" if supply == "vdd" else f"supply_{supply}"
     return [words[0], *(supply if word in ("vdd", "vddp") else word for word in words[1:-1]), words[-1]]
 
 
@@ -115,28 +142,66 @@ def preamble(header, netlist, top):
 
 
 def block_cycles():
+    """The block run's accesses, and its mode changes as (cycle, pin, level): in code 1 and then in
+    truncation, three reads of BLOCK_WORD as stored, the middle one measured."""
     read, write = generate.read, generate.write
-    return [generate.idle(), read(BLOCK_ADDRESS, BLOCK_WORD), read(BLOCK_ADDRESS, BLOCK_WORD), read(BLOCK_ADDRESS, BLOCK_WORD),
-            read(CHANGED_ADDRESS, CHANGED_WORD), write(CHANGED_ADDRESS, CHANGED_WORD ^ 0xFFFF),
-            read(CHANGED_ADDRESS, CHANGED_WORD ^ 0xFFFF), read(CHANGED_ADDRESS, CHANGED_WORD ^ 0xFFFF),
-            *[generate.idle(addr=CHANGED_ADDRESS)] * 3, generate.idle()]
+    cycles = [generate.idle(), read(BLOCK_ADDRESS, BLOCK_WORD), read(BLOCK_ADDRESS, BLOCK_WORD), read(BLOCK_ADDRESS, BLOCK_WORD),
+              read(CHANGED_ADDRESS, CHANGED_WORD), write(CHANGED_ADDRESS, CHANGED_WORD ^ 0xFFFF),
+              read(CHANGED_ADDRESS, CHANGED_WORD ^ 0xFFFF), read(CHANGED_ADDRESS, CHANGED_WORD ^ 0xFFFF),
+              *[generate.idle(addr=CHANGED_ADDRESS)] * 3, generate.idle()]
+    switches = [(len(cycles) - 1, "code", 1)]
+    cycles += [read(BLOCK_ADDRESS, read_word(BLOCK_WORD, 1, 0))] * 3 + [generate.idle()] * 2
+    switches.append((len(cycles) - 1, "truncate", 1))
+    cycles += [read(BLOCK_ADDRESS, read_word(BLOCK_WORD, 1, 1))] * 3 + [generate.idle()]
+    return cycles, switches
 
 
-# steady read, read before the address change, read after the write, idle cycle between idle cycles
-BLOCK_READS = {"steady": 2, "address": 3, "changed": 6, "idle": 9}
+# steady read, read before the address change, read after the write, idle cycle between idle cycles,
+# and the steady read in code 1 and in truncation
+BLOCK_READS = {"steady": 2, "address": 3, "changed": 6, "idle": 9, "code": 13, "truncated": 18}
 
 
-def block_deck(header, netlist, top, types):
+def coded(word, code=1):
+    """The word with the seven low bits of each byte whose MSB is 0 inverted, which codes a word
+    for storing and decodes a stored one."""
+    if not code:
+        return word
+    return word ^ (0 if word & 0x8000 else 0x7F00) ^ (0 if word & 0x80 else 0x7F)
+
+
+def read_word(stored, code, truncate):
+    return coded(stored, code) & ~(TRUNCATED_BITS if truncate else 0) & 0xFFFF
+
+
+def decoded_bytes(stored, code=1):
+    return (not stored & 0x8000) + (not stored & 0x80) if code else 0
+
+
+def switch_modes(lines, times, switches):
+    """The harness drives code and truncate at 0 from static sources; each pin that switches gets
+    a source that steps at MODE_CHANGE_NS after the edge of its cycle."""
+    for pin in sorted({pin for _, pin, _ in switches}):
+        steps = [(0.0, 0), *((times[index] + MODE_CHANGE_NS, level) for index, name, level in switches if name == pin)]
+        found = [number for number, line in enumerate(lines) if line.startswith(f"vsource_{pin} ")]
+        if len(found) != 1:
+            raise BenchError(f"the harness wrote {len(found)} sources vsource_{pin}, not one, so {pin} cannot be switched")
+        lines[found[0]] = f"vsource_{pin} source_{pin} 0 {generate.piecewise(steps)}"
+    return lines
+
+
+def block_deck(header, netlist, top, types, names):
+    """The block run, in code 0 with the reads of BLOCK_READS, then in code 1 and in truncation."""
     contents = [generate.COMPLEMENT] * generate.WORDS
     contents[BLOCK_ADDRESS], contents[CHANGED_ADDRESS] = BLOCK_WORD, CHANGED_WORD
-    cycles = block_cycles()
+    cycles, switches = block_cycles()
     stop = generate.edges(cycles)[-1] + generate.PERIOD / 2
-    supplies = [f"supply_{name}" for name in supply_names()]
+    supplies = [f"supply_{name}" for name in names]
     lines, times, _ = generate.harness("model blocks", cycles, contents, stop, 0.2, preamble=preamble(header, netlist, top),
                                        macro="chroma_lb_blocks", supplies=supplies, types=types, header=False,
-                                       saves=[f"{source}#branch" for _, source in block_sources()])
+                                       saves=[f"{source}#branch" for _, source in block_sources(names)])
+    switch_modes(lines, times, switches)
     sources = ["* block supplies, each through 1 ohm"]
-    for name in supply_names():
+    for name in names:
         sources += [f"vblock_{name} feed_{name} 0 {{vdd}}", f"rblock_{name} feed_{name} supply_{name} 1",
                     f".ic v(supply_{name})={{vdd}}"]
     control = lines.index(".control")
@@ -144,7 +209,7 @@ def block_deck(header, netlist, top, types):
     lines += generate.read_checks(cycles, times)
     figures = []
     for read, index in BLOCK_READS.items():
-        for name, source in block_sources():
+        for name, source in block_sources(names):
             figure = f"{read}_{name}"
             lines += [generate.charge_measure(f"charge_{figure}", source, times, index), f"let {figure}_pj = -charge_{figure} * level * 1e12"]
             figures.append(f"{figure}_pj")
@@ -153,34 +218,47 @@ def block_deck(header, netlist, top, types):
 
 
 def compared_cycles():
+    """The macro run's accesses, its measured reads as (cycle, word, code) and its change to code 1
+    as (cycle, pin, level)."""
     read, write = generate.read, generate.write
     cycles, measured = [generate.idle()], []
     for address, word in enumerate(COMPARED_WORDS):
         cycles += [read(address, word)] * 3
-        measured.append((len(cycles) - 2, word))
+        measured.append((len(cycles) - 2, word, 0))
     first, second = ALTERNATION
     cycles.append(read(ALTERNATION_ADDRESS, first))
     for word in (second, first):
         cycles += [write(ALTERNATION_ADDRESS, word), read(ALTERNATION_ADDRESS, word), read(ALTERNATION_ADDRESS, word)]
-        measured.append((len(cycles) - 2, word))
-    return cycles + [generate.idle()], measured
+        measured.append((len(cycles) - 2, word, 0))
+    cycles += [generate.idle()] * 2
+    switches = [(len(cycles) - 1, "code", 1)]
+    for address, word in enumerate(CODE_COMPARED_WORDS, CODE_ADDRESS):
+        cycles += [read(address, word)] * 3
+        measured.append((len(cycles) - 2, word, 1))
+    return cycles + [generate.idle()], measured, switches
 
 
 def compared_contents():
-    contents = [generate.CHROMA_WORDS[row % 4] for row in range(generate.WORDS)]
-    contents[:len(COMPARED_WORDS)] = COMPARED_WORDS
-    contents[ALTERNATION_ADDRESS] = ALTERNATION[0]
+    """The words written before the macro run's accesses as (word, code), the code-1 words first."""
+    contents = [(generate.CHROMA_WORDS[row % 4], 0) for row in range(generate.WORDS)]
+    contents[:len(COMPARED_WORDS)] = [(word, 0) for word in COMPARED_WORDS]
+    contents[ALTERNATION_ADDRESS] = (ALTERNATION[0], 0)
+    contents[CODE_ADDRESS:CODE_ADDRESS + len(CODE_COMPARED_WORDS)] = [(word, 1) for word in CODE_COMPARED_WORDS]
     return contents
 
 
 def macro_deck(header, netlist, top, types):
-    cycles, measured = compared_cycles()
+    """The macro run. The harness stores its contents as given in code 0, so the code-1 words are
+    given coded."""
+    cycles, measured, switches = compared_cycles()
     stop = generate.edges(cycles)[-1] + generate.PERIOD / 2
-    lines, times, _ = generate.harness("model macro", cycles, compared_contents(), stop, 0.2, preamble=preamble(header, netlist, top),
+    stored = [coded(word, code) for word, code in compared_contents()]
+    lines, times, _ = generate.harness("model macro", cycles, stored, stop, 0.2, preamble=preamble(header, netlist, top),
                                        types=types, saves=["vfeed#branch"])
+    switch_modes(lines, times, switches)
     lines += generate.read_checks(cycles, times)
     figures = []
-    for index, _ in measured:
+    for index, _, _ in measured:
         lines += [generate.charge_measure(f"charge_read{index}", "vfeed", times, index), f"let read{index}_pj = -charge_read{index} * level * 1e12"]
         figures.append(f"read{index}_pj")
     lines += generate.report(["bit_errors", *figures])
@@ -211,34 +289,54 @@ def non_probable(word, types):
     return sum((word >> bit & 1) != types[bit] for bit in range(BITS))
 
 
-def block_energies(values, read):
+def block_energies(values, read, names):
     """Energy of one measured read by block group, in pJ."""
     groups = {}
-    for name, _ in block_sources():
+    for name, _ in block_sources(names):
         group = name.rstrip("0123456789")
         groups[group] = groups.get(group, 0.0) + values[f"{read}_{name}_pj"]
     return groups
 
 
-def bit_slice(values, read, bit):
-    return sum(values[f"{read}_{block}{bit}_pj"] for block in BIT_BLOCKS.values())
+def bit_slice(values, read, bit, names):
+    """Energy of every block of one bit, in pJ; a bit that has none fails."""
+    supplies = [name for name in names if bit_of(name) == bit]
+    if not supplies:
+        raise BenchError(f"no block of bit {bit} has a supply of its own")
+    return sum(values[f"{read}_{name}_pj"] for name in supplies)
 
 
-def parameters(values, types):
+def parameters(values, types, names):
     """FIXED_PJ, BIT_PJ, OUTPUT_PJ, GROUP_PJ and IDLE_PJ of the model from the block run's energies."""
     discharging = [bit for bit in range(BITS) if (BLOCK_WORD >> bit & 1) != types[bit]]
     holding = [bit for bit in range(BITS) if bit not in discharging]
     if not discharging or not holding:
         raise BenchError("the block word must hold both probable and non-probable bits")
-    bit_pj = (sum(bit_slice(values, "steady", bit) for bit in discharging) / len(discharging)
-              - sum(bit_slice(values, "steady", bit) for bit in holding) / len(holding))
+    bit_pj = (sum(bit_slice(values, "steady", bit, names) for bit in discharging) / len(discharging)
+              - sum(bit_slice(values, "steady", bit, names) for bit in holding) / len(holding))
 
-    total = {read: sum(block_energies(values, read).values()) for read in BLOCK_READS}
+    total = {read: sum(block_energies(values, read, names).values()) for read in ("steady", "address", "changed", "idle")}
     fixed_pj = total["steady"] - bit_pj * len(discharging)
     group_pj = (total["address"] - total["steady"]) / CHANGED_GROUPS
     changed = CHANGED_WORD ^ 0xFFFF
     output_pj = (total["changed"] - total["steady"] - bit_pj * (non_probable(changed, types) - len(discharging))) / BITS
     return {"fixed_pj": fixed_pj, "bit_pj": bit_pj, "output_pj": output_pj, "group_pj": group_pj, "idle_pj": total["idle"]}
+
+
+def mode_parameters(values, found, types, names):
+    """DECODE_PJ and FIXED_TRUNCATED_PJ from the steady reads of BLOCK_WORD in code 0, in code 1 and
+    in code 1 with truncation. Decoding is the difference of the first two, for each byte read
+    with MSB 0, and the truncated fixed part is what the third leaves once its discharged
+    columns and its decoding are taken off."""
+    steady = {read: sum(block_energies(values, read, names).values()) for read in ("steady", "code", "truncated")}
+    decoded = decoded_bytes(BLOCK_WORD)
+    if not decoded:
+        raise BenchError("the block word has no byte with MSB 0, so the block run cannot measure decoding")
+    decode_pj = (steady["code"] - steady["steady"]) / decoded
+    counted = [bit for bit in range(BITS) if not TRUNCATED_BITS >> bit & 1]
+    discharging = sum((BLOCK_WORD >> bit & 1) != types[bit] for bit in counted)
+    fixed_truncated_pj = steady["truncated"] - found["bit_pj"] * discharging - decode_pj * decoded
+    return {"decode_pj": decode_pj, "fixed_truncated_pj": fixed_truncated_pj}
 
 
 def worst_error(model, macro):
@@ -253,14 +351,15 @@ def worst_error(model, macro):
     return max(errors)
 
 
-def testbench_head(module, parameters_pj, corner, declarations=()):
+def testbench_head(module, parameters_pj, corner, declarations=(), code=0, truncate=0):
     """Opening lines of a model testbench: the pins, the model with the given figures and clk."""
     overrides = ", ".join(f".{name.upper()}({value:.6f})" for name, value in parameters_pj.items())
     return ["`timescale 1ns/1ps", f"module {module};", "",
             "  logic clk = 0, en = 0, we = 0, pd = 0;", "  logic rst_n;", "  logic [3:0] addr = 0;", "  logic [15:0] d = 0;",
-            "  logic [2:0] wake_cycles = 3'd1;", "  logic [15:0] q;", "  logic ready;", *declarations, "",
+            "  logic [2:0] wake_cycles = 3'd1;", f"  logic code = {code}, truncate = {truncate};", "  logic [15:0] q;",
+            "  logic ready;", *declarations, "",
             f"  chroma_lb_model #(.CORNER(\"{corner}\"), {overrides}) dut (",
-            "    .clk, .en, .we, .addr, .d, .q, .pd, .wake_cycles, .ready, .rst_n);", "",
+            "    .clk, .en, .we, .addr, .d, .q, .pd, .wake_cycles, .code, .truncate, .ready, .rst_n);", "",
             f"  always #{generate.PERIOD / 2:g} clk = !clk;", ""]
 
 
@@ -276,23 +375,32 @@ def run_testbench(folder, text, module, stem, logs):
 
 
 def model_testbench(parameters_pj, corner):
-    """An Icarus testbench that runs the macro run's accesses through the model and prints the
-    energy of each measured read."""
-    cycles, measured = compared_cycles()
-    measured_indices = {index for index, _ in measured}
-    lines = [*testbench_head("model_energy_bench", parameters_pj, corner),
+    """An Icarus testbench that runs the macro run's accesses through the model, with code changed
+    at the same times, and prints the energy of each measured read."""
+    cycles, measured, switches = compared_cycles()
+    measured_indices = {index for index, _, _ in measured}
+    switched = {index: (pin, level) for index, pin, level in switches}
+    lines = [*testbench_head("model_energy_bench", parameters_pj, corner, code=1),
              "  // inputs are set 1 ns after an edge and sampled at the next one",
              "  task automatic access(input logic enable, input logic write, input logic [3:0] address, input logic [15:0] data);",
              "    en = enable;", "    we = write;", "    addr = address;", "    d = data;", "    @(posedge clk);", "    #1;",
              "  endtask", "", "  initial begin", "    #1 rst_n = 0;", "    #1 rst_n = 1;", "    wait (ready);", "    @(negedge clk);", ""]
-    lines.append("    // contents, written before the compared accesses")
-    for address, word in enumerate(compared_contents()):
-        lines.append(f"    access(1, 1, 4'd{address}, 16'h{word:04X});")
-    lines.append("    access(0, 0, 4'd0, 16'h0000);")
+    contents = list(enumerate(compared_contents()))
+    lines.append("    // contents, written before the compared accesses, the code-1 words first")
+    for code in (1, 0):
+        lines += [f"    access(1, 1, 4'd{address}, 16'h{word:04X});" for address, (word, written) in contents if written == code]
+        lines += ["    access(0, 0, 4'd0, 16'h0000);"] * 2
+        if code:
+            lines += ["    code = 0;", "    #0.5;"]
     lines.append("")
     lines.append("    // the macro run's accesses, each printed after its edge")
     for index, cycle in enumerate(cycles):
-        lines.append(f"    access({cycle.en}, {cycle.we}, 4'd{cycle.addr}, 16'h{cycle.data:04X});")
+        if index in switched:
+            pin, level = switched[index]
+            lines += [f"    {{en, we, addr, d}} = {{1'b{cycle.en}, 1'b{cycle.we}, 4'd{cycle.addr}, 16'h{cycle.data:04X}}};",
+                      "    @(posedge clk);", f"    #{MODE_CHANGE_NS:g} {pin} = {level};", f"    #{1 - MODE_CHANGE_NS:g};"]
+        else:
+            lines.append(f"    access({cycle.en}, {cycle.we}, 4'd{cycle.addr}, 16'h{cycle.data:04X});")
         if index in measured_indices:
             lines += ["    #3;", f"    $display(\"read{index}_pj = %.6f\", dut.read_energy_pj);",
                       f"    if (q !== 16'h{cycle.expect:04X}) $display(\"read{index}_wrong = 1\");"]
@@ -300,11 +408,11 @@ def model_testbench(parameters_pj, corner):
     return "\n".join(lines) + "\n"
 
 
-def frames_testbench(parameters_pj, corner, frames):
+def frames_testbench(parameters_pj, corner, frames, code=0, truncate=0):
     """An Icarus testbench that writes every word of the frames through the model, each frame row
     of consecutive words to consecutive addresses as a line buffer fills, and prints the model's
     expected read energy from the statistics that it counted."""
-    lines = [*testbench_head("model_frames_bench", parameters_pj, corner, [f"  logic [15:0] frame [{FRAME_WORDS}];"]),
+    lines = [*testbench_head("model_frames_bench", parameters_pj, corner, [f"  logic [15:0] frame [{FRAME_WORDS}];"], code, truncate),
              "  task automatic write_frame();",
              f"    for (int index = 0; index < {FRAME_WORDS}; index++) begin",
              "      @(negedge clk);", "      {en, we, addr, d} = {1'b1, 1'b1, 4'(index), frame[index]};", "    end",
@@ -318,14 +426,19 @@ def frames_testbench(parameters_pj, corner, frames):
     return "\n".join(lines) + "\n"
 
 
-def frames_energy(folder, parameters_pj, corner, frames_folder=ROOT / "tests/cases/frames"):
+# frames runs by mode, as (name, code, truncate)
+FRAMES_MODES = (("frames", 0, 0), ("frames_code", 1, 0), ("frames_truncated", 1, 1))
+
+
+def frames_energy(folder, parameters_pj, corner, frames_folder=ROOT / "tests/cases/frames", code=0, truncate=0, name="frames"):
     frames = sorted(Path(frames_folder).glob("*.hex"))
     if not frames:
         raise BenchError(f"no frames in {frames_folder}")
-    text = run_testbench(folder, frames_testbench(parameters_pj, corner, frames), "model_frames_bench", "model_frames_bench", "frames")
+    text = run_testbench(folder, frames_testbench(parameters_pj, corner, frames, code, truncate), "model_frames_bench",
+                         f"model_{name}_bench", name)
     values = read_printed(text, ["frame_words", "frames_pj", "violations"])
     if values["violations"]:
-        raise BenchError("the model flagged a timing violation in the frames run, see frames_run.log")
+        raise BenchError(f"the model flagged a timing violation in the frames run, see {name}_run.log")
     if values["frame_words"] != FRAME_WORDS * len(frames):
         raise BenchError(f"the model counted {values['frame_words']:g} frame words, not {FRAME_WORDS * len(frames)}")
     return values["frames_pj"]
@@ -355,7 +468,8 @@ def stream_testbench(parameters_pj, corner, words):
 
 
 def stream_energy(folder, parameters_pj, corner, words, name):
-    text = run_testbench(folder, stream_testbench(parameters_pj, corner, words), "model_stream_bench", f"model_stream_{name}", f"stream_{name}")
+    text = run_testbench(folder, stream_testbench(parameters_pj, corner, words), "model_stream_bench", f"model_stream_{name}",
+                         f"stream_{name}")
     values = read_printed(text, ["stream_pj", "violations"])
     if values["violations"] or "stream_wrong = 1" in text:
         raise BenchError(f"the model flagged a timing violation or read a word wrong, see stream_{name}_run.log")
@@ -389,11 +503,11 @@ def simulate(folder, name, deck, names):
 
 def model_energies(folder, parameters_pj, corner):
     text = run_testbench(folder, model_testbench(parameters_pj, corner), "model_energy_bench", "model_energy_bench", "model")
-    _, measured = compared_cycles()
-    values = read_printed(text, [f"read{index}_pj" for index, _ in measured] + ["violations"])
+    _, measured, _ = compared_cycles()
+    values = read_printed(text, [f"read{index}_pj" for index, _, _ in measured] + ["violations"])
     if values["violations"] or "_wrong = 1" in text:
-        raise BenchError("the model flagged a timing violation or read a word wrong, see model_run.log")
-    return [values[f"read{index}_pj"] for index, _ in measured]
+        raise BenchError("the model flagged a timing or mode violation or read a word wrong, see model_run.log")
+    return [values[f"read{index}_pj"] for index, _, _ in measured]
 
 
 def main():
@@ -408,20 +522,26 @@ def main():
     try:
         text = top.read_text()
         types = top_netlist.column_types(text)
+        names = supply_names(text)
         blocks_top = folder / "chroma_lb_blocks.spice"
         blocks_top.write_text(block_netlist(text))
 
-        block_names = ["bit_errors", *(f"{read}_{name}_pj" for read in BLOCK_READS for name, _ in block_sources())]
-        block_values = simulate(folder, "blocks", block_deck(header, netlist, blocks_top, types), block_names)
-        found = parameters(block_values, types)
+        block_names = ["bit_errors", *(f"{read}_{name}_pj" for read in BLOCK_READS for name, _ in block_sources(names))]
+        block_values = simulate(folder, "blocks", block_deck(header, netlist, blocks_top, types, names), block_names)
+        found = parameters(block_values, types, names)
+        found |= mode_parameters(block_values, found, types, names)
 
-        _, measured = compared_cycles()
-        macro_names = ["bit_errors", *(f"read{index}_pj" for index, _ in measured)]
+        _, measured, _ = compared_cycles()
+        macro_names = ["bit_errors", *(f"read{index}_pj" for index, _, _ in measured)]
         macro_values = simulate(folder, "macro", macro_deck(header, netlist, top, types), macro_names)
-        macro = [macro_values[f"read{index}_pj"] for index, _ in measured]
+        macro = [macro_values[f"read{index}_pj"] for index, _, _ in measured]
         model = model_energies(folder, found, corner)
-        error = worst_error(model, macro)
-        frames_pj = frames_energy(folder, found, corner)
+        errors = {code: worst_error([modelled for modelled, (_, _, read_code) in zip(model, measured) if read_code == code],
+                                    [simulated for simulated, (_, _, read_code) in zip(macro, measured) if read_code == code])
+                  for code in (0, 1)}
+
+        frames_figures = {name: frames_energy(folder, found, corner, code=code, truncate=truncate, name=name)
+                          for name, code, truncate in FRAMES_MODES}
         streams = {scene: stream_energy(folder, found, corner, stream_words(ROOT / f"tests/cases/frames/{scene}.hex"), scene)
                    for scene in STREAM_SCENES}
     except (BenchError, icarus.IcarusError, OSError, ValueError) as problem:
@@ -429,15 +549,18 @@ def main():
         return 1
 
     with open(folder / "model_words.txt", "w", encoding="utf-8") as handle:
-        handle.write("word k model_pj macro_pj error_pct\n")
-        for (_, word), modelled, simulated in zip(measured, model, macro):
-            handle.write(f"{word:04X} {non_probable(word, types)} {modelled:.4f} {simulated:.4f} {(modelled - simulated) / simulated * 100:+.2f}\n")
+        handle.write("code word k model_pj macro_pj error_pct\n")
+        for (_, word, code), modelled, simulated in zip(measured, model, macro):
+            handle.write(f"{code} {word:04X} {non_probable(coded(word, code), types)} {modelled:.4f} {simulated:.4f} "
+                         f"{(modelled - simulated) / simulated * 100:+.2f}\n")
     for name, value in found.items():
         print(f"{name} = {value:.4f}")
-    for group, value in block_energies(block_values, "steady").items():
+    for group, value in block_energies(block_values, "steady", names).items():
         print(f"steady_{group}_pj = {value:.4f}")
-    print(f"energy_error_pct = {error:.3f}")
-    print(f"frames_pj = {frames_pj:.4f}")
+    print(f"energy_error_pct = {errors[0]:.3f}")
+    print(f"energy_code_error_pct = {errors[1]:.3f}")
+    for name, value in frames_figures.items():
+        print(f"{name}_pj = {value:.4f}")
     for scene, value in streams.items():
         print(f"stream_{scene}_pj = {value:.4f}")
     return 0

@@ -24,9 +24,10 @@ Block diagram
                   |                                                        |
      pd, rst_n  +-+-----------------+   ready, clamp   +-------------------+-+
      wake_cycles| wake_sequencer    |----------------->| data_out x16        |--> q[15:0]
-     clk ------>| (sky130_fd_sc_hd) |---+              | polarity, latch,    |
-                +-------------------+   |              | isolation NOR (vdd) |
-                                        | header_enable+---------^-----------+
+     clk ------>| (sky130_fd_sc_hd) |---+              | polarity or decoder,|
+                +-------------------+   |              | latch, isolation NOR|
+                                        | header_enable| on vdd              |
+                                        |              +---------^-----------+
                                         v                        | sn
                 +-------------------+  vddp  +-----------------+ | +-----------------------+
      vdd ------>| header            |------->| control         | | | read_column x16       |
@@ -37,11 +38,13 @@ Block diagram
                                              +--------v--------+   +-----------+-----------+
                                              | predecoder and  |-->| write_driver x16      |
                                              | wordline_driver |   | (wbl, wblb swapped on |
-                                             | with clamps     |   | bits 15 and 7)        |
+                                             | with clamps     |   | bits 15 and 7), coding|
                                              +-----------------+   +-----------------------+
+     code, truncate -> code_select, read_code and read_decode (coding), truncation (five columns)
 
-The array, the isolation NORs, the header and the sequencer are on vdd. The control, decoders, write
-drivers, precharge, sense and the polarity stage are on vddp, which the header gates.
+The array, the isolation NORs, the header, the sequencer and the truncated columns' holds and
+clears are on vdd. The control, row decoder, write drivers, precharge, sense, the polarity stage and
+the coding cells are on vddp, which the header gates.
 
 Ports
 -----
@@ -78,6 +81,13 @@ Ports
    * - wake_cycles[2:0]
      - input
      - Static. Clock cycles from release to ready, 1 to 7 (0 acts as 1).
+   * - code
+     - input
+     - Static. 1 stores each byte whose MSB is 0 with its other seven bits inverted and inverts them
+       again on reading (sign-magnitude coding), 0 stores words as written.
+   * - truncate
+     - input
+     - Static. 1 leaves bits 9, 8, 2, 1 and 0 unwritten and unprecharged, and reads them as 0.
    * - ready
      - output
      - Accesses are taken while it is high.
@@ -105,6 +115,25 @@ vddp is discharged to 0 V. The array keeps its contents on vdd. Power-down is re
 edge at which pd is sampled low. vddp ramps up and ready rises wake_cycles - 1/2 clock periods later.
 rst_n low puts the macro in power-down at once, and its release is followed by a wake-up as after
 a release of pd.
+
+Coding and truncation
+---------------------
+
+Chroma bytes cluster around 128, where the MSB is close to even and the other bits follow it. In
+code 1 a byte with MSB 0 is stored with its seven other bits inverted, so that a byte near 128 on
+either side is stored with most of its low bits 0, the probable value of those columns. The coding
+is lossless and needs no extra column. The write drivers invert the data after the same input delay
+as the data, so the input timing is unchanged. On reading, each bit other than the MSBs passes a
+transfer-gate multiplexer ahead of its output latch, which selects the sense output or its
+complement from the MSB column of the same byte. The sample pulse opens the latch after the
+decoding has settled, so q still changes once per read.
+
+With truncate at 1, bits 9, 8, 2, 1 and 0 keep their precharge off, their read bitlines are held at
+vss by an nfet, writes to them are gated off and their output latches stay cleared, so those q bits
+read 0 whatever the code. The cells keep what they held before truncation.
+
+Both pins are static. They may change only while en has been low for a whole clock cycle, and data
+written with one value of code must be read with the same value. The model flags any other change.
 
 Input timing
 ------------
@@ -789,8 +818,10 @@ or is left out of the figures.
 - The kit has no Liberty at 125 C or 1.98 V, so the sequencer's flow is timed at 100 C and 1.60 V
   (slow) and -40 C and 1.95 V (fast).
 - The move of the sequencer's clock gate to the kit's integrated cell had no design review of its own.
-- The coding and truncation modes of the second release are not built yet, so their budgets (decoding
-  energy, the frames in code 1 and in code 1 with truncation) have no figure.
+- The code-1 sample margin at the latch input is held at the five sign-off corners. At fs with
+  1.98 V and -40 C, a crossing outside the sign-off, it is given under Coding and truncation.
+- The truncation bench runs in code 1 at tt and ff_1v98_125 only. No bench sets truncate back to 0
+  and reads back the truncated bits, which the cells keep.
 - The frame and stream figures are the model's. No transistor run reads the frames or the streams,
   and no standard-cell register file was run here for comparison.
 - The header's sizing figures (peak current, drop, leakage and ramp) come from runs of the header

@@ -7,7 +7,9 @@ is data-aware. Each column's read stack is gated so that reading the column's pr
 the precharged read bitline charged. Bits 15 and 7 are type-1 (probable value 1) and the other
 fourteen bits are type-0, so reading the probable word 0x8080 discharges no bitline. A PMOS header
 gates the periphery in power-down while the array keeps its data on vdd, and a synthesised wake-up
-sequencer raises ready a pin-set number of clock cycles after release.
+sequencer raises ready a pin-set number of clock cycles after release. Two static pins act on the
+data itself: code stores each byte in sign-magnitude form, so that chroma near 128 reads mostly
+probable bits, and truncate drops the five least significant chroma bits from the array.
 
 The macro has no feedback amplifier and no self-biased block, so no stability or start-up row
 applies to it.
@@ -26,9 +28,10 @@ all sixteen columns.
                |                                                        |
   pd, rst_n  +-+-----------------+   ready, clamp   +-------------------+-+
   wake_cycles| wake_sequencer    |----------------->| data_out x16        |--> q[15:0]
-  clk ------>| (sky130_fd_sc_hd) |---+              | polarity, latch,    |
-             +-------------------+   |              | isolation NOR (vdd) |
-                                     | header_enable+---------^-----------+
+  clk ------>| (sky130_fd_sc_hd) |---+              | polarity or decoder,|
+             +-------------------+   |              | latch, isolation NOR|
+                                     | header_enable| on vdd              |
+                                     |              +---------^-----------+
                                      v                        | sn
              +-------------------+  vddp  +-----------------+ | +-----------------------+
   vdd ------>| header            |------->| control         | | | read_column x16       |
@@ -39,12 +42,14 @@ all sixteen columns.
                                           +--------v--------+   +-----------+-----------+
                                           | predecoder and  |-->| write_driver x16      |
                                           | wordline_driver |   | (wbl, wblb swapped on |
-                                          | with clamps     |   | bits 15 and 7)        |
+                                          | with clamps     |   | bits 15 and 7), coding|
                                           +-----------------+   +-----------------------+
+  code, truncate -> code_select, read_code and read_decode (coding), truncation (five columns)
 ```
 
-The array, the isolation NORs, the header and the sequencer are on vdd. The control, decoders, write
-drivers, precharge, sense and the polarity stage are on vddp, which the header gates.
+The array, the isolation NORs, the header, the sequencer and the truncated columns' holds and
+clears are on vdd. The control, row decoder, write drivers, precharge, sense, the polarity stage and
+the coding cells are on vddp, which the header gates.
 
 ## Results
 
@@ -91,7 +96,10 @@ schematic.
 
 The column bench of signoff/read_column.toml holds one extracted column with its control, row
 decoder, write driver and output stage, and draws 30 fixed-seed mismatch samples at each corner.
-The worst sample at each corner is given below, from the same CI run.
+The column is read as a byte's MSB in code 1, through its polarity inverter and read_code, and one
+decoded bit's read_decode and output stage hang on its select. The worst sample at each corner is
+given below, from the same CI run, which came before the code-1 rows (column_code_sample_margin
+and its nominal row) and before the MSB's loads were added to the bench.
 
 | Row | Limit | tt | ss_1v62_m40 | sf_1v62_m40 | ff_1v98_125 | fs_1v98_125 |
 |---|---|---|---|---|---|---|
@@ -102,6 +110,9 @@ The worst sample at each corner is given below, from the same CI run.
 
 The column's sample margin is smallest with fs at 1.98 V and -40 C, which is not a corner of the
 sign-off. In the crossing run of doc/crossings.rst there the worst of 30 samples was 0.296 ns.
+That run came before the code-1 rows. In a run of the column bench there on commit d7476e2,
+outside CI, the worst of 30 samples was 0.247 ns at sn and 0.092 ns at the decoded bit's latch
+input in code 1, below the 0.15 ns limit of the sign-off corners (doc/failures.rst).
 
 In the energy run at tt, a read between reads of the same word took the energy below for a word
 with k non-probable bits. The probable word 0x8080 is k = 0 and its complement k = 16. The slope
@@ -150,6 +161,8 @@ temperature ranges, outside CI, on the design of this commit, and met every row 
 | q[15:0] | output | read data, held through writes until the next read, and low from power-down entry until the first read after release |
 | pd | input | power-down request |
 | wake_cycles[2:0] | input | static, clock cycles from release to ready, 1 to 7 (0 acts as 1) |
+| code | input | static, 1 stores each byte whose MSB is 0 with its other seven bits inverted and decodes them on reading |
+| truncate | input | static, 1 leaves bits 9, 8, 2, 1 and 0 unwritten and unprecharged, and reads them as 0 |
 | ready | output | accesses are taken while it is high |
 | rst_n | input | asynchronous reset, low at power-up, which puts the macro in power-down |
 | vdd, vss | supply | 1.62 to 1.98 V |
@@ -176,6 +189,38 @@ before completes, and an access presented at that edge is ignored, because contr
 en. ready falls just after the edge, which clamps every wordline and holds q low. The header turns off
 at the following falling edge and vddp is discharged to 0 V. Power-down is released at the rising
 edge at which pd is sampled low. vddp ramps up and ready rises wake_cycles - 1/2 clock periods later.
+
+## Coding and truncation
+
+Half the bits of a chroma byte are close to even on the project's frames, because the samples
+cluster around 128 where the MSB flips and the low bits follow it. In code 1 each byte whose MSB is 0
+is stored with its other seven bits inverted (sign-magnitude coding), so a byte near 128 on either
+side is stored with most of its low bits at the probable value 0. On the frames of tests/cases/frames
+this takes a word from 8.29 to 5.22 non-probable bits, and truncation with it to 3.02. The coding is
+lossless and adds no column.
+
+| Part | Cell | What it does |
+|---|---|---|
+| write coding | cells/code_select.spice, one a byte | latches the byte's MSB beside the data, after the same input delay, and drives invert to the byte's seven other write drivers |
+| write driver | cells/write_driver.spice | inverts its data while invert is high, and writes nothing while truncated |
+| select buffer | cells/read_code.spice, one a byte | buffers the MSB column's sn, gated by code, into select and select_b |
+| decoder | cells/read_decode.spice, one a bit but the MSBs | a transfer-gate multiplexer ahead of the output latch, sn or its complement |
+| truncation | cells/truncation.spice, cells/read_truncation.spice | holds the five truncated columns' pchb high and their rbl at vss, clears their output latches and turns their decoder gates off |
+
+The decoding sits ahead of the output latch, and the latch opens after the select has settled, so q
+still moves once per read in code 1. An XOR after the latch would glitch q when a stored low bit and
+the MSB change together. With truncate at 1 the truncated columns are neither precharged nor written,
+their read bitlines are held at vss by the hold nfet under the precharge, and their q bits read 0.
+The hold gate is driven from truncate on vdd, and the sense outputs of these columns are not clamped
+while truncated, so through a wake-up the hold is on and the keepers are off.
+
+Both pins are static. They may change only while en has been low for a whole clock cycle, and data
+written in one code must be read in the same code. The model flags any other change and spoils the
+accesses around it.
+
+Truncation costs picture quality. benches/psnr.py reads the frames of tests/cases/frames, clears
+bits 9, 8, 2, 1 and 0 and prints the PSNR of the chroma against the original: 38.04 dB over both
+components, 42.69 dB for Cr (bits 9 and 8) and 35.84 dB for Cb (bits 2, 1 and 0).
 
 ## Header and decoupling
 
@@ -244,7 +289,7 @@ violation is printed, counted in `violations` and turns the access it spoils int
 
 ```systemverilog
 chroma_lb_model #(.CORNER("ss_1v62_m40")) line_buffer (
-  .clk, .en, .we, .addr, .d, .q, .pd, .wake_cycles, .ready, .rst_n);
+  .clk, .en, .we, .addr, .d, .q, .pd, .wake_cycles, .code, .truncate, .ready, .rst_n);
 ```
 
 ```
@@ -264,13 +309,16 @@ Each read's energy is
 where k is the number of bits of the word read that differ from the probable word 0x8080, c the
 number of q bits that the read changes and g the number of predecoder groups (addr[1:0] and
 addr[3:2]) whose address changed since the access before. A clock cycle with ready high and en low
-costs IDLE_PJ. The model keeps the last read's energy (read_energy_pj), their sum, the number of
-reads, the number of idle cycles and their energy, and prints the totals at the end of the
-simulation. expected_read_energy_pj() gives the mean read energy from the 0/1 and toggle
-probabilities that it has counted on the words written. Write energy is not modelled. Each timing
-and energy figure is a parameter, with per-corner values in model/chroma_lb_corners.svh. The energy
-figures are measured at tt only, so at the other corners the model prints that read energy is not
-characterised and returns NaN.
+costs IDLE_PJ. In code 1 each byte read whose stored MSB is 0 adds DECODE_PJ, and k counts the bits
+as stored. With truncate at 1 the fixed part is FIXED_TRUNCATED_PJ and the five truncated bits count
+neither in k nor in c. A change of code or truncate that breaks the rule of the Coding and truncation
+section is printed, counted in `violations` and spoils the accesses around it. The model keeps the
+last read's energy (read_energy_pj), their sum, the number of reads, the number of idle cycles and
+their energy, and prints the totals at the end of the simulation. expected_read_energy_pj() gives the mean read energy from the 0/1 and toggle
+probabilities that it has counted on the words written, in the mode in force. Write energy is not
+modelled. Each timing and energy figure is a parameter, with per-corner values in
+model/chroma_lb_corners.svh. The energy figures are measured at tt only, so at the other corners the
+model prints that read energy is not characterised and returns NaN.
 
 The model bench (benches/model.py, bench model) measures the energy figures at tt. It simulates the
 macro with its header left out and each block on a supply of its own (control, row decoder, each
@@ -284,10 +332,18 @@ window: the middle one of three reads of the probable word, 0x8281, 0x8479, 0x80
 and the complement, and the first read after each write of an alternation between 0xAAAA and 0x5555
 at one address, in which all sixteen q bits change.
 
+Both runs then go on in code 1, with the pin changed after an idle cycle that follows another. The
+block run reads the stored word 0x0F8F steadily in code 1 and then with truncate at 1. DECODE_PJ is
+the difference from the code-0 read for its one byte with MSB 0, and FIXED_TRUNCATED_PJ what the
+truncated read leaves once its discharged columns and its decoding are taken off. The macro run reads
+0x8080, 0x7F7F, 0x7B86 and 0x8B2A three times each, stored coded, and the middle read of each is
+compared with the model in code 1 (energy_code_error_pct).
+
 With the same figures the model bench writes every frame of tests/cases/frames through the model, a
 frame row of consecutive words to consecutive addresses as a line buffer fills, and prints the
-model's expected read energy from the statistics that it counted (frames_pj, held by the project's
-row frames_energy). It also writes the first 16 words of row 10 of the portrait and foliage frames
+model's expected read energy from the statistics that it counted, in code 0 (frames_pj), in code 1
+(frames_code_pj) and in code 1 with truncation (frames_truncated_pj), which the project's rows
+frames_energy, frames_energy_code and frames_energy_truncated hold. It also writes the first 16 words of row 10 of the portrait and foliage frames
 to addresses 0 to 15, reads them back in order and prints the model's mean read energy of those
 reads (stream_portrait_pj, stream_foliage_pj).
 
@@ -327,13 +383,16 @@ the read energy that they imply.
 | energy | benches/energy.sp | read_ratio, active_mw, probable_pj, bit_pj, idle_pj, write_pj, read_k0_pj to read_k16_pj | 7.6 min at tt |
 | sleep | benches/sleep.sp | wake_ns, bits_retained, q_raised, floor_mv, vdd_dip_pct, start_errors | 6.2 min at tt, 5.6 min at sf_1v62_m40 |
 | standby | benches/standby.sp | pd_current_ua (clk running), pd_stopped_current_ua (clk stopped), start_errors | 9.3 min at ff_1v98_125 |
+| rw_code | benches/rw_code.sp | bit_errors, stored_errors, access_ns, extra_edges, start_errors | @RW_CODE_TIME@ |
+| truncation | benches/truncation.sp | bit_errors, extra_edges, written_truncated, rbl_mv, start_errors | @TRUNCATION_TIME@ |
+| energy_code | benches/energy_code.sp | decode_pj, read_decoded_pj, read_plain_pj, bit_errors | @ENERGY_CODE_TIME@ |
 | decoder | benches/decoder.sp | wrong_lines, rwl_delay_ns | about 10 s |
 | hold | benches/hold.sp, benches/snm.py | snm_mv | under 1 s a sample |
-| model | benches/model.py | energy_error_pct, fixed_pj, bit_pj, output_pj, group_pj, idle_pj, energy of each block group, frames_pj, stream_portrait_pj, stream_foliage_pj | 10.5 min at tt |
+| model | benches/model.py | energy_error_pct, energy_code_error_pct, fixed_pj, bit_pj, output_pj, group_pj, idle_pj, decode_pj, fixed_truncated_pj, energy of each block group, frames_pj, frames_code_pj, frames_truncated_pj, stream_portrait_pj, stream_foliage_pj | 10.5 min at tt |
 | sequencer | benches/sequencer.py | failures | a few seconds |
 | sequencer_reset | benches/sequencer_reset.py | unknown_outputs | a few seconds |
 | sequencer_flow | flow/sequencer_flow.py | violations, setup_slack_ns, hold_slack_ns | 1.7 min |
-| column | benches/column.sp, benches/column.py | read_ns, sample_margin_ns, probable_trips, write_ns, write_margin_ns | about 15 s a sample |
+| column | benches/column.sp, benches/column.py | read_ns, sample_margin_ns, select_ns, code_read_ns, code_sample_margin_ns, probable_trips, write_ns, write_margin_ns | about 15 s a sample |
 
 Each ngspice run uses one thread, and the times are wall times in the CI run of commit 1dfe97d, with
 seven runs at once on this 8-core machine. A macro-level run holds about 3 GB. The macro benches
@@ -341,7 +400,11 @@ start from the array contents with `uic` and KLU and with every supply at its va
 at the first clock edge that all 256 storage nodes hold their initial contents (start_errors), so
 that a start that loses a bit fails the run.
 
-The rw, energy, sleep and standby decks are typed out by benches/generate.py, and the top netlist
+benches/psnr.py is not a signoff bench. It prints the PSNR of the frames' chroma after truncation,
+for the datasheet.
+
+The rw, energy, sleep, standby, rw_code, truncation and energy_code decks are typed out by
+benches/generate.py, and the top netlist
 cells/chroma_lb.spice by cells/top_netlist.py. `make generate` writes them again after a change to
 either script. `make crossings` runs the shortest bench of each block at the crossings, outside CI,
 and writes doc/crossings.rst.
@@ -366,7 +429,7 @@ every macro bench about 40% slower than in the first release, whose CI took 102 
 README and the datasheet come from the run of ff0409f, and the commits after it change only
 documents, comments, the limit on parallel runs and the model's access times.
 
-The five planted faults are patches that signoff applies to copies of the project, and the CI run
+The six planted faults are patches that signoff applies to copies of the project, and the CI run
 caught each one.
 
 | Fault | Slip | Caught by |
@@ -376,6 +439,7 @@ caught each one.
 | tests/faults/type_map_off_by_one.patch | the type-1 columns on bits 14 and 6, one bit low | model_energy, 42.1% at tt |
 | tests/faults/wake_count_kept.patch | power-down no longer clears the sequencer's wake count | sequencer_bench, 505 failed checks |
 | tests/faults/pchb_from_clock.patch | pchb driven from an inverted clk, so it rises at every edge | idle_energy, 0.168 pJ at tt |
+| tests/faults/low_byte_decoded_from_high_msb.patch | the low byte's read_code fed from the high byte's MSB column | code_function_tt, @LOW_BYTE@ |
 
 ## Use
 
