@@ -157,7 +157,7 @@ every row so. The model flags any input that moves inside the window.
 Characteristics
 ---------------
 
-The rows below come from one run of ``.ci/run`` on a fresh clone of commit ff0409f (``signoff run``
+The rows below come from one run of ``.ci/run`` on a fresh clone of commit fa6bcfa (``signoff run``
 on signoff/chroma_lb.toml and signoff/read_column.toml, both ending in SIGNOFF PASS). The value is
 the worst over the corners that the row names, and the margin is its distance from the limit. The
 corners are tt (1.8 V, 27 C), ss_1v62_m40, sf_1v62_m40, ff_1v98_125 and fs_1v98_125 (process, supply
@@ -190,15 +190,15 @@ and temperature), with high resistance and capacitance at ss and low at ff.
      - rw
    * - read_access, clk to q
      - at most 5 ns
-     - 2.82 ns
-     - 2.18 ns
+     - 2.79 ns
+     - 2.21 ns
      - ss_1v62_m40
      - extracted column
      - rw
    * - read_access_fast (stretch)
      - at most 3 ns
-     - 2.82 ns
-     - 0.18 ns
+     - 2.79 ns
+     - 0.21 ns
      - ss_1v62_m40
      - extracted column
      - rw
@@ -211,15 +211,15 @@ and temperature), with high resistance and capacitance at ss and low at ff.
      - rw
    * - read_energy_ratio, 0x8080 over 0x7F7F
      - at most 0.5
-     - 0.246
-     - 0.254
+     - 0.230
+     - 0.270
      - tt
      - extracted column
      - energy
    * - active_power, checkerboard at 100 MHz
      - at most 0.6 mW
-     - 0.256 mW
-     - 0.344 mW
+     - 0.281 mW
+     - 0.319 mW
      - tt
      - extracted column
      - energy
@@ -239,15 +239,15 @@ and temperature), with high resistance and capacitance at ss and low at ff.
      - sleep
    * - powerdown_floor
      - at least -200 mV
-     - -154 mV
-     - 46 mV
+     - -98 mV
+     - 102 mV
      - fs_1v98_125
      - extracted column
      - sleep
    * - powerdown_current, clk running
      - at most 30 uA
-     - 3.01 uA
-     - 27.0 uA
+     - 3.17 uA
+     - 26.8 uA
      - ff_1v98_125
      - extracted column
      - standby
@@ -267,8 +267,8 @@ and temperature), with high resistance and capacitance at ss and low at ff.
      - decoder
    * - model_energy, model against the macro
      - at most 15%
-     - 3.72%
-     - 11.3%
+     - 3.93%
+     - 11.1%
      - tt
      - model against extracted column
      - model
@@ -309,22 +309,22 @@ and temperature), with high resistance and capacitance at ss and low at ff.
      - sequencer_flow
    * - vdd_dip, lowest vdd at wake-up below its value
      - at most 5%
-     - 1.02%
-     - 3.98%
+     - 1.04%
+     - 3.96%
      - ff_1v98_125
      - extracted column
      - sleep
    * - read_energy_probable, 0x8080 between reads of it
      - at most 0.70 pJ
-     - 0.551 pJ
-     - 0.149 pJ
+     - 0.567 pJ
+     - 0.133 pJ
      - tt
      - extracted column
      - energy
    * - read_energy_bit, slope over k = 0 to 16
      - at most 0.12 pJ
-     - 0.105 pJ
-     - 0.015 pJ
+     - 0.1182 pJ
+     - 0.0018 pJ
      - tt
      - extracted column
      - energy
@@ -337,23 +337,121 @@ and temperature), with high resistance and capacitance at ss and low at ff.
      - energy
    * - frames_energy, mean read on the project's frames
      - at most 1.95 pJ
-     - 1.688 pJ
-     - 0.262 pJ
+     - 1.805 pJ
+     - 0.145 pJ
+     - tt
+     - model, figures from the extracted column
+     - model
+   * - code_function_tt, code_function_corners, bits wrong in code 1
+     - 0
+     - 0
+     - 0
+     - every corner
+     - extracted column
+     - rw_code
+   * - code_stored, cells not holding the coded word
+     - 0
+     - 0
+     - 0
+     - every corner
+     - extracted column
+     - rw_code
+   * - code_read_access, clk to q in code 1
+     - at most 3 ns
+     - 2.84 ns
+     - 0.16 ns
+     - ss_1v62_m40
+     - extracted column
+     - rw_code
+   * - code_single_q_edge, extra q edges in code 1
+     - 0
+     - 0
+     - 0
+     - every corner
+     - extracted column
+     - rw_code
+   * - truncation_function, bits wrong with truncation
+     - 0
+     - 0
+     - 0
+     - tt, ff_1v98_125
+     - extracted column
+     - truncation
+   * - truncation_single_q_edge, extra q edges with truncation
+     - 0
+     - 0
+     - 0
+     - tt, ff_1v98_125
+     - extracted column
+     - truncation
+   * - truncation_write_kept, truncated cells changed by a write
+     - 0
+     - 0
+     - 0
+     - tt, ff_1v98_125
+     - extracted column
+     - truncation
+   * - truncation_rbl, farthest truncated rbl from vss
+     - at most 50 mV
+     - 22.0 mV
+     - 28.0 mV
+     - ff_1v98_125
+     - extracted column
+     - truncation
+   * - decode_energy, a byte read with MSB 0 in code 1
+     - at most 0.12 pJ
+     - 0.105 pJ
+     - 0.015 pJ
+     - tt
+     - extracted column
+     - energy_code
+   * - model_energy_code, model against the macro in code 1
+     - at most 15%
+     - 3.99%
+     - 11.0%
+     - tt
+     - model against extracted column
+     - model
+   * - frames_energy_code, mean read on the frames in code 1
+     - at most 1.75 pJ
+     - 1.549 pJ
+     - 0.201 pJ
+     - tt
+     - model, figures from the extracted column
+     - model
+   * - frames_energy_truncated, the same with truncation
+     - at most 1.35 pJ
+     - 1.177 pJ
+     - 0.173 pJ
      - tt
      - model, figures from the extracted column
      - model
    * - column_sample_margin_nominal
      - at least 0.15 ns
-     - 0.456 ns
-     - 0.306 ns
+     - 0.428 ns
+     - 0.278 ns
      - ff_1v98_125
      - extracted column
      - column
    * - column_sample_margin, 30 samples
      - at least 0.15 ns
-     - 0.418 ns
-     - 0.268 ns
+     - 0.386 ns
+     - 0.236 ns
      - ff_1v98_125
+     - extracted column
+     - column
+   * - column_code_sample_margin_nominal, code 1
+     - at least 0.15 ns
+     - 0.248 ns
+     - 0.098 ns
+     - ff_1v98_125
+     - extracted column
+     - column
+   * - column_code_sample_margin, code 1, 30 samples
+     - at least 0.15 ns
+     - 0.208 ns
+     - 0.058 ns
+     - fs_1v98_125
      - extracted column
      - column
    * - column_probable_trips, 30 samples
@@ -371,24 +469,25 @@ and temperature), with high resistance and capacitance at ss and low at ff.
      - extracted column
      - column
 
-The rows down to sequencer_hold are the specification's, with its limits. The rows from vdd_dip to
-frames_energy are the project's own rows of signoff/chroma_lb.toml for the second release, and the
-column rows are those of signoff/read_column.toml, which holds one extracted column with its control,
-row decoder, write driver and output stage. signoff prints the macro rows as met on the schematic,
-because every block but the read column is schematic, although each of those runs simulates the
-extracted read column in all sixteen bits. The read access at each corner was 1.78 ns (tt), 2.82 ns
-(ss_1v62_m40), 2.72 ns (sf_1v62_m40), 1.39 ns (ff_1v98_125) and 1.56 ns (fs_1v98_125), and the
-wake-up 12.73, 13.72, 13.63, 12.31 and 12.56 ns.
+The rows down to sequencer_hold are the specification's, with its limits, measured in code 0 with
+truncate at 0. The rows from vdd_dip on are the project's own rows of signoff/chroma_lb.toml for the
+second release, and the column rows are those of signoff/read_column.toml, which holds one extracted
+column with its control, row decoder, write driver, polarity inverter, select buffer and output
+stage, and one decoded bit. signoff prints the macro rows as met on the schematic, because every
+block but the read column is schematic, although each of those runs simulates the extracted read
+column in all sixteen bits. The read access at each corner was 1.78 ns (tt), 2.79 ns (ss_1v62_m40),
+2.70 ns (sf_1v62_m40), 1.36 ns (ff_1v98_125) and 1.57 ns (fs_1v98_125) in code 0, and 1.77, 2.84,
+2.60, 1.37 and 1.57 ns in code 1. The wake-up took 12.74, 13.72, 13.63, 12.32 and 12.56 ns.
 
 Read energy
 -----------
 
 .. image:: read_energy.png
 
-A read of a word with k non-probable bits took the energy below at tt, in the energy bench of the CI
-run of commit ff0409f on the extracted column, each the middle one of three reads of the same word.
-The slope over k was 0.105 pJ a bit. A clock cycle with en low between such cycles took 0.065 pJ,
-and a write of the checkerboard or its complement 3.05 pJ.
+A read of a word with k non-probable bits took the energy below at tt, in code 0, in the energy bench
+of the CI run of commit fa6bcfa on the extracted column, each the middle one of three reads of the
+same word. The slope over k was 0.118 pJ a bit. A clock cycle with en low between such cycles took
+0.065 pJ, and a write of the checkerboard or its complement 3.29 pJ.
 
 .. list-table::
    :header-rows: 1
@@ -401,17 +500,17 @@ and a write of the checkerboard or its complement 3.05 pJ.
      - 12
      - 16
    * - read energy
-     - 0.551 pJ
-     - 0.971 pJ
-     - 1.386 pJ
-     - 1.805 pJ
-     - 2.236 pJ
+     - 0.567 pJ
+     - 1.053 pJ
+     - 1.528 pJ
+     - 1.992 pJ
+     - 2.461 pJ
 
 The line in the plot is the model's FIXED_PJ + BIT_PJ k, from the block run of the same CI run.
 
 The model bench of the same run measured the energy of each block in one read at tt, on the
 extracted column, with the header left out and every block on a supply of its own, for a steady read
-of 0x0F8F, which has nine non-probable bits.
+of 0x0F8F in code 0, which has nine non-probable bits.
 
 .. list-table::
    :header-rows: 1
@@ -422,33 +521,117 @@ of 0x0F8F, which has nine non-probable bits.
    * - wake-up sequencer and its output buffers
      - 0.042 pJ
    * - control
-     - 0.407 pJ
+     - 0.420 pJ
    * - row decoder
      - 0.125 pJ
    * - sixteen read columns
-     - 0.934 pJ
-   * - sixteen write drivers
+     - 1.059 pJ
+   * - sixteen write drivers and the two write coding cells
      - 0.000 pJ
-   * - sixteen output stages and the two polarity inverters
+   * - sixteen output stages, fourteen decoders, the two polarity inverters and two select buffers
      - -0.005 pJ
+   * - truncation cells
+     - 0.0025 pJ
    * - total
-     - 1.503 pJ
+     - 1.643 pJ
 
 A steady read moves no q bit, so the output stages draw almost nothing, and their small negative
 figure is charge that the sample lines couple back into their supply. From the same run the model
-bench derived a fixed part of 0.571 pJ, 0.1035 pJ for each non-probable bit, 0.0317 pJ for each q bit
-that changes, 0.0924 pJ for each predecoder group whose address changes and 0.0654 pJ for an idle
-cycle. Across the nine compared reads the model was within 3.72% of the whole macro.
+bench derived a fixed part of 0.589 pJ, 0.1171 pJ for each non-probable bit, 0.0292 pJ for each q bit
+that changes, 0.0906 pJ for each predecoder group whose address changes and 0.0636 pJ for an idle
+cycle. In code 1 each byte read with MSB 0 added 0.0886 pJ, and with truncation the fixed part was
+0.5422 pJ. Across the nine compared reads in code 0 the model was within 3.93% of the whole macro,
+and across the four in code 1 within 3.99%.
+
+Coding and truncation
+~~~~~~~~~~~~~~~~~~~~~
+
+The mode benches of the same CI run give the figures below, all on the extracted column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - Figure
+     - tt
+     - ss_1v62_m40
+     - sf_1v62_m40
+     - ff_1v98_125
+     - fs_1v98_125
+     - Bench
+   * - read access in code 1
+     - 1.77 ns
+     - 2.84 ns
+     - 2.60 ns
+     - 1.37 ns
+     - 1.57 ns
+     - rw_code
+   * - bits wrong, cells not holding the coded word, extra q edges in code 1
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+     - rw_code
+   * - bits wrong, truncated cells changed by a write, extra q edges with truncation
+     - 0, 0, 0
+     -
+     -
+     - 0, 0, 0
+     -
+     - truncation
+   * - farthest truncated rbl from vss
+     - 16.3 mV
+     -
+     -
+     - 22.0 mV
+     -
+     - truncation
+   * - sample margin at the latch input in code 1, worst of 30 samples
+     - 0.283 ns
+     - 0.427 ns
+     - 0.580 ns
+     - 0.209 ns
+     - 0.208 ns
+     - column
+
+The rw_code bench writes in code 1 words on both sides of 128 and reads them back at 100 MHz, with a
+row holding 0x7F7F (stored as 0x0000) read twice. The truncation bench runs in code 1 with truncate
+at 1 from a wake-up, reads every truncated bit as 0 and the others right, and writes a row whose
+truncated cells must keep their values.
+
+In the energy_code bench, repeated reads of 0x7F7F in code 1 (stored as 0x0000, both bytes decoded)
+took 1.017 pJ and repeated reads of 0x8181 (stored as it is, the same number of discharged columns,
+no byte decoded) 0.808 pJ, so decoding took 0.105 pJ a byte (budget 0.12 pJ). The model's DECODE_PJ
+comes from 0x0F8F, whose decoded byte discharges four of its seven columns where 0x7F7F discharges
+none. A decoded bit whose column stays charged swings its latch input in every read, so the model
+can read low on bytes just below 128.
+
+Truncation clears bits 9, 8, 2, 1 and 0, which costs picture quality. benches/psnr.py clears them in
+the frames of tests/cases/frames and prints the PSNR of the chroma against the original.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20
+
+   * - Chroma
+     - PSNR after truncation
+   * - Cr (bits 9 and 8 cleared)
+     - 42.69 dB
+   * - Cb (bits 2, 1 and 0 cleared)
+     - 35.84 dB
+   * - both
+     - 38.04 dB
 
 On the project's frames
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-With the figures above the model gives the mean read energy below at tt. The frames figure is the
+With the figures above the model gives the mean read energy below at tt. A frames figure is the
 model's expected read energy from the statistics that it counted on every word of the six frames of
-tests/cases/frames, each frame row written to consecutive addresses. A stream is the first 16 words
-of row 10 of one frame, written to addresses 0 to 15 and read back in order, and its figure is the
-mean of the model's energy of those 16 reads. All three come from the model bench of the CI run of
-commit ff0409f, and none is a transistor run.
+tests/cases/frames, each frame row written to consecutive addresses, in the mode named. A stream is
+the first 16 words of row 10 of one frame, written to addresses 0 to 15 and read back in order in
+code 0, and its figure is the mean of the model's energy of those 16 reads. All come from the model
+bench of the CI run of commit fa6bcfa, and none is a transistor run.
 
 .. list-table::
    :header-rows: 1
@@ -457,14 +640,20 @@ commit ff0409f, and none is a transistor run.
    * - Data
      - Mean read energy
      - Limit
-   * - six frames (frames_energy)
-     - 1.688 pJ
+   * - six frames, code 0 (frames_energy)
+     - 1.805 pJ
      - at most 1.95 pJ
+   * - six frames, code 1 (frames_energy_code)
+     - 1.549 pJ
+     - at most 1.75 pJ
+   * - six frames, code 1 with truncation (frames_energy_truncated)
+     - 1.177 pJ
+     - at most 1.35 pJ
    * - portrait stream
-     - 1.701 pJ
+     - 1.828 pJ
      -
    * - foliage stream
-     - 2.011 pJ
+     - 2.168 pJ
      -
 
 Power-down current
@@ -483,9 +672,9 @@ the current is drawn by the sequencer's always-clocked cells, which stay on vdd.
      - clk stopped
      - Run
    * - ff_1v98_125
-     - 3.01 uA
-     - 0.178 uA
-     - standby bench, CI run of commit ff0409f
+     - 3.17 uA
+     - 0.370 uA
+     - standby bench, CI run of commit fa6bcfa
 
 The run is on the extracted column. The routed sequencer's clock tree buffers are not in these runs.
 
@@ -637,7 +826,7 @@ kit's clock gate.
 .. code-block:: systemverilog
 
    chroma_lb_model #(.CORNER("ss_1v62_m40")) line_buffer (
-     .clk, .en, .we, .addr, .d, .q, .pd, .wake_cycles, .ready, .rst_n);
+     .clk, .en, .we, .addr, .d, .q, .pd, .wake_cycles, .code, .truncate, .ready, .rst_n);
 
 ::
 
@@ -655,8 +844,12 @@ is
 
 with k the bits of the word read that differ from 0x8080, c the q bits that the read changes and g
 the predecoder groups (addr[1:0] and addr[3:2]) whose address changed since the access before. A
-clock cycle with ready high and en low costs IDLE_PJ. expected_read_energy_pj() gives the mean read
-energy from the probabilities that the model has counted on the words written. Write energy is not
+clock cycle with ready high and en low costs IDLE_PJ. In code 1 each byte read whose stored MSB is
+0 adds DECODE_PJ, and k counts the bits as stored. With truncate at 1 the fixed part is
+FIXED_TRUNCATED_PJ, and the five truncated bits count neither in k nor in c. expected_read_energy_pj()
+gives the mean read energy from the probabilities that the model has counted on the words written,
+in the mode in force. A change of code or truncate that breaks the rule under Coding and truncation
+is printed and counted in violations, and spoils the accesses around it. Write energy is not
 modelled.
 
 .. list-table::
@@ -670,11 +863,11 @@ modelled.
      - ff_1v98_125
      - fs_1v98_125
    * - ACCESS_NS
-     - 1.78
-     - 2.82
-     - 2.72
-     - 1.39
-     - 1.56
+     - 1.775
+     - 2.841
+     - 2.731
+     - 1.367
+     - 1.573
    * - SETUP_NS, HOLD_NS
      - 1.0, 0.1
      - 1.0, 0.1
@@ -682,38 +875,54 @@ modelled.
      - 1.0, 0.1
      - 1.0, 0.1
    * - FIXED_PJ
-     - 0.5714
+     - 0.5890
      - not characterised
      - not characterised
      - not characterised
      - not characterised
    * - BIT_PJ
-     - 0.1035
+     - 0.1171
      - not characterised
      - not characterised
      - not characterised
      - not characterised
    * - OUTPUT_PJ
-     - 0.0317
+     - 0.0292
      - not characterised
      - not characterised
      - not characterised
      - not characterised
    * - GROUP_PJ
-     - 0.0924
+     - 0.0906
      - not characterised
      - not characterised
      - not characterised
      - not characterised
    * - IDLE_PJ
-     - 0.0654
+     - 0.0636
+     - not characterised
+     - not characterised
+     - not characterised
+     - not characterised
+   * - DECODE_PJ
+     - 0.0886
+     - not characterised
+     - not characterised
+     - not characterised
+     - not characterised
+   * - FIXED_TRUNCATED_PJ
+     - 0.5422
      - not characterised
      - not characterised
      - not characterised
      - not characterised
 
-The access times come from the rw bench of the CI run of commit ff0409f on the extracted column, and
-the energy figures from the model bench of the same run. The energy figures are measured at tt only.
+Each access time is the later of the rw and rw_code figures on the extracted column, taken from runs
+outside CI on the design of commit d7476e2 and, for rw_code at four corners, on the same decoders
+before the truncated columns' hold moved to vdd. The CI run of commit fa6bcfa gave the same to the
+picosecond except at sf_1v62_m40, where it gave 2.701 ns, so the model is 30 ps late there. The
+energy figures come from the model bench's block run of commit d7476e2, outside CI, and the CI run
+gave the same figures. The energy figures are measured at tt only.
 At the other corners the model prints that read energy is not characterised and returns NaN.
 
 Wake-up
@@ -721,7 +930,7 @@ Wake-up
 
 .. image:: wake_up.png
 
-The plot shows the sleep bench of the CI run of commit ff0409f at tt on the extracted column around
+The plot shows the sleep bench of the CI run of commit fa6bcfa at tt on the extracted column around
 the release, with wake_cycles = 1. pd falls 1 ns before the release edge, vddp ramps up with the
 header, ready rises at the next falling edge and the first read after release drives q0 high.
 
@@ -762,7 +971,7 @@ the macro's range, a 100 MHz clock, the stock port delays of 2 ns and a 5% derat
      - 1.06 ns
      - slow
 
-The figures come from the CI run of commit ff0409f, the last two from the flow's timing report of
+The figures come from the CI run of commit fa6bcfa, the last two from the flow's timing report of
 that run (clock paths only).
 
 The worst setup path runs at slow from wake_done to the ready output, a half-cycle path against the
@@ -775,7 +984,7 @@ Hold margin
 .. image:: hold_butterfly.png
 
 The butterfly is that of the hold bench at tt, 1.62 V and 125 C, on the schematic bitcell, for the
-first of its 30 mismatch samples in the CI run of commit ff0409f.
+first of its 30 mismatch samples in the CI run of commit fa6bcfa.
 
 Read access over corners
 ------------------------
@@ -819,9 +1028,14 @@ or is left out of the figures.
   (slow) and -40 C and 1.95 V (fast).
 - The move of the sequencer's clock gate to the kit's integrated cell had no design review of its own.
 - The code-1 sample margin at the latch input is held at the five sign-off corners. At fs with
-  1.98 V and -40 C, a crossing outside the sign-off, it is given under Coding and truncation.
+  1.98 V and -40 C, a crossing outside the sign-off, the worst of 30 samples was 0.092 ns in a run
+  of the column bench on commit d7476e2, below 0.15 ns. doc/failures.rst gives the changes tried.
 - The truncation bench runs in code 1 at tt and ff_1v98_125 only. No bench sets truncate back to 0
   and reads back the truncated bits, which the cells keep.
+- The model's DECODE_PJ is measured on a byte that discharges four of its seven decoded columns. On a
+  byte that discharges none (0x7F, stored as 0x00) the energy_code bench gave 0.105 pJ, so the
+  model's code-1 figures can read low by up to 0.016 pJ for each decoded byte.
+- CI takes 161 CPU-minutes against the project's budget of 130, which stays open in signoff/pending.
 - The frame and stream figures are the model's. No transistor run reads the frames or the streams,
   and no standard-cell register file was run here for comparison.
 - The header's sizing figures (peak current, drop, leakage and ramp) come from runs of the header

@@ -53,39 +53,40 @@ the coding cells are on vddp, which the header gates.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a fresh clone of commit ff0409f, read from the
+The figures below come from one run of `.ci/run` on a fresh clone of commit fa6bcfa, read from the
 tables that `signoff run` wrote (build/signoff/NAME/spec/values.csv) and from the run logs. Both
-configurations ended in SIGNOFF PASS. In the rw, energy, sleep, standby and model benches all sixteen
-read columns are the extracted layout, with capacitance only, and the rest of the macro is schematic
-with estimated wire loads and the synthesised sequencer as kit cells. The hold and decoder benches
-simulate schematic cells alone. The first rows are the specification's, with its limits, and the
-rows from vdd_dip down are the project's own. doc/datasheet.rst gives the same rows with their
-margins, and the plots.
+configurations ended in SIGNOFF PASS. In the rw, rw_code, truncation, energy, energy_code, sleep,
+standby and model benches all sixteen read columns are the extracted layout, with capacitance only,
+and the rest of the macro is schematic with estimated wire loads and the synthesised sequencer as kit
+cells. The hold and decoder benches simulate schematic cells alone. The first rows are the
+specification's, with its limits, and the rows from vdd_dip down are the project's own. The
+specification's rows are measured in code 0 with truncate at 0. doc/datasheet.rst gives the same rows
+with their margins, and the plots.
 
 | Row | Limit | tt | ss_1v62_m40 | sf_1v62_m40 | ff_1v98_125 | fs_1v98_125 | Source | Bench |
 |---|---|---|---|---|---|---|---|---|
 | function_tt, function_corners (bits wrong) | 0 | 0 | 0 | 0 | 0 | 0 | extracted column | rw |
-| read_access, clk to q | at most 5 ns | 1.78 ns | 2.82 ns | 2.72 ns | 1.39 ns | 1.56 ns | extracted column | rw |
+| read_access, clk to q | at most 5 ns | 1.78 ns | 2.79 ns | 2.70 ns | 1.36 ns | 1.57 ns | extracted column | rw |
 | single_q_edge (extra q edges) | 0 | 0 | 0 | 0 | 0 | 0 | extracted column | rw |
-| read_energy_ratio | at most 0.5 | 0.246 | | | | | extracted column | energy |
-| active_power | at most 0.6 mW | 0.256 mW | | | | | extracted column | energy |
-| wakeup_time | at most 20 ns | 12.73 ns | 13.72 ns | 13.63 ns | 12.31 ns | 12.56 ns | extracted column | sleep |
+| read_energy_ratio | at most 0.5 | 0.230 | | | | | extracted column | energy |
+| active_power | at most 0.6 mW | 0.281 mW | | | | | extracted column | energy |
+| wakeup_time | at most 20 ns | 12.74 ns | 13.72 ns | 13.63 ns | 12.31 ns | 12.55 ns | extracted column | sleep |
 | retention (bits) | 256 | 256 | 256 | 256 | 256 | 256 | extracted column | sleep |
-| powerdown_floor | at least -200 mV | -93 mV | -65 mV | -47 mV | -135 mV | -154 mV | extracted column | sleep |
-| powerdown_current | at most 30 uA | | | | 3.01 uA | | extracted column | standby |
+| powerdown_floor | at least -200 mV | -65 mV | -46 mV | -35 mV | -72 mV | -98 mV | extracted column | sleep |
+| powerdown_current | at most 30 uA | | | | 3.17 uA | | extracted column | standby |
 | hold_margin, mean minus 3 sigma of 30 samples at 1.62 V, 125 C | at least 150 mV | 536 mV | 569 mV | 461 mV | 499 mV | 567 mV | schematic | hold |
 | decoder_select (wrong wordline pulses) | 0 | 0 | 0 | 0 | 0 | 0 | schematic | decoder |
-| model_energy, largest error of nine words | at most 15% | 3.72% | | | | | model against extracted column | model |
+| model_energy, largest error of nine words | at most 15% | 3.93% | | | | | model against extracted column | model |
 | sequencer_bench (failed checks) | 0 | 0 | | | | | model with the sequencer RTL, Icarus | sequencer |
 | sequencer_reset (unknown outputs) | 0 | 0 | | | | | sequencer RTL with the kit's cell models, Icarus | sequencer_reset |
 | sequencer_routing (violations) | 0 | 0 | | | | | routed sequencer, stock flow | sequencer_flow |
 | sequencer_setup, worst of slow and fast | at least 0 | 0.250 ns | | | | | routed sequencer, stock flow | sequencer_flow |
 | sequencer_hold, worst of slow and fast | at least 0 | 0.325 ns | | | | | routed sequencer, stock flow | sequencer_flow |
-| vdd_dip, lowest vdd at wake-up below its value | at most 5% | 0.84% | 0.57% | 0.67% | 1.02% | 0.87% | extracted column | sleep |
-| read_energy_probable, 0x8080 between reads of it | at most 0.70 pJ | 0.551 pJ | | | | | extracted column | energy |
-| read_energy_bit, slope over k = 0 to 16 | at most 0.12 pJ | 0.105 pJ | | | | | extracted column | energy |
+| vdd_dip, lowest vdd at wake-up below its value | at most 5% | 0.85% | 0.58% | 0.68% | 1.04% | 0.87% | extracted column | sleep |
+| read_energy_probable, 0x8080 between reads of it | at most 0.70 pJ | 0.567 pJ | | | | | extracted column | energy |
+| read_energy_bit, slope over k = 0 to 16 | at most 0.12 pJ | 0.118 pJ | | | | | extracted column | energy |
 | idle_energy, clk running and en low | at most 0.15 pJ | 0.065 pJ | | | | | extracted column | energy |
-| frames_energy, mean read on the project's frames | at most 1.95 pJ | 1.688 pJ | | | | | model, figures from the extracted column | model |
+| frames_energy, mean read on the project's frames | at most 1.95 pJ | 1.805 pJ | | | | | model, figures from the extracted column | model |
 
 The sequencer rows sit at tt by the locked file, and their benches simulate no process corner: the
 flow times the routed sequencer at the kit's slow and fast Liberty corners with a 5% derate. The
@@ -94,34 +95,53 @@ prints every row of signoff/chroma_lb.toml as met on the schematic, because all 
 column are schematic. Each run's cells.spice holds the extracted read_column in place of the
 schematic.
 
+The rows of the two modes, all the project's own, come from the same run.
+
+| Row | Limit | tt | ss_1v62_m40 | sf_1v62_m40 | ff_1v98_125 | fs_1v98_125 | Source | Bench |
+|---|---|---|---|---|---|---|---|---|
+| code_function_tt, code_function_corners (bits wrong) | 0 | 0 | 0 | 0 | 0 | 0 | extracted column | rw_code |
+| code_stored (cells not holding the coded word) | 0 | 0 | 0 | 0 | 0 | 0 | extracted column | rw_code |
+| code_read_access, clk to q | at most 3 ns | 1.77 ns | 2.84 ns | 2.60 ns | 1.37 ns | 1.57 ns | extracted column | rw_code |
+| code_single_q_edge (extra q edges) | 0 | 0 | 0 | 0 | 0 | 0 | extracted column | rw_code |
+| truncation_function (bits wrong) | 0 | 0 | | | 0 | | extracted column | truncation |
+| truncation_single_q_edge (extra q edges) | 0 | 0 | | | 0 | | extracted column | truncation |
+| truncation_write_kept (truncated cells changed by a write) | 0 | 0 | | | 0 | | extracted column | truncation |
+| truncation_rbl, farthest truncated rbl from vss | at most 50 mV | 16.3 mV | | | 22.0 mV | | extracted column | truncation |
+| decode_energy, a byte read with MSB 0 | at most 0.12 pJ | 0.105 pJ | | | | | extracted column | energy_code |
+| model_energy_code, largest error of four words in code 1 | at most 15% | 3.99% | | | | | model against extracted column | model |
+| frames_energy_code, mean read on the frames in code 1 | at most 1.75 pJ | 1.549 pJ | | | | | model, figures from the extracted column | model |
+| frames_energy_truncated, the same with truncation | at most 1.35 pJ | 1.177 pJ | | | | | model, figures from the extracted column | model |
+
 The column bench of signoff/read_column.toml holds one extracted column with its control, row
 decoder, write driver and output stage, and draws 30 fixed-seed mismatch samples at each corner.
 The column is read as a byte's MSB in code 1, through its polarity inverter and read_code, and one
-decoded bit's read_decode and output stage hang on its select. The worst sample at each corner is
-given below, from the same CI run, which came before the code-1 rows (column_code_sample_margin
-and its nominal row) and before the MSB's loads were added to the bench.
+decoded bit's read_decode and output stage hang on its select, so the bench gives the margin at sn
+and at the decoded bit's latch input in one run. The worst sample at each corner is given below,
+from the same CI run.
 
 | Row | Limit | tt | ss_1v62_m40 | sf_1v62_m40 | ff_1v98_125 | fs_1v98_125 |
 |---|---|---|---|---|---|---|
-| column_sample_margin_nominal, no mismatch | at least 0.15 ns | 0.592 ns | 0.898 ns | 1.004 ns | 0.456 ns | 0.476 ns |
-| column_sample_margin, 30 samples | at least 0.15 ns | 0.547 ns | 0.812 ns | 0.917 ns | 0.418 ns | 0.457 ns |
+| column_sample_margin_nominal, no mismatch | at least 0.15 ns | 0.550 ns | 0.828 ns | 0.931 ns | 0.428 ns | 0.441 ns |
+| column_sample_margin, 30 samples | at least 0.15 ns | 0.495 ns | 0.759 ns | 0.885 ns | 0.386 ns | 0.407 ns |
+| column_code_sample_margin_nominal, code 1 | at least 0.15 ns | 0.340 ns | 0.494 ns | 0.623 ns | 0.248 ns | 0.250 ns |
+| column_code_sample_margin, code 1, 30 samples | at least 0.15 ns | 0.283 ns | 0.427 ns | 0.580 ns | 0.209 ns | 0.208 ns |
 | column_probable_trips, 30 samples | 0 | 0 | 0 | 0 | 0 | 0 |
-| column_write_margin, 30 samples | at least 0 | 4.98 ns | 5.01 ns | 5.13 ns | 4.96 ns | 4.88 ns |
+| column_write_margin, 30 samples | at least 0 | 4.97 ns | 4.98 ns | 5.11 ns | 4.96 ns | 4.88 ns |
 
 The column's sample margin is smallest with fs at 1.98 V and -40 C, which is not a corner of the
-sign-off. In the crossing run of doc/crossings.rst there the worst of 30 samples was 0.296 ns.
-That run came before the code-1 rows. In a run of the column bench there on commit d7476e2,
-outside CI, the worst of 30 samples was 0.247 ns at sn and 0.092 ns at the decoded bit's latch
-input in code 1, below the 0.15 ns limit of the sign-off corners (doc/failures.rst).
+sign-off. In a run of the column bench there on commit d7476e2, outside CI, the worst of 30 samples
+was 0.247 ns at sn and 0.092 ns at the decoded bit's latch input in code 1, below the 0.15 ns limit
+of the sign-off corners (doc/failures.rst). The crossing runs of doc/crossings.rst came before the
+coding and the present column bench.
 
 In the energy run at tt, a read between reads of the same word took the energy below for a word
 with k non-probable bits. The probable word 0x8080 is k = 0 and its complement k = 16. The slope
-over k (bit_pj) was 0.105 pJ, an idle cycle took 0.065 pJ and a write 3.05 pJ. The first release
+over k (bit_pj) was 0.118 pJ, an idle cycle took 0.065 pJ and a write 3.29 pJ. The first release
 took 0.915 pJ at k = 0 and 3.216 pJ at k = 16.
 
 | k | 0 | 4 | 8 | 12 | 16 |
 |---|---|---|---|---|---|
-| read energy | 0.551 pJ | 0.971 pJ | 1.386 pJ | 1.805 pJ | 2.236 pJ |
+| read energy | 0.567 pJ | 1.053 pJ | 1.528 pJ | 1.992 pJ | 2.461 pJ |
 
 The model bench of the same run split a steady read of 0x0F8F (nine non-probable bits) by block,
 each block on a supply of its own and the header left out.
@@ -129,25 +149,33 @@ each block on a supply of its own and the header left out.
 | Block | Energy |
 |---|---|
 | wake-up sequencer and its output buffers | 0.042 pJ |
-| control | 0.407 pJ |
+| control | 0.420 pJ |
 | row decoder | 0.125 pJ |
-| sixteen read columns | 0.934 pJ |
-| sixteen write drivers | 0.000 pJ |
-| sixteen output stages and the two polarity inverters | -0.005 pJ |
-| total | 1.503 pJ |
+| sixteen read columns | 1.059 pJ |
+| sixteen write drivers and the two write coding cells | 0.000 pJ |
+| sixteen output stages, fourteen decoders, the two polarity inverters and two select buffers | -0.005 pJ |
+| truncation cells | 0.0025 pJ |
+| total | 1.643 pJ |
 
 A steady read moves no q bit, so the output stages draw almost nothing, and the small negative
 figure is charge that the sample lines couple back into their supply. From the same run the model
-took FIXED_PJ 0.571 pJ, BIT_PJ 0.1035 pJ, OUTPUT_PJ 0.0317 pJ, GROUP_PJ 0.0924 pJ and IDLE_PJ
-0.0654 pJ. With these the model gives a mean read of 1.688 pJ on the six frames of
-tests/cases/frames, and on the first 16 words of row 10 of a frame, written to addresses 0 to 15
-and read back in order, 1.701 pJ a read for the portrait frame and 2.011 pJ for the foliage frame.
-These stream figures are the model's, and no transistor run of the two streams was made.
+took FIXED_PJ 0.589 pJ, BIT_PJ 0.1171 pJ, OUTPUT_PJ 0.0292 pJ, GROUP_PJ 0.0906 pJ, IDLE_PJ
+0.0636 pJ, DECODE_PJ 0.0886 pJ and FIXED_TRUNCATED_PJ 0.5422 pJ. With these the model gives a mean
+read of 1.805 pJ on the six frames of tests/cases/frames in code 0, 1.549 pJ in code 1 and 1.177 pJ
+in code 1 with truncation. On the first 16 words of row 10 of a frame, written to addresses 0 to 15
+and read back in order in code 0, it gives 1.828 pJ a read for the portrait frame and 2.168 pJ for
+the foliage frame. These frame and stream figures are the model's, and no transistor run of the
+frames or streams was made.
+
+In the energy_code run, repeated reads of 0x7F7F in code 1 (stored as 0x0000, both bytes decoded)
+took 1.017 pJ and repeated reads of 0x8181 (stored as it is, the same number of discharged columns,
+no byte decoded) 0.808 pJ, so decoding took 0.105 pJ a byte. The model's DECODE_PJ (0.0886 pJ) comes
+from the block run's word 0x0F8F, whose decoded byte discharges four of its seven columns where
+0x7F7F discharges none. A decoded bit whose column stays charged swings its latch input in every
+read, so the decoding costs more on bytes near 128.
 
 The row decoder's rwl delay was 0.31 ns at tt and 0.46 ns at ss_1v62_m40 in the decoder bench of the
-same run. The shortest bench of each block was also run once at the crossings of the supply and
-temperature ranges, outside CI, on the design of this commit, and met every row there
-(doc/crossings.rst).
+same run.
 
 ## Ports
 
@@ -203,9 +231,9 @@ lossless and adds no column.
 |---|---|---|
 | write coding | cells/code_select.spice, one a byte | latches the byte's MSB beside the data, after the same input delay, and drives invert to the byte's seven other write drivers |
 | write driver | cells/write_driver.spice | inverts its data while invert is high, and writes nothing while truncated |
-| select buffer | cells/read_code.spice, one a byte | buffers the MSB column's sn, gated by code, into select and select_b |
-| decoder | cells/read_decode.spice, one a bit but the MSBs | a transfer-gate multiplexer ahead of the output latch, sn or its complement |
-| truncation | cells/truncation.spice, cells/read_truncation.spice | holds the five truncated columns' pchb high and their rbl at vss, clears their output latches and turns their decoder gates off |
+| select buffer | cells/read_code.spice, one a byte | buffers the MSB column's sn, gated by code, into select and select_b, and gives the truncated columns' pass pfets their own select |
+| decoder | cells/read_decode.spice, one a bit but the MSBs | ahead of the output latch, passes sn through a transfer gate or inverts it through a stack gated by select |
+| truncation | cells/truncation.spice, cells/read_truncation.spice | holds the five truncated columns' pchb high and their rbl at vss, leaves their sense outputs unclamped, clears their output latches and cuts their decoders' pass devices |
 
 The decoding sits ahead of the output latch, and the latch opens after the select has settled, so q
 still moves once per read in code 1. An XOR after the latch would glitch q when a stored low bit and
@@ -249,8 +277,8 @@ yet. The budget is 1,800 um2. The first release had a 1,500 um header and 41 pF 
 
 The read column is drawn by layout/read_column.tcl in Magic from the kit's device generators, and
 `make layout` writes build/layout/read_column.gds. Sixteen instances of one bitcell are stacked with
-row 0 farthest from the periphery, and the precharge, the keeper and the sense inverter sit at the
-row 15 end on their own vddp well. The bitcell's two inverters and their access devices are placed
+row 0 farthest from the periphery, and the precharge, the keeper, the hold nfet and the sense
+inverter sit at the row 15 end on their own vddp well. The bitcell's two inverters and their access devices are placed
 mirror-symmetric about one vertical line, with equal sizes. rbl runs on metal4 over the gap between
 the vdd and wblb tracks and moves to the sense gate's column below the array. wbl, wblb and the
 supplies run on metal2, and the wordlines across the column on metal1.
@@ -260,9 +288,8 @@ rules, matches the schematic in LVS, and is extracted with capacitance only. The
 simulate that extraction in all sixteen columns, so the column's wire loads come from it and not
 from estimates.
 
-The figures below come from the extracted layout, in a run of
-`signoff run signoff/read_column.toml --only drc,lvs,pex` and the netlist that
-`signoff extract signoff/read_column.toml read_column` wrote.
+The figures below come from the drawn layout and the extracted netlist of the CI run of commit
+fa6bcfa (build/signoff/read_column/netlists/read_column.spice).
 
 | Figure | Value |
 |---|---|
@@ -270,7 +297,7 @@ The figures below come from the extracted layout, in a run of
 | area | 191.9 um2 |
 | area per bit | 12.0 um2 |
 | bitcell pitch | 2.60 um by 4.22 um |
-| extracted rbl capacitance, to every net | 15.2 fF |
+| extracted rbl capacitance, to every net | 15.4 fF |
 
 ![The sense end of the drawn column, rows 15 and 14 above the precharge, keeper and sense stage](doc/read_column.png)
 
@@ -379,22 +406,22 @@ the read energy that they imply.
 
 | Bench | Deck or command | Prints | Run time of one run in the CI run |
 |---|---|---|---|
-| rw | benches/rw.sp | bit_errors, access_ns, extra_edges, start_errors | 7.0 min at tt, 7.8 min at sf_1v62_m40 |
-| energy | benches/energy.sp | read_ratio, active_mw, probable_pj, bit_pj, idle_pj, write_pj, read_k0_pj to read_k16_pj | 7.6 min at tt |
-| sleep | benches/sleep.sp | wake_ns, bits_retained, q_raised, floor_mv, vdd_dip_pct, start_errors | 6.2 min at tt, 5.6 min at sf_1v62_m40 |
-| standby | benches/standby.sp | pd_current_ua (clk running), pd_stopped_current_ua (clk stopped), start_errors | 9.3 min at ff_1v98_125 |
-| rw_code | benches/rw_code.sp | bit_errors, stored_errors, access_ns, extra_edges, start_errors | @RW_CODE_TIME@ |
-| truncation | benches/truncation.sp | bit_errors, extra_edges, written_truncated, rbl_mv, start_errors | @TRUNCATION_TIME@ |
-| energy_code | benches/energy_code.sp | decode_pj, read_decoded_pj, read_plain_pj, bit_errors | @ENERGY_CODE_TIME@ |
+| rw | benches/rw.sp | bit_errors, access_ns, extra_edges, start_errors | 6.2 min at tt, 7.4 min at sf_1v62_m40 |
+| energy | benches/energy.sp | read_ratio, active_mw, probable_pj, bit_pj, idle_pj, write_pj, read_k0_pj to read_k16_pj | 7.0 min at tt |
+| sleep | benches/sleep.sp | wake_ns, bits_retained, q_raised, floor_mv, vdd_dip_pct, start_errors | 5.5 min at tt, 5.1 min at ff_1v98_125 |
+| standby | benches/standby.sp | pd_current_ua (clk running), pd_stopped_current_ua (clk stopped), start_errors | 8.9 min at ff_1v98_125 |
+| rw_code | benches/rw_code.sp | bit_errors, stored_errors, access_ns, extra_edges, start_errors | 3.1 min at tt, 3.8 min at sf_1v62_m40 |
+| truncation | benches/truncation.sp | bit_errors, extra_edges, written_truncated, rbl_mv, start_errors | 2.3 min at tt, 2.1 min at ff_1v98_125 |
+| energy_code | benches/energy_code.sp | decode_pj, read_decoded_pj, read_plain_pj, bit_errors | 2.0 min at tt |
 | decoder | benches/decoder.sp | wrong_lines, rwl_delay_ns | about 10 s |
 | hold | benches/hold.sp, benches/snm.py | snm_mv | under 1 s a sample |
-| model | benches/model.py | energy_error_pct, energy_code_error_pct, fixed_pj, bit_pj, output_pj, group_pj, idle_pj, decode_pj, fixed_truncated_pj, energy of each block group, frames_pj, frames_code_pj, frames_truncated_pj, stream_portrait_pj, stream_foliage_pj | 10.5 min at tt |
+| model | benches/model.py | energy_error_pct, energy_code_error_pct, fixed_pj, bit_pj, output_pj, group_pj, idle_pj, decode_pj, fixed_truncated_pj, energy of each block group, frames_pj, frames_code_pj, frames_truncated_pj, stream_portrait_pj, stream_foliage_pj | 15.6 min at tt |
 | sequencer | benches/sequencer.py | failures | a few seconds |
 | sequencer_reset | benches/sequencer_reset.py | unknown_outputs | a few seconds |
-| sequencer_flow | flow/sequencer_flow.py | violations, setup_slack_ns, hold_slack_ns | 1.7 min |
-| column | benches/column.sp, benches/column.py | read_ns, sample_margin_ns, select_ns, code_read_ns, code_sample_margin_ns, probable_trips, write_ns, write_margin_ns | about 15 s a sample |
+| sequencer_flow | flow/sequencer_flow.py | violations, setup_slack_ns, hold_slack_ns | 1.3 min |
+| column | benches/column.sp, benches/column.py | read_ns, sample_margin_ns, select_ns, code_read_ns, code_sample_margin_ns, probable_trips, write_ns, write_margin_ns | about 8 s a sample |
 
-Each ngspice run uses one thread, and the times are wall times in the CI run of commit 1dfe97d, with
+Each ngspice run uses one thread, and the times are wall times in the CI run of commit fa6bcfa, with
 seven runs at once on this 8-core machine. A macro-level run holds about 3 GB. The macro benches
 start from the array contents with `uic` and KLU and with every supply at its value, and each checks
 at the first clock edge that all 256 storage nodes hold their initial contents (start_errors), so
@@ -417,29 +444,30 @@ tests/, then `signoff run` on signoff/read_column.toml and signoff/chroma_lb.tom
 signoff/pending. `make check` runs as many simulations at once as the machine has cores, and no more
 than one for each 3 GB of free memory.
 
-On a fresh clone of commit 1dfe97d with an empty HOME, on this 8-core machine with seven runs at once,
-`.ci/run` took 2106 s of wall time (35.1 minutes) and 8840 s of CPU time (147 minutes), and exited 0
-with both configurations in SIGNOFF PASS. Commit ff0409f, which ran at most four simulations at once,
-took 3291 s and 9275 s (155 minutes), and commit 4479f0a, with seven at once again and other
-simulations running beside it on the machine, took 3363 s and 9769 s (163 minutes). All three ended in
-SIGNOFF PASS with the same figures. Every run is over the project's budget of 130 CPU-minutes, which
-stays open in signoff/pending with its attempts. The small vdd decap of the second release makes
-every macro bench about 40% slower than in the first release, whose CI took 102 CPU-minutes. On a
-2-core machine 147 CPU-minutes need about 74 minutes of wall time at the least. The figures in this
-README and the datasheet come from the run of ff0409f, and the commits after it change only
-documents, comments, the limit on parallel runs and the model's access times.
+On a fresh clone of commit fa6bcfa with an empty HOME, beside the shared folder so that the lock
+was compared, on this 8-core machine with seven runs at once, `.ci/run` took 2507 s of wall time
+(41.8 minutes) and 9657 s of CPU time (161 minutes), and exited 0 with both configurations in
+SIGNOFF PASS. The project's budget is 130 CPU-minutes, and it stays open in signoff/pending with its
+attempts. Before the coding and truncation benches the CI run of commit 307f669 took 134
+CPU-minutes, and earlier runs 147 to 163. The small vdd decap of the second release makes every
+macro bench about 40% slower than in the first release, whose CI took 102 CPU-minutes. The mode
+benches, their planted fault and the longer model bench make up most of the rest. On a 2-core
+machine 161 CPU-minutes need about 81 minutes of wall time at the least. The model bench, which
+started eleven minutes into the run, and its planted fault, which reruns it, set the wall time.
+The figures in this README and the datasheet come from the run of fa6bcfa, and the commits after it
+change only documents.
 
 The six planted faults are patches that signoff applies to copies of the project, and the CI run
 caught each one.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| tests/faults/short_sample_delay.patch | the long devices of control's sample delay chain drawn at 0.5 um | column_sample_margin_nominal, -0.34 to -0.24 ns at the five corners |
+| tests/faults/short_sample_delay.patch | the long devices of control's sample delay chain drawn at 0.5 um | column_sample_margin_nominal, -0.33 to -0.18 ns at the five corners |
 | tests/faults/keeper_gate_via.patch | the via to the keeper gate left out of the layout script | LVS, the column unmatched |
-| tests/faults/type_map_off_by_one.patch | the type-1 columns on bits 14 and 6, one bit low | model_energy, 42.1% at tt |
+| tests/faults/type_map_off_by_one.patch | the type-1 columns on bits 14 and 6, one bit low | model_energy, 43.8% at tt |
 | tests/faults/wake_count_kept.patch | power-down no longer clears the sequencer's wake count | sequencer_bench, 505 failed checks |
-| tests/faults/pchb_from_clock.patch | pchb driven from an inverted clk, so it rises at every edge | idle_energy, 0.168 pJ at tt |
-| tests/faults/low_byte_decoded_from_high_msb.patch | the low byte's read_code fed from the high byte's MSB column | code_function_tt, @LOW_BYTE@ |
+| tests/faults/pchb_from_clock.patch | pchb driven from an inverted clk, so it rises at every edge | idle_energy, 0.183 pJ at tt |
+| tests/faults/low_byte_decoded_from_high_msb.patch | the low byte's read_code fed from the high byte's MSB column | code_function_tt, 14 bits wrong and 11 extra q edges at tt, and twelve access measures without a value |
 
 ## Use
 
