@@ -124,8 +124,8 @@ code 1 a byte with MSB 0 is stored with its seven other bits inverted, so that a
 either side is stored with most of its low bits 0, the probable value of those columns. The coding
 is lossless and needs no extra column. The write drivers invert the data after the same input delay
 as the data, so the input timing is unchanged. On reading, each bit other than the MSBs passes a
-transfer-gate multiplexer ahead of its output latch, which selects the sense output or its
-complement from the MSB column of the same byte. The sample pulse opens the latch after the
+decoder ahead of its output latch, which passes the sense output through a transfer gate or inverts
+it, as selected by the MSB column of the same byte. The sample pulse opens the latch after the
 decoding has settled, so q still changes once per read.
 
 With truncate at 1, bits 9, 8, 2, 1 and 0 keep their precharge off, their read bitlines are held at
@@ -543,8 +543,8 @@ cycle. In code 1 each byte read with MSB 0 added 0.0886 pJ, and with truncation 
 0.5422 pJ. Across the nine compared reads in code 0 the model was within 3.93% of the whole macro,
 and across the four in code 1 within 3.99%.
 
-Coding and truncation
-~~~~~~~~~~~~~~~~~~~~~
+Mode figures
+~~~~~~~~~~~~
 
 The mode benches of the same CI run give the figures below, all on the extracted column.
 
@@ -777,8 +777,9 @@ probability is that of a change from one word to the next within a frame.
      - 0
      - 0
 
-With the figures of the model at tt, and reads in the order of writing at consecutive addresses
-(1.25 predecoder groups changed a read), these probabilities give the mean read energies below. The
+With the model's figures at tt from the CI run of commit fa6bcfa, in code 0, and reads in the order
+of writing at consecutive addresses (1.25 predecoder groups changed a read), these probabilities give
+the mean read energies below. The
 mean toggle count is 4.51 bits a word for every map.
 
 .. list-table::
@@ -790,18 +791,18 @@ mean toggle count is 4.51 bits a word for every map.
      - Mean read energy
    * - built (0x8080)
      - 8.29
-     - 2.35 pJ
+     - 1.805 pJ
    * - 0x807F
      - 7.64
-     - 2.26 pJ
+     - 1.729 pJ
    * - all type-0 (0x0000)
      - 7.96
-     - 2.31 pJ
+     - 1.766 pJ
    * - best for these frames (0x6470)
      - 7.13
-     - 2.19 pJ
+     - 1.669 pJ
 
-The best map would save 0.17 pJ a read (7%) on these frames against the built one.
+The best map would save 0.14 pJ a read (8%) on these frames against the built one, in code 0.
 
 On these frames the built type map does worse than no type-1 column at all, because bit 7 is 0 in
 64% of the words and bit 15 is close to even. The best map for them has type-1 columns on bits 14,
@@ -922,8 +923,8 @@ outside CI on the design of commit d7476e2 and, for rw_code at four corners, on 
 before the truncated columns' hold moved to vdd. The CI run of commit fa6bcfa gave the same to the
 picosecond except at sf_1v62_m40, where it gave 2.701 ns, so the model is 30 ps late there. The
 energy figures come from the model bench's block run of commit d7476e2, outside CI, and the CI run
-gave the same figures. The energy figures are measured at tt only.
-At the other corners the model prints that read energy is not characterised and returns NaN.
+gave the same figures. The energy figures are measured at tt only. At the other corners the model
+prints that read energy is not characterised and returns NaN.
 
 Wake-up
 -------
@@ -1006,8 +1007,8 @@ release had a 1,500 um header and 41 pF on vdd, about 5,900 um2 of gate area.
 
 .. image:: read_column.png
 
-The picture shows the sense end of the drawn column, rows 15 and 14 above the precharge, keeper and
-sense stage.
+The picture shows the sense end of the drawn column, rows 15 and 14 above the precharge, keeper,
+hold nfet and sense stage.
 
 Not built or not met
 --------------------

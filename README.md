@@ -223,9 +223,9 @@ edge at which pd is sampled low. vddp ramps up and ready rises wake_cycles - 1/2
 Half the bits of a chroma byte are close to even on the project's frames, because the samples
 cluster around 128 where the MSB flips and the low bits follow it. In code 1 each byte whose MSB is 0
 is stored with its other seven bits inverted (sign-magnitude coding), so a byte near 128 on either
-side is stored with most of its low bits at the probable value 0. On the frames of tests/cases/frames
-this takes a word from 8.29 to 5.22 non-probable bits, and truncation with it to 3.02. The coding is
-lossless and adds no column.
+side is stored with most of its low bits at the probable value 0. On the 4,608 words of
+tests/cases/frames this takes a word from 8.29 to 5.22 non-probable bits, and truncation with it to
+3.02, in a count made by a short script that is not kept. The coding is lossless and adds no column.
 
 | Part | Cell | What it does |
 |---|---|---|
