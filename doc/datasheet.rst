@@ -1036,6 +1036,13 @@ or is left out of the figures.
 - The model's DECODE_PJ is measured on a byte that discharges four of its seven decoded columns. On a
   byte that discharges none (0x7F, stored as 0x00) the energy_code bench gave 0.105 pJ, so the
   model's code-1 figures can read low by up to 0.016 pJ for each decoded byte.
+- When sample opens onto an output latch that holds the other value, a decoded bit's latch input
+  dips while the decoder charges the latch node, to 0.41 V at sf_1v62_m40 in the column bench of
+  the CI run of commit fa6bcfa, and q follows later. The rw_code access figures include that delay,
+  but no row bounds the dip.
+- No row measures the latch input margin of a truncated bit in code 0. Its series cut adds about
+  85 ps from sn to the latch input at ss in a deck of one byte's decode path run while the decoders
+  were designed, against 0.759 ns of margin at sn there.
 - CI takes 161 CPU-minutes against the project's budget of 130, which stays open in signoff/pending.
 - The frame and stream figures are the model's. No transistor run reads the frames or the streams,
   and no standard-cell register file was run here for comparison.
