@@ -40,7 +40,7 @@ ALTERNATION = (0xAAAA, 0x5555)
 # in truncation, so that each mode costs cycles and no run of its own. A pin changes MODE_CHANGE_NS
 # after the edge of an idle cycle that follows another, where en has been low for a whole cycle
 # and the next cycle's inputs have not moved yet.
-TRUNCATED_BITS = 0x0307
+TRUNCATED_BITS = generate.TRUNCATED
 MODE_CHANGE_NS = 0.5
 
 # macro run in code 1: each word read three times at CODE_ADDRESS and on, stored coded
@@ -162,11 +162,8 @@ BLOCK_READS = {"steady": 2, "address": 3, "changed": 6, "idle": 9, "code": 13, "
 
 
 def coded(word, code=1):
-    """The word with the seven low bits of each byte whose MSB is 0 inverted, which codes a word
-    for storing and decodes a stored one."""
-    if not code:
-        return word
-    return word ^ (0 if word & 0x8000 else 0x7F00) ^ (0 if word & 0x80 else 0x7F)
+    """The word as stored in code 1, or as written in code 0."""
+    return generate.coded(word) if code else word
 
 
 def read_word(stored, code, truncate):

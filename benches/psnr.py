@@ -7,11 +7,12 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "tests/cases"))
+sys.path[:0] = [str(ROOT / "cells"), str(ROOT / "tests/cases")]
 import frames  # noqa: E402
+import top_netlist  # noqa: E402
 
 # bits 9, 8, 2, 1 and 0 read as 0, so Cr loses its two low bits and Cb its three
-TRUNCATED_BITS = 0x0307
+TRUNCATED_BITS = sum(1 << bit for bit in top_netlist.TRUNCATED_COLUMNS)
 FRAME_WORDS = 768
 PEAK = 255
 
