@@ -6,6 +6,6 @@ XMn sn truncate_off sn_kept vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 * cut node hold
 * The cut node would float while truncated, and select_b would couple it below vss at every
 * decoded read. clamp is the truncated columns' latch clear, which is high while truncated and in
-* power-down, so that truncate_on carries no more gates than the rbl holds.
+* power-down, so that truncate_on, which rises behind vddp at wake-up, carries no more gates.
 XMh sn_kept clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 $ min, static
 .ends

@@ -22,8 +22,8 @@ XMcn3 clamp_truncated clamp_truncated_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l
 XMcp3 clamp_truncated clamp_truncated_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ five output stages, q low at power-down entry
 
 * rbl hold of the truncated columns, on vdd
-* Taken from truncate on vdd rather than from truncate_on, which rises behind vddp at wake-up while
-* the clamped sense outputs hold the keepers on, so that these rbls are held from the start.
+* Taken from truncate on vdd rather than from truncate_on, which rises behind vddp at wake-up, so
+* that these rbls are held before the precharge and keepers are powered.
 XMhn1 hold_truncated_b truncate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min, static
 XMhp1 hold_truncated_b truncate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min, static
 XMhn2 hold_truncated hold_truncated_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min, static
