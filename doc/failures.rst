@@ -300,7 +300,9 @@ Floating truncation cut node
 
 While truncated, the node between a truncated column's sn and its pass nfet floated, and the fall of
 select_b coupled it 0.23 V below vss at every decoded read. A hold nfet on the truncated columns'
-latch clear keeps it at vss.
+latch clear keeps it at vss. Its first gate was truncate_on, whose extra load slowed that node at
+wake-up and raised the truncated rbl peak in the truncation bench at tt from 106.8 to 119.4 mV, so
+the hold was moved to the latch clear.
 
 Code-1 sample margin at fs 1.98 V -40 C
 ---------------------------------------
