@@ -3,7 +3,8 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/chroma_lb.toml
 SEQUENCER := build/synth/wake_sequencer.spice
-LAYOUT := build/layout/read_column.gds
+BLOCKS := read_column write_driver data_out wordline_driver predecoder
+LAYOUTS := $(BLOCKS:%=build/layout/%.gds)
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 GENERATED := cells/chroma_lb.spice benches/rw.sp benches/energy.sp benches/sleep.sp benches/standby.sp
 
@@ -12,9 +13,9 @@ GENERATED := cells/chroma_lb.spice benches/rw.sp benches/energy.sp benches/sleep
 all: build
 	signoff sim $(CONFIG) rw --corner tt
 
-build: $(SEQUENCER) $(LAYOUT)
+build: $(SEQUENCER) $(LAYOUTS)
 
-layout: $(LAYOUT)
+layout: $(LAYOUTS)
 
 # The datasheet's curves come from a whole signoff run of the macro, by default the last one here.
 PLOT_RUN ?= build/signoff/chroma_lb
@@ -23,13 +24,14 @@ pictures: doc/read_column.png
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) doc/plots.py $(PLOT_RUN)
 
-doc/read_column.png: $(LAYOUT) layout/picture.py
+doc/read_column.png: build/layout/read_column.gds layout/picture.py
 	$(KLAYOUT_PYTHON) layout/picture.py $< $@
 
-$(LAYOUT): layout/read_column.tcl
+# each script builds in a folder of its own, since Magic loads any .mag of the same name it finds
+build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null > build/layout/magic.log 2>&1 || (cat build/layout/magic.log; exit 1)
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null > build/layout/$*.log 2>&1 || (cat build/layout/$*.log; exit 1)
 	test -s $@
 
 # yosys scripts cannot read PDK_ROOT, so the Liberty is linked into the build folder

@@ -161,7 +161,7 @@ proc draw_bitcell {devices} {
 }
 
 proc draw_periphery {devices} {
-    global cell_width vss_track rbl_track sense_track sn_track
+    global cell_width vss_track rbl_track sense_track sn_track wbl_track wblb_track
     set right $cell_width
 
     # sense inverter, precharge and keeper
@@ -226,6 +226,10 @@ proc draw_periphery {devices} {
     via $sn_track -4.145
     track $sn_track -4.82 -0.71
 
+    # wbl and wblb down to the write driver below
+    track $wbl_track -4.82 0
+    track $wblb_track -4.82 0
+
     # pchb
     poly_contact 0.655 -4.145 vertical
     rectangle poly 0.58 -4.0 0.73 -3.82
@@ -268,8 +272,8 @@ proc draw_column {} {
     draw_periphery $::devices
 
     set top [expr {$rows * $cell_height - 0.2}]
-    port_label wbl 1 metal2 $wbl_track $top
-    port_label wblb 2 metal2 $wblb_track $top
+    port_label wbl 1 metal2 $wbl_track -4.7
+    port_label wblb 2 metal2 $wblb_track -4.7
     for {set row 0} {$row < $rows} {incr row} {
         set bottom [expr {($rows - 1 - $row) * $cell_height}]
         port_label wwl$row [expr {3 + $row}] metal1 0.2 [expr {$bottom + 1.655}]
