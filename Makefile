@@ -28,7 +28,7 @@ doc/read_column.png: build/layout/read_column.gds layout/picture.py
 	$(KLAYOUT_PYTHON) layout/picture.py $< $@
 
 # each script builds in a folder of its own, since Magic loads any .mag of the same name it finds
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/shapes.tcl
 	mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null > build/layout/$*.log 2>&1 || (cat build/layout/$*.log; exit 1)

@@ -1,12 +1,5 @@
-set project [file normalize [file join [file dirname [info script]] ..]]
-set output [file join $project build layout]
-file mkdir $output
-cd $output
-
-# a stale .mag would be loaded under the new paint
-foreach name {bitcell read_column} {
-    file delete -force $name.mag
-}
+source [file join [file dirname [info script]] shapes.tcl]
+set gds [open_layout read_column]
 
 set cell_width 2.6
 set cell_height 4.22
@@ -23,68 +16,6 @@ set rbl_track 1.94
 set wblb_track 2.38
 set sense_track 1.5
 set sn_track 1.94
-
-proc rectangle {layer left bottom right top} {
-    box values ${left}um ${bottom}um ${right}um ${top}um
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rectangle $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc transistor {kind width length} {
-    magic::gencell_makecell sky130::sky130_fd_pr__$kind w $width l $length \
-        guard 0 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0
-}
-
-proc place {cell name x y} {
-    getcell $cell child 0 0 parent ${x}um ${y}um
-    identify $name
-}
-
-# poly contact with its pad; the 0.08 um poly overlap goes along axis
-proc poly_contact {x y axis} {
-    if {$axis eq "vertical"} {
-        set across 0.135
-        set along 0.165
-    } else {
-        set across 0.165
-        set along 0.135
-    }
-    rectangle poly [expr {$x - $across}] [expr {$y - $along}] [expr {$x + $across}] [expr {$y + $along}]
-    square polycont $x $y 0.17
-}
-
-# li to metal1 to metal2, landing a vertical metal2 track
-proc landing {x y} {
-    rectangle metal1 [expr {$x - 0.13}] [expr {$y - 0.17}] [expr {$x + 0.13}] [expr {$y + 0.17}]
-    square mcon $x $y 0.17
-    via $x $y
-}
-
-proc via {x y} {
-    rectangle metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    square via1 $x $y 0.26
-}
-
-proc track {x bottom top} {
-    rectangle metal2 [expr {$x - 0.07}] $bottom [expr {$x + 0.07}] $top
-}
-
-# metal2 to metal4; the metal3 pad is tall for its minimum area
-proc upper_via {x y} {
-    rectangle metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-    square via2 $x $y 0.28
-    rectangle metal3 [expr {$x - 0.19}] [expr {$y - 0.32}] [expr {$x + 0.19}] [expr {$y + 0.32}]
-    square via3 $x $y 0.32
-    square metal4 $x $y 0.34
-}
-
-proc upper_track {x bottom top} {
-    rectangle metal4 [expr {$x - 0.17}] $bottom [expr {$x + 0.17}] $top
-}
 
 proc draw_bitcell {devices} {
     global cell_width cell_height vdd_track wbl_track vss_track wblb_track rbl_track
@@ -252,12 +183,6 @@ proc draw_periphery {devices} {
     rectangle metal1 0.07 -1.865 [expr {$right - 0.07}] -1.585
 }
 
-proc port_label {name index layer x y} {
-    box values [expr {$x - 0.05}]um [expr {$y - 0.05}]um [expr {$x + 0.05}]um [expr {$y + 0.05}]um
-    label $name c $layer
-    port make $index
-}
-
 proc draw_column {} {
     global rows cell_height vdd_track wbl_track wblb_track sn_track
     load read_column
@@ -298,5 +223,5 @@ set devices [dict create \
 
 draw_bitcell $devices
 draw_column
-gds write read_column.gds
+gds write $gds
 quit -noprompt
