@@ -8,7 +8,7 @@ LAYOUTS := $(BLOCKS:%=build/layout/%.gds)
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 GENERATED := cells/chroma_lb.spice benches/rw.sp benches/energy.sp benches/sleep.sp benches/standby.sp
 
-.PHONY: all build layout pictures test check generate clean
+.PHONY: all build layout pictures test check generate clean clock
 
 all: build
 	signoff sim $(CONFIG) rw --corner tt
@@ -20,12 +20,15 @@ layout: $(LAYOUTS)
 # The datasheet's curves come from a whole signoff run of the macro, by default the last one here.
 PLOT_RUN ?= build/signoff/chroma_lb
 
-pictures: doc/read_column.png
+pictures: $(BLOCKS:%=doc/%.png)
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) doc/plots.py $(PLOT_RUN)
 
-doc/read_column.png: build/layout/read_column.gds layout/picture.py
-	$(KLAYOUT_PYTHON) layout/picture.py $< $@
+# the column is shown at its sense end, rows 15 and 14 with the stage below them, in um
+window_read_column := -0.6 -5.2 3.2 8.6
+
+doc/%.png: build/layout/%.gds layout/picture.py
+	$(KLAYOUT_PYTHON) layout/picture.py $< $@ $(window_$*)
 
 # each script builds in a folder of its own, since Magic loads any .mag of the same name it finds
 build/layout/%.gds: layout/%.tcl layout/shapes.tcl
@@ -55,7 +58,7 @@ JOBS ?= $(shell cores=$$(nproc); memory=$$(awk '/MemAvailable/ {print int($$2 / 
 	jobs=$$(( cores < memory ? cores : memory )); echo $$(( jobs > 0 ? jobs : 1 )))
 
 check: build test
-	status=0; for config in signoff/read_column.toml $(CONFIG); do \
+	status=0; for config in $(BLOCKS:%=signoff/%.toml) $(CONFIG); do \
 	  signoff run $$config -j $(JOBS) || status=1; echo; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
@@ -101,3 +104,14 @@ build/crossings/%.log:
 	@/usr/bin/time -f "cpu time: %U s user, %S s system, %M kB peak" $(crossing_command) >> $@.part 2>&1; \
 	  echo "exit status $$?" >> $@.part
 	@mv $@.part $@
+
+# The clock's shortest phases at the two corners that bound them, and the clock held for 1 us,
+# on the macro with every drawn block extracted. Each search runs CLOCK_WORKERS macro runs at once.
+CLOCK_CORNERS := ss_1v62_m40 fs_1v98_125
+
+clock: build
+	for corner in $(CLOCK_CORNERS); do \
+	  signoff sim $(CONFIG) clock --corner $$corner --out build/clock/$$corner || exit 1; \
+	  cp build/clock/$$corner/spec/clock/$$corner/clock_runs.txt doc/clock_$$corner.txt; done
+	signoff sim $(CONFIG) clock_held --corner ff_1v98_125 --out build/clock/held
+	cp build/clock/held/spec/clock_held/ff_1v98_125/clock_runs.txt doc/clock_held_ff_1v98_125.txt

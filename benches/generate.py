@@ -29,6 +29,12 @@ class Cycle:
     pd: int = 0
     expect: int = None
     gap: float = 0.0
+    high: float = PERIOD / 2
+    low: float = PERIOD / 2
+
+    @property
+    def period(self):
+        return self.high + self.low
 
     def pins(self):
         values = {"en": self.en, "we": self.we, "pd": self.pd}
@@ -58,7 +64,7 @@ def edges(cycles):
     for cycle in cycles:
         time += cycle.gap
         times.append(time)
-        time += PERIOD
+        time += cycle.period
     return times
 
 
@@ -72,10 +78,10 @@ def piecewise(points):
     return "pwl(" + " ".join(words) + ")"
 
 
-def clock_points(times):
+def clock_points(cycles, times):
     points = [(0.0, 0)]
-    for time in times:
-        points += [(time + EDGE / 2, 1), (time + PERIOD / 2 + EDGE / 2, 0)]
+    for cycle, time in zip(cycles, times):
+        points += [(time + EDGE / 2, 1), (time + cycle.high + EDGE / 2, 0)]
     return points
 
 
@@ -140,7 +146,7 @@ def harness(name, cycles, contents, stop, step, wake_cycles=1, reset_until=2.0, 
     ]
     for name in INPUTS:
         if name == "clk":
-            points = clock_points(times)
+            points = clock_points(cycles, times)
         elif name == "rst_n":
             points = [(0.0, 0), (reset_until, 1)]
         elif name.startswith("wake_cycles"):
@@ -205,7 +211,7 @@ def read_checks(cycles, times):
             previous = 0
         if cycle.expect is None:
             continue
-        edge, end = times[index], times[index] + PERIOD
+        edge, end = times[index], times[index] + cycle.period
         lines.append(f"meas tran edge{index} when v(clk)=$&half rise=1 from={ns(edge - 1)} to={ns(edge + 1)}")
         for bit in range(BITS):
             want, was = cycle.expect >> bit & 1, previous >> bit & 1
@@ -227,8 +233,10 @@ def read_checks(cycles, times):
     return lines
 
 
-def rw():
-    contents = [COMPLEMENT] * WORDS
+RW_CONTENTS = [COMPLEMENT] * WORDS
+
+
+def rw_cycles():
     written = [(0, PROBABLE), (1, CHECKERBOARD), (2, CHECKERBOARD ^ 0xFFFF), (4, CHROMA_WORDS[0]),
                (8, CHROMA_WORDS[1]), (13, CHROMA_WORDS[2]), (14, CHROMA_WORDS[3]), (15, COMPLEMENT)]
     # the probable word in row 15 against fifteen rows of its complement, each leaking on rbl
@@ -237,9 +245,51 @@ def rw():
     order = [0, 15, 1, 2, 4, 8, 13, 14]
     cycles += [read(addr, dict(written)[addr]) for addr in order]
     cycles.append(idle())
+    return cycles
+
+
+def rw():
+    cycles = rw_cycles()
     stop = edges(cycles)[-1] + PERIOD / 2
-    lines, times, _ = harness("rw", cycles, contents, stop, 0.2, hold=RW_HOLD, setup=RW_SETUP)
+    lines, times, _ = harness("rw", cycles, RW_CONTENTS, stop, 0.2, hold=RW_HOLD, setup=RW_SETUP)
     lines += read_checks(cycles, times)
+    lines += report(["bit_errors", "access_ns", "extra_edges"])
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def precharge_measures(cycles, times):
+    """rbl_droop_pct, the largest shortfall of any rbl from the supply at the clock edge of a read,
+    in percent of the supply. A measure that fails keeps its preset, which marks the figure failed."""
+    lines = ["let rbl_droop = 0", "let rbl_missing = 0"]
+    for index, cycle in enumerate(cycles):
+        if cycle.expect is None:
+            continue
+        for bit in range(BITS):
+            name = f"rbl{index}_{bit}"
+            lines += [f"let {name} = -{MISSING}", f"meas tran {name} find v({RBL_NODE.format(bit=bit)}) at={ns(times[index])}",
+                      f"let rbl_missing = rbl_missing + ({name} eq -{MISSING})",
+                      f"let rbl_droop = max(rbl_droop, 1 - {name} / level)"]
+    return lines + ["if rbl_missing eq 0", "let rbl_droop_pct = rbl_droop * 100", "print rbl_droop_pct",
+                    "else", "echo rbl_droop_pct = failed", "end"]
+
+
+# the held clock phases, long against every leakage and droop of the macro
+HELD_PHASE = 1000.0
+
+
+def clocked(high, low, preamble, held=False):
+    """rw with the clock's high and low phases given in ns, and each read's rbl checked at its edge.
+    held keeps the clock high for 1 us in the first read and low for 1 us after the read of row 0."""
+    cycles = [dataclasses.replace(cycle, high=high, low=low) for cycle in rw_cycles()]
+    if held:
+        reads = [index for index, cycle in enumerate(cycles) if cycle.expect is not None]
+        cycles[reads[0]].high = HELD_PHASE
+        cycles[next(index for index in reads if cycles[index].addr == 0)].low = HELD_PHASE
+    stop = edges(cycles)[-1] + cycles[-1].high
+    saves = [RBL_NODE.format(bit=bit) for bit in range(BITS)]
+    lines, times, _ = harness("clock", cycles, RW_CONTENTS, stop, 0.2, hold=RW_HOLD, setup=RW_SETUP, saves=saves, preamble=preamble)
+    lines += read_checks(cycles, times)
+    lines += precharge_measures(cycles, times)
     lines += report(["bit_errors", "access_ns", "extra_edges"])
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
