@@ -3,48 +3,10 @@ set gds [open_layout data_out]
 
 set width 2.6
 
-proc poly_line {x bottom top} {
-    rectangle poly [expr {$x - 0.075}] $bottom [expr {$x + 0.075}] $top
-}
-
-proc li_line {x bottom top} {
-    rectangle li [expr {$x - 0.085}] $bottom [expr {$x + 0.085}] $top
-}
-
-proc li_bar {y left right} {
-    rectangle li $left [expr {$y - 0.085}] $right [expr {$y + 0.085}]
-}
-
 proc rail {y {short 0}} {
     global width
     set inset [expr {$short ? 0.07 : 0}]
     rectangle metal1 $inset [expr {$y - 0.14}] [expr {$width - $inset}] [expr {$y + 0.14}]
-}
-
-proc mcon {x y} {
-    square mcon $x $y 0.17
-}
-
-# poly contact with its li pad, along li_axis
-proc gate_pad {x y li_axis} {
-    poly_contact $x $y vertical
-    if {$li_axis eq "vertical"} {
-        rectangle li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
-    } else {
-        rectangle li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
-    }
-}
-
-proc ntap {x y} {
-    rectangle nsubdiff [expr {$x - 0.145}] [expr {$y - 0.205}] [expr {$x + 0.145}] [expr {$y + 0.205}]
-    square nsubdiffcont $x $y 0.17
-    li_line $x [expr {$y - 0.165}] [expr {$y + 0.165}]
-}
-
-proc ptap {x y} {
-    rectangle psubdiff [expr {$x - 0.145}] [expr {$y - 0.205}] [expr {$x + 0.145}] [expr {$y + 0.205}]
-    square psubdiffcont $x $y 0.17
-    li_line $x [expr {$y - 0.165}] [expr {$y + 0.165}]
 }
 
 load data_out

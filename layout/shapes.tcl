@@ -6,6 +6,10 @@ proc open_layout {name} {
     file delete -force $folder
     file mkdir $folder
     cd $folder
+
+    # The kit's SRAM macros hold cells named write_driver and wordline_driver, which load would
+    # open in place of a new cell, so only the block's own folder is searched.
+    path search .
     return [file join $project build layout $name.gds]
 }
 
@@ -69,6 +73,44 @@ proc upper_via {x y} {
 
 proc upper_track {x bottom top} {
     rectangle metal4 [expr {$x - 0.17}] $bottom [expr {$x + 0.17}] $top
+}
+
+proc poly_line {x bottom top} {
+    rectangle poly [expr {$x - 0.075}] $bottom [expr {$x + 0.075}] $top
+}
+
+proc li_line {x bottom top} {
+    rectangle li [expr {$x - 0.085}] $bottom [expr {$x + 0.085}] $top
+}
+
+proc li_bar {y left right} {
+    rectangle li $left [expr {$y - 0.085}] $right [expr {$y + 0.085}]
+}
+
+proc mcon {x y} {
+    square mcon $x $y 0.17
+}
+
+# poly contact with its li pad, along li_axis
+proc gate_pad {x y li_axis} {
+    poly_contact $x $y vertical
+    if {$li_axis eq "vertical"} {
+        rectangle li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+    } else {
+        rectangle li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+    }
+}
+
+proc ntap {x y} {
+    rectangle nsubdiff [expr {$x - 0.145}] [expr {$y - 0.205}] [expr {$x + 0.145}] [expr {$y + 0.205}]
+    square nsubdiffcont $x $y 0.17
+    li_line $x [expr {$y - 0.165}] [expr {$y + 0.165}]
+}
+
+proc ptap {x y} {
+    rectangle psubdiff [expr {$x - 0.145}] [expr {$y - 0.205}] [expr {$x + 0.145}] [expr {$y + 0.205}]
+    square psubdiffcont $x $y 0.17
+    li_line $x [expr {$y - 0.165}] [expr {$y + 0.165}]
 }
 
 proc port_label {name index layer x y} {

@@ -62,8 +62,6 @@ set devices [dict create \
     read_inverter_p [transistor pfet_01v8 1.5 0.15] \
     write_inverter_p [transistor pfet_01v8 1.0 0.15]]
 
-# The kit's sram macros hold a cell of this name, which load would open instead of a new cell.
-path search [join [lsearch -all -inline -not [path search] *sram_macros*]]
 load wordline_driver
 
 # read nand and driver

@@ -7,18 +7,6 @@ set wblb_track 2.38
 # The generator's well of a pfet at x 2.16 reaches 0.105 past the slice edge, so the drawn wells do too.
 set well_right 2.705
 
-proc poly_line {x bottom top} {
-    rectangle poly [expr {$x - 0.075}] $bottom [expr {$x + 0.075}] $top
-}
-
-proc li_line {x bottom top} {
-    rectangle li [expr {$x - 0.085}] $bottom [expr {$x + 0.085}] $top
-}
-
-proc li_bar {y left right} {
-    rectangle li $left [expr {$y - 0.085}] $right [expr {$y + 0.085}]
-}
-
 # metal1 line 0.26 tall, ends past the contacts at either end
 proc line {y left right} {
     rectangle metal1 [expr {$left - 0.16}] [expr {$y - 0.13}] [expr {$right + 0.16}] [expr {$y + 0.13}]
@@ -30,34 +18,6 @@ proc rail {y {short 0}} {
     rectangle metal1 $inset [expr {$y - 0.14}] [expr {$width - $inset}] [expr {$y + 0.14}]
 }
 
-proc mcon {x y} {
-    square mcon $x $y 0.17
-}
-
-# poly contact with its li pad, along li_axis
-proc gate_pad {x y li_axis} {
-    poly_contact $x $y vertical
-    if {$li_axis eq "vertical"} {
-        rectangle li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
-    } else {
-        rectangle li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
-    }
-}
-
-proc ntap {x y} {
-    rectangle nsubdiff [expr {$x - 0.145}] [expr {$y - 0.205}] [expr {$x + 0.145}] [expr {$y + 0.205}]
-    square nsubdiffcont $x $y 0.17
-    li_line $x [expr {$y - 0.165}] [expr {$y + 0.165}]
-}
-
-proc ptap {x y} {
-    rectangle psubdiff [expr {$x - 0.145}] [expr {$y - 0.205}] [expr {$x + 0.145}] [expr {$y + 0.205}]
-    square psubdiffcont $x $y 0.17
-    li_line $x [expr {$y - 0.165}] [expr {$y + 0.165}]
-}
-
-# The kit's SRAM macro library has a write_driver cell of its own, so only the build folder is searched.
-path search .
 load write_driver
 set devices [dict create \
     n042 [transistor nfet_01v8 0.42 0.15] \
