@@ -106,12 +106,18 @@ build/crossings/%.log:
 	@mv $@.part $@
 
 # The clock's shortest phases at the two corners that bound them, and the clock held for 1 us,
-# on the macro with every drawn block extracted. Each search runs CLOCK_WORKERS macro runs at once.
+# on the macro with every drawn block extracted. Each search runs CLOCK_WORKERS macro runs at once,
+# so make -j 3 clock CLOCK_WORKERS=2 holds five runs of about 3.5 GB.
 CLOCK_CORNERS := ss_1v62_m40 fs_1v98_125
+CLOCK_WORKERS ?= 4
+export CLOCK_WORKERS
 
-clock: build
-	for corner in $(CLOCK_CORNERS); do \
-	  signoff sim $(CONFIG) clock --corner $$corner --out build/clock/$$corner || exit 1; \
-	  cp build/clock/$$corner/spec/clock/$$corner/clock_runs.txt doc/clock_$$corner.txt; done
-	signoff sim $(CONFIG) clock_held --corner ff_1v98_125 --out build/clock/held
-	cp build/clock/held/spec/clock_held/ff_1v98_125/clock_runs.txt doc/clock_held_ff_1v98_125.txt
+clock: $(CLOCK_CORNERS:%=doc/clock_%.txt) doc/clock_held_ff_1v98_125.txt
+
+doc/clock_%.txt: build
+	signoff sim $(CONFIG) clock --corner $* -j 1 --out build/clock/$*
+	cp build/clock/$*/spec/clock/$*/clock_runs.txt $@
+
+doc/clock_held_%.txt: build
+	signoff sim $(CONFIG) clock_held --corner $* -j 1 --out build/clock/held_$*
+	cp build/clock/held_$*/spec/clock_held/$*/clock_runs.txt $@

@@ -120,22 +120,22 @@ XMsa5 sample sample_drive_b vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1
 XMsa6 sample sample_drive_b vddp vddp sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 16 latch input gates
 
 * sample complement
-XMsb1 sample_b sample vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ 16 latch input gates and the pchb nand
-XMsb2 sample_b sample vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 latch input gates and the pchb nand
+XMsb1 sample_b sample vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 16 latch input gates, their rail and the pchb nand
+XMsb2 sample_b sample vddp vddp sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 16 latch input gates, their rail and the pchb nand
 
 * data gate
 * data_gate closes at the edge of a write only and opens after write_pulse has fallen, to avoid
 * writing the next word into the row that is still selected.
 XMdg1 write_pulse_b write_pulse vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min
 XMdg2 write_pulse_b write_pulse vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min
-XMdg3 data_gate_b write_pulse_b data_gate_mid1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 $ three in series, opening is not critical
-XMdg4 data_gate_mid1 we_latched data_gate_mid2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.1218 pd=1.13 ps=1.13 $ three in series
-XMdg5 data_gate_mid2 write_go_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 $ three in series
-XMdg6 data_gate_b write_go_b vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ closes the d latches at the clk rise
+XMdg3 data_gate_b write_pulse_b data_gate_mid1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.2436 pd=3.94 ps=1.97 $ three in series, open within the setup time of a we that rises
+XMdg4 data_gate_mid1 we_latched data_gate_mid2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.2436 as=0.2436 pd=1.97 ps=1.97 $ three in series
+XMdg5 data_gate_mid2 write_go_b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.2436 as=0.4872 pd=1.97 ps=3.94 $ three in series
+XMdg6 data_gate_b write_go_b vddp vddp sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ closes the d latches before d_delayed moves after the hold time
 XMdg7 data_gate_b we_latched vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min, moves only when we changes
 XMdg8 data_gate_b write_pulse_b vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min, as long as write_go_b is high
-XMdg9 data_gate data_gate_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 latch gates
-XMdg10 data_gate data_gate_b vddp vddp sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 latch gates
+XMdg9 data_gate data_gate_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 16 latch gates and their rail
+XMdg10 data_gate data_gate_b vddp vddp sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 latch gates and their rail
 
 * power-down holds
 * These nodes sit low when vddp is discharged, and their drivers lose their gate drive

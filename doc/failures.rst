@@ -316,3 +316,17 @@ without mismatch and not kept. Lengthening the sample delay's nfet stage from l 
 stages alone at 0.65 um -0.351 ns. The chain slows at that crossing about half as much as at ss in
 every variant, so it cannot buy the margin there without the access at ss. Widening read_code's
 nand nfets from 0.84 to 1.26 um gave 0.147 ns. The miss stays open at that crossing.
+
+Late d latch on a write after a read
+------------------------------------
+
+With the drawn write drivers extracted, rw and rw_code at ss_1v62_m40 wrote wrong words into rows 3
+and 5. The d latches open in the low phase only when we_latched is high, so in a write that follows
+a read they open once we has passed the input latch. The extracted data_gate and data_gate_b rails
+add about 1.2 fF a slice each, and the control's data gate driver then opened the latches 0.17 ns
+after the rising edge and closed them 0.82 ns after it, when d_delayed was already moving back after
+the hold time. A probe of the first write of rw_code at ss (outside signoff, on the netlist of that
+run) showed the latch node left at the old value. The data gate stack was widened from 0.84 to
+1.68 um, its closing pfet from 0.84 to 3 um and the data_gate inverter from 1 and 2 um to 3 and 4 um,
+and the same probe then opened the latches 0.12 ns before the edge, closed them 0.47 ns after it and
+wrote the new value.
