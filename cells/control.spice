@@ -120,8 +120,8 @@ XMsa5 sample sample_drive_b vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1
 XMsa6 sample sample_drive_b vddp vddp sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 16 latch input gates
 
 * sample complement
-XMsb1 sample_b sample vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 16 latch input gates, their rail and the pchb nand
-XMsb2 sample_b sample vddp vddp sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 16 latch input gates, their rail and the pchb nand
+XMsb1 sample_b sample vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ 16 latch input gates and the pchb nand
+XMsb2 sample_b sample vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 latch input gates and the pchb nand
 
 * data gate
 * data_gate closes at the edge of a write only and opens after write_pulse has fallen, to avoid

@@ -995,10 +995,50 @@ Read access over corners
 Area
 ----
 
-The read column is drawn and extracted. It measures 2.65 by 72.41 um (191.9 um2, the bounding box
-with implants), with a bitcell pitch of 2.60 by 4.22 um. Sixteen columns side by side take 42.4 by
-72.4 um (3070 um2). The control, decoders, write drivers, output stages and header are not drawn, so
-the macro has no area yet.
+Five blocks are drawn and extracted. Their sizes are at the pitch at which they are placed, and
+the areas are those sizes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 20 14 14
+
+   * - Block
+     - Placed
+     - Size
+     - Area
+     - Count
+   * - read_column
+     - side by side
+     - 2.60 by 72.34 um
+     - 188.1 um2
+     - 16
+   * - write_driver
+     - under each column
+     - 2.60 by 27.10 um
+     - 70.5 um2
+     - 16
+   * - data_out
+     - under each column
+     - 2.60 by 14.25 um
+     - 37.1 um2
+     - 16
+   * - wordline_driver
+     - one a row, left of the array
+     - 8.70 by 4.22 um
+     - 36.7 um2
+     - 16
+   * - predecoder
+     - stacked beside the wordline drivers
+     - 5.05 by 16.88 um
+     - 85.2 um2
+     - 3
+
+A macro assembled from these blocks takes 55.4 by 113.7 um (6,293 um2): the columns with their
+write drivers and output stages are 41.6 um wide and 113.7 um tall, the wordline drivers lie 8.70 um
+wide along the 67.5 um of the array, and the predecoders 5.05 um wide beside them. The drawn blocks
+alone take 5,573 um2. The read path cells that sit between the two slices, the control, the header
+and its decaps, the coding and truncation cells, the select bus and the routed sequencer are not
+drawn, so the figure leaves them out.
 
 The header and the decaps hold 1,079 um2 of gate area (1,379 um2 with the drain and source areas of
 cells/header.spice), against a budget of 1,800 um2. The header pfet is 300 um wide at l = 0.25 um,
@@ -1008,7 +1048,14 @@ release had a 1,500 um header and 41 pF on vdd, about 5,900 um2 of gate area.
 .. image:: read_column.png
 
 The picture shows the sense end of the drawn column, rows 15 and 14 above the precharge, keeper,
-hold nfet and sense stage.
+hold nfet and sense stage. The pictures below show the write driver slice, the output stage slice
+and the predecoder, each with its top edge up, and one wordline driver with rwl and wwl leaving at
+its right edge.
+
+.. image:: write_driver.png
+.. image:: data_out.png
+.. image:: predecoder.png
+.. image:: wordline_driver.png
 
 Not built or not met
 --------------------
@@ -1016,8 +1063,10 @@ Not built or not met
 Every row of the specification is run and met, and every part is built. What follows is not built
 or is left out of the figures.
 
-- Only the read column is drawn. The control, decoders, write drivers, output stages and header are
-  schematic with estimated wire loads in every macro bench, and the macro has no layout, area or LEF.
+- The read column, the write driver, the output stage, the wordline driver and the predecoder are
+  drawn and extracted. The control, the header, the read path and coding cells, the truncation
+  cells and the input latches are schematic with no wire load, and the select bus and the clk wire
+  are not drawn. The macro has no assembled layout or LEF.
 - The macro has no Liberty view. Its timing and energy view is the model.
 - The model's energy figures are measured at tt only, and write energy is not modelled. Its ready
   follows the sequencer's RTL with no clock-to-ready delay.

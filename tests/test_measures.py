@@ -42,7 +42,7 @@ def simulate(lines, stop, measures, printed):
 class ReadChecks(unittest.TestCase):
     def run_reads(self, cycles, moves):
         times = generate.edges(cycles)
-        lines = [source("clk", generate.clock_points(times)), *q_sources(times, moves)]
+        lines = [source("clk", generate.clock_points(cycles, times)), *q_sources(times, moves)]
         measures = generate.read_checks(cycles, times)
         return simulate(lines, times[-1] + PERIOD, measures, ["bit_errors", "access_ns", "extra_edges"]), times
 
@@ -286,7 +286,7 @@ class Wake(unittest.TestCase):
         moves = {0: [(first_read + 1.0, 1)], 2: [(first_read + settle, 1)]}
         if raise_early:
             moves[4] = [(entry + 20.0, 1), (entry + 21.0, 0)]
-        lines = [source("clk", generate.clock_points(times)), *q_sources(times, moves),
+        lines = [source("clk", generate.clock_points(cycles, times)), *q_sources(times, moves),
                  source("pd", [(0.0, 0), (entry - 1, 1), (release - 1, 0)])]
         measures = ["let bit_errors = 0", "let start_errors = 0", *generate.wake_measures(entry, release, first_read, self.word)]
         values, text = simulate(lines, times[-1] + PERIOD, measures, ["q_raised"])

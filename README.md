@@ -273,37 +273,84 @@ The areas are summed from the device sizes in cells/header.spice, because the he
 yet. The budget is 1,800 um2. The first release had a 1,500 um header and 41 pF on vdd, about
 5,900 um2 of gate area.
 
-## Read column layout
+## Layout
 
-The read column is drawn by layout/read_column.tcl in Magic from the kit's device generators, and
-`make layout` writes build/layout/read_column.gds. Sixteen instances of one bitcell are stacked with
-row 0 farthest from the periphery, and the precharge, the keeper, the hold nfet and the sense
-inverter sit at the row 15 end on their own vddp well. The bitcell's two inverters and their access devices are placed
-mirror-symmetric about one vertical line, with equal sizes. rbl runs on metal4 over the gap between
-the vdd and wblb tracks and moves to the sense gate's column below the array. wbl, wblb and the
-supplies run on metal2, and the wordlines across the column on metal1.
+Five blocks are drawn, each by a short Magic script under layout/ that places the kit's device
+generators and draws the wells, taps and wiring by hand, with the shared drawing procedures in
+layout/shapes.tcl. `make layout` writes build/layout/BLOCK.gds for each, and no GDS is committed.
 
-signoff/read_column.toml holds the column alone. It passes the kit's KLayout DRC deck and Magic's
-rules, matches the schematic in LVS, and is extracted with capacitance only. The macro benches
-simulate that extraction in all sixteen columns, so the column's wire loads come from it and not
-from estimates.
+| Block | Script | Placed | Size | Area | Extracted wiring |
+|---|---|---|---|---|---|
+| read_column | layout/read_column.tcl | sixteen side by side | 2.60 by 72.34 um | 188.1 um2 | 94.2 fF |
+| write_driver | layout/write_driver.tcl | one under each column | 2.60 by 27.10 um | 70.5 um2 | 27.4 fF |
+| data_out | layout/data_out.tcl | one under each column, lower in the slice | 2.60 by 14.25 um | 37.1 um2 | 14.0 fF |
+| wordline_driver | layout/wordline_driver.tcl | sixteen stacked at the row pitch, left of the array | 8.70 by 4.22 um | 36.7 um2 | 11.3 fF |
+| predecoder | layout/predecoder.tcl | three stacked beside the wordline drivers | 5.05 by 16.88 um | 85.2 um2 | 31.4 fF |
 
-The figures below come from the drawn layout and the extracted netlist of the CI run of commit
-fa6bcfa (build/signoff/read_column/netlists/read_column.spice).
+Sizes are at the placement pitch. The bounding boxes that signoff reports are slightly larger,
+because implants and the generators' wells reach past the pitch (191.9, 75.2, 39.8, 36.7 and
+85.2 um2). The wiring is the extracted capacitance of one block, from the CI run below.
 
-| Figure | Value |
-|---|---|
-| size | 2.65 um by 72.41 um |
-| area | 191.9 um2 |
-| area per bit | 12.0 um2 |
-| bitcell pitch | 2.60 um by 4.22 um |
-| extracted rbl capacitance, to every net | 15.4 fF |
+The read column stacks sixteen instances of one bitcell with row 0 farthest from the periphery, and
+the precharge, the keeper, the hold nfet and the sense inverter sit at the row 15 end on their own
+vddp well. The bitcell's two inverters and their access devices are placed mirror-symmetric about one
+vertical line, with equal sizes. rbl runs on metal4 over the gap between the vdd and wblb tracks and
+moves to the sense gate's column below the array. wbl, wblb and the supplies run on metal2, and the
+wordlines across the column on metal1. wbl, wblb and sn leave the column at its sense end on metal2
+at x = 0.62, 2.38 and 1.94 um.
+
+The write driver and the output stage are slices one column wide, so that sixteen of each abut the
+columns. Shared nets (data_gate, data_gate_b, write_pulse, sample, sample_b and the supplies) run as
+metal1 rails across the full width and join by abutment, and the per-bit nets (invert, truncate,
+clamp) stop 0.07 um short of each side. The write driver takes wbl and wblb from the column above and
+leaves x = 1.94 um free of metal2 and metal3, where sn is to pass down to the read path cells that
+sit between the two slices. The output stage keeps its isolation NOR in a vdd well of its own,
+5.85 um from its vddp well. The wordline driver is one bitcell row high, takes its three select lines
+at its left edge and drives rwl and wwl at its right edge on the bitcell's metal1 bands, with
+write_pulse, clamp and the supplies on metal2 tracks that join when sixteen are stacked. The
+predecoder is four rows of 4.22 um with the line outputs at its right edge, and three stack.
+
+Each block has its own configuration (signoff/BLOCK.toml) with the five corners of
+signoff/corners.toml. It passes the kit's KLayout DRC deck and Magic's rules, matches its schematic in
+LVS, is extracted with capacitance only and meets one row of its own at the five corners.
+
+| Row | Bench | Load | Limit |
+|---|---|---|---|
+| write_driver_pull | benches/write_driver.sp | one drawn column | at most 0.5 ns from write_pulse at half supply to the pulled bitline at a tenth, worse write |
+| data_out_delay | benches/data_out.sp | sky130_fd_sc_hd__buf_1 and 5 fF | at most 0.6 ns from sample, or from a read_data that arrives while sample is high, to q at half supply |
+| wordline_driver_delay | benches/wordline_driver.sp | sixteen drawn columns | at most 0.4 ns from read_select to rwl and from write_pulse to wwl at half supply, worst edge |
+| predecoder_delay | benches/predecoder.sp | four schematic wordline drivers a line | at most 0.5 ns from enable or an address to a select line at half supply, worst edge |
+
+The limits come from the timing budgets of the first release: a tenth of the 5 ns write pulse, the
+0.6 ns from the output latch to q, and shares of the 0.6 ns from clk to rwl at ss.
+
+signoff/chroma_lb.toml lists the layout of each drawn block, so every macro bench (rw, rw_code,
+truncation, energy, energy_code, sleep, standby, the model bench and the decoder bench) simulates
+their extraction in place of their schematics, with the wiring that the layout gives. The control,
+the header, the coding and read path cells, the truncation cells and the input latches are not drawn
+and stay schematic, with no wire load. The select bus between the predecoders and the wordline
+drivers and the clk wire are not drawn either, and the top netlist keeps its 3 fF estimate on clk.
+
+A macro assembled from the drawn blocks would place the sixteen columns with their write drivers and
+output stages in a block 41.6 um wide and 113.7 um tall (72.34 + 27.10 + 14.25 um), the wordline
+drivers 8.70 um to its left along the 67.5 um of the array, and the three predecoders 5.05 um wide
+beside them. That is 55.4 by 113.7 um, 6,293 um2, against 5,573 um2 for the drawn blocks themselves.
+The figure leaves out what is not drawn: the read path cells between the slices, the control, the
+header and its decaps (1,379 um2 of device area), the coding and truncation cells, the select bus and
+the routed sequencer.
+
+![The write driver slice, top edge at the column](doc/write_driver.png)
+![The output stage slice](doc/data_out.png)
+![The predecoder](doc/predecoder.png)
+
+![One wordline driver, rwl and wwl leaving at the right edge](doc/wordline_driver.png)
 
 ![The sense end of the drawn column, rows 15 and 14 above the precharge, keeper and sense stage](doc/read_column.png)
 
-`make pictures` draws doc/read_column.png from the built GDS with layout/picture.py, and the
-datasheet's plots (read energy, read access, wake-up and hold butterfly) with doc/plots.py from the
-folder of a whole `signoff run` of signoff/chroma_lb.toml. matplotlib is installed from PyPI for it.
+`make pictures` draws doc/read_column.png and one picture of each other block from the built GDS
+with layout/picture.py, and the datasheet's plots (read energy, read access, wake-up and hold
+butterfly) with doc/plots.py from the folder of a whole `signoff run` of signoff/chroma_lb.toml.
+matplotlib is installed from PyPI for it.
 
 ## Timed model
 
