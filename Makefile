@@ -53,8 +53,9 @@ generate:
 test: build
 	$(PYTHON) -m unittest discover -s tests -v
 
-# A macro-level ngspice run holds about 3 GB, so parallel runs are bounded by memory as well as cores.
-JOBS ?= $(shell cores=$$(nproc); memory=$$(awk '/MemAvailable/ {print int($$2 / 3145728)}' /proc/meminfo); \
+# A macro-level ngspice run with the drawn blocks extracted holds about 3.5 GB, so parallel runs are
+# bounded by memory as well as cores, at 4 GB a run.
+JOBS ?= $(shell cores=$$(nproc); memory=$$(awk '/MemAvailable/ {print int($$2 / 4194304)}' /proc/meminfo); \
 	jobs=$$(( cores < memory ? cores : memory )); echo $$(( jobs > 0 ? jobs : 1 )))
 
 check: build test

@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
-"""The shortest clock phases and period at which rw still meets its rows, or with 'held', the
-clock held high and low for 1 us. It runs at the corner that signoff gives, on the netlist that it
-gives, so the drawn blocks are extracted."""
+"""Shortest clock phases at which rw meets its rows, or the clock held for 1 us, at one corner."""
 
 import math
 import os

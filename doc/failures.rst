@@ -330,3 +330,21 @@ run) showed the latch node left at the old value. The data gate stack was widene
 1.68 um, its closing pfet from 0.84 to 3 um and the data_gate inverter from 1 and 2 um to 3 and 4 um,
 and the same probe then opened the latches 0.12 ns before the edge, closed them 0.47 ns after it and
 wrote the new value.
+
+Output stage wiring in the macro
+--------------------------------
+
+The first drawn output stage is one column wide and 14.25 um tall, with its latch, its isolation NOR
+in a vdd well of its own and its q pull-downs stacked downward. Its extraction puts 1.1 and 1.3 fF a
+slice on the sample and sample_b rails, 4.2 fF on clamp, 3.0 fF on the latch node and 4.0 fF on its
+complement, which runs the whole height to the NOR. With it in the macro, sample and sample_b swing
+about 40 fF more in every read, and read_energy_probable at tt rose from 0.608 to 0.769 pJ against
+0.70 pJ, read_energy_bit from 0.1199 to 0.1235 pJ and decode_energy from 0.108 to 0.141 pJ. At
+ss_1v62_m40 the code access rose from 2.82 to 3.53 ns against 3 ns: when sample opens onto a latch
+that holds the other value, the heavier latch node takes read_data down and the decoder's minimum
+stack must charge both back. The sleep bench there found three q bits high after power-down entry
+and no wake-up time, from the slower clamp. A wider sample_b inverter in control gained 0.13 ns but
+left pchb high after the column bench's last read at ss and sf, a wider read_decode stack gained
+0.01 ns and cost 0.011 pJ of decoding, and moving read_data's track away from the latch node took its
+wiring only from 1.39 to 1.35 fF, so all three were reverted. The macro benches keep the output
+stage's schematic until the slice is drawn again with short latch nodes and lighter rails.

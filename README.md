@@ -324,9 +324,14 @@ LVS, is extracted with capacitance only and meets one row of its own at the five
 The limits come from the timing budgets of the first release: a tenth of the 5 ns write pulse, the
 0.6 ns from the output latch to q, and shares of the 0.6 ns from clk to rwl at ss.
 
-signoff/chroma_lb.toml lists the layout of each drawn block, so every macro bench (rw, rw_code,
-truncation, energy, energy_code, sleep, standby, the model bench and the decoder bench) simulates
-their extraction in place of their schematics, with the wiring that the layout gives. The control,
+signoff/chroma_lb.toml lists the layouts of the read column, the write driver, the wordline driver
+and the predecoder, so every macro bench (rw, rw_code, truncation, energy, energy_code, sleep,
+standby, the model bench and the decoder bench) simulates their extraction in place of their
+schematics, with the wiring that the layout gives. The output stage is drawn and passes its own
+configuration, but the macro benches still simulate its schematic. With its extraction in place the
+macro missed five rows, because its sample, sample_b and clamp rails and its latch nodes carry 1.1 to
+4.2 fF of wiring a slice, which every read or the power-down entry swings sixteen times. signoff/pending
+holds it open with the figures and the attempts, and doc/failures.rst gives the cause. The control,
 the header, the coding and read path cells, the truncation cells and the input latches are not drawn
 and stay schematic, with no wire load. The select bus between the predecoders and the wordline
 drivers and the clk wire are not drawn either, and the top netlist keeps its 3 fF estimate on clk.
@@ -467,6 +472,11 @@ the read energy that they imply.
 | sequencer_reset | benches/sequencer_reset.py | unknown_outputs | a few seconds |
 | sequencer_flow | flow/sequencer_flow.py | violations, setup_slack_ns, hold_slack_ns | 1.3 min |
 | column | benches/column.sp, benches/column.py | read_ns, sample_margin_ns, select_ns, code_read_ns, code_sample_margin_ns, probable_trips, write_ns, write_margin_ns | about 8 s a sample |
+| write_driver | benches/write_driver.sp | pull_ns | a few seconds |
+| data_out | benches/data_out.sp | delay_ns | about 1 s |
+| wordline_driver | benches/wordline_driver.sp | delay_ns | about 30 s |
+| predecoder | benches/predecoder.sp | delay_ns | a few seconds |
+| clock, clock_held (outside CI) | benches/clock.py | high_ns, low_ns, period_ns, period_high_ns, period_low_ns, period_access_ns, or held_bit_errors, held_extra_edges, held_access_ns, held_rbl_droop_pct | one macro run a point, CLOCK_WORKERS points at once |
 
 Each ngspice run uses one thread, and the times are wall times in the CI run of commit fa6bcfa, with
 seven runs at once on this 8-core machine. A macro-level run holds about 3 GB. The macro benches
@@ -489,7 +499,8 @@ and writes doc/crossings.rst.
 the OpenROAD flow under FLOW_HOME are present and runs `make check`, which runs the unit tests under
 tests/, then `signoff run` on signoff/read_column.toml and signoff/chroma_lb.toml, and prints
 signoff/pending. `make check` runs as many simulations at once as the machine has cores, and no more
-than one for each 3 GB of free memory.
+than one for each 4 GB of free memory, since a macro run with the drawn blocks extracted holds about
+3.5 GB and seven at once ran out of the 23 GB of this machine.
 
 On a fresh clone of commit fa6bcfa with an empty HOME, beside the shared folder so that the lock
 was compared, on this 8-core machine with seven runs at once, `.ci/run` took 2507 s of wall time
@@ -525,9 +536,11 @@ of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every 
 listed in signoff/pending.
 
 ```
-make                # build the sequencer netlist and the read column GDS
+make                # build the sequencer netlist and the GDS of the drawn blocks
 make check          # build, run the project's tests, then signoff run and print signoff/pending
-make pictures       # draw the datasheet's plots from build/signoff/chroma_lb (PLOT_RUN=folder) and the column
+make layout         # build the GDS of every drawn block into build/layout
+make pictures       # draw the datasheet's plots from build/signoff/chroma_lb (PLOT_RUN=folder) and the blocks
+make -j 3 clock CLOCK_WORKERS=2   # the clock's shortest phases and the held clock, outside CI
 make crossings      # the shortest bench of each block at the crossings, outside CI
 signoff sim signoff/chroma_lb.toml rw --corner ss_1v62_m40   # one bench at one corner
 ```
