@@ -154,11 +154,29 @@ en, we, addr, d and pd are taken into latches that close at the rising edge of c
 The rw bench drives every input inside this window only and its complement outside it, and meets
 every row so. The model flags any input that moves inside the window.
 
+Clock timing
+------------
+
+The high phase of clk carries the read, from the wordline through the sense to the output latch,
+which closes at the falling edge. The low phase precharges every rbl and opens the input latches.
+Every row below is met with a 100 MHz clock of two 5 ns phases, and no shorter phase is specified.
+
+``make clock`` (benches/clock.py) finds the shortest phases on the macro as the benches simulate it.
+It runs rw again with the high or the low phase shortened while the other stays at 5 ns, narrowing
+on the shortest phase that passes to 0.1 ns, and then both at once, lengthened together in 0.1 ns
+steps until a run passes. A run passes when it holds its start contents, reads no wrong bit, moves
+each q once a read, reads within the 5 ns access limit and finds every rbl within 10% of the supply
+at the rising edge of each read. The same target runs rw at ff_1v98_125 with the clock held high for
+1 us in the read of row 0 and then held low for 1 us. Its runs were not made for this release.
+
 Characteristics
 ---------------
 
-The rows below come from one run of ``.ci/run`` on a fresh clone of commit fa6bcfa (``signoff run``
-on signoff/chroma_lb.toml and signoff/read_column.toml, both ending in SIGNOFF PASS). The value is
+The rows below come from one run of ``.ci/run`` on a fresh clone of commit 522fb61 (``signoff run``
+on signoff/chroma_lb.toml, which ended in SIGNOFF OPEN with frames_energy open in signoff/pending,
+and on the five block configurations, which ended in SIGNOFF PASS). The macro benches simulate the
+four extracted blocks (read column, write driver, wordline driver and predecoder) and the schematics
+of the rest. The value is
 the worst over the corners that the row names, and the margin is its distance from the limit. The
 corners are tt (1.8 V, 27 C), ss_1v62_m40, sf_1v62_m40, ff_1v98_125 and fs_1v98_125 (process, supply
 and temperature), with high resistance and capacitance at ss and low at ff.
@@ -179,77 +197,77 @@ and temperature), with high resistance and capacitance at ss and low at ff.
      - 0
      - 0
      - tt
-     - extracted column
+     - four extracted blocks
      - rw
    * - function_corners, bits wrong at 100 MHz
      - 0
      - 0
      - 0
      - every corner
-     - extracted column
+     - four extracted blocks
      - rw
    * - read_access, clk to q
      - at most 5 ns
-     - 2.79 ns
-     - 2.21 ns
+     - 2.85 ns
+     - 2.15 ns
      - ss_1v62_m40
-     - extracted column
+     - four extracted blocks
      - rw
    * - read_access_fast (stretch)
      - at most 3 ns
-     - 2.79 ns
-     - 0.21 ns
+     - 2.85 ns
+     - 0.15 ns
      - ss_1v62_m40
-     - extracted column
+     - four extracted blocks
      - rw
    * - single_q_edge, extra q edges
      - 0
      - 0
      - 0
      - every corner
-     - extracted column
+     - four extracted blocks
      - rw
    * - read_energy_ratio, 0x8080 over 0x7F7F
      - at most 0.5
-     - 0.230
-     - 0.270
+     - 0.240
+     - 0.260
      - tt
-     - extracted column
+     - four extracted blocks
      - energy
    * - active_power, checkerboard at 100 MHz
      - at most 0.6 mW
-     - 0.281 mW
-     - 0.319 mW
+     - 0.342 mW
+     - 0.258 mW
      - tt
-     - extracted column
+     - four extracted blocks
      - energy
    * - wakeup_time, release to first correct read
      - at most 20 ns
      - 13.72 ns
      - 6.28 ns
      - ss_1v62_m40
-     - extracted column
+     - four extracted blocks
      - sleep
    * - retention, bits kept through 1 us
      - at least 256
      - 256
      - 0
      - every corner
-     - extracted column
+     - four extracted blocks
      - sleep
    * - powerdown_floor
      - at least -200 mV
      - -98 mV
      - 102 mV
      - fs_1v98_125
-     - extracted column
+     - four extracted blocks
      - sleep
    * - powerdown_current, clk running
      - at most 30 uA
      - 3.17 uA
-     - 26.8 uA
+     - 26.83 uA
      - ff_1v98_125
-     - extracted column
+     - four extracted blocks
      - standby
    * - hold_margin, mean minus 3 sigma of 30 samples at 1.62 V and 125 C
      - at least 150 mV
@@ -263,14 +281,14 @@ and temperature), with high resistance and capacitance at ss and low at ff.
      - 0
      - 0
      - every corner
-     - schematic
+     - extracted predecoders and wordline drivers
      - decoder
    * - model_energy, model against the macro
      - at most 15%
-     - 3.93%
-     - 11.1%
+     - 4.29%
+     - 10.71%
      - tt
-     - model against extracted column
+     - model against four extracted blocks
      - model
    * - sequencer_bench, failed checks
      - 0
@@ -309,164 +327,164 @@ and temperature), with high resistance and capacitance at ss and low at ff.
      - sequencer_flow
    * - vdd_dip, lowest vdd at wake-up below its value
      - at most 5%
-     - 1.04%
-     - 3.96%
+     - 1.06%
+     - 3.94%
      - ff_1v98_125
-     - extracted column
+     - four extracted blocks
      - sleep
    * - read_energy_probable, 0x8080 between reads of it
      - at most 0.70 pJ
-     - 0.567 pJ
-     - 0.133 pJ
+     - 0.608 pJ
+     - 0.092 pJ
      - tt
-     - extracted column
+     - four extracted blocks
      - energy
    * - read_energy_bit, slope over k = 0 to 16
      - at most 0.12 pJ
-     - 0.1182 pJ
-     - 0.0018 pJ
+     - 0.1199 pJ
+     - 0.0001 pJ
      - tt
-     - extracted column
+     - four extracted blocks
      - energy
    * - idle_energy, clk running and en low
      - at most 0.15 pJ
      - 0.065 pJ
      - 0.085 pJ
      - tt
-     - extracted column
+     - four extracted blocks
      - energy
    * - frames_energy, mean read on the project's frames
      - at most 1.95 pJ
-     - 1.805 pJ
-     - 0.145 pJ
+     - 1.958 pJ
+     - missed by 0.008 pJ
      - tt
-     - model, figures from the extracted column
+     - model, figures from the four extracted blocks
      - model
    * - code_function_tt, code_function_corners, bits wrong in code 1
      - 0
      - 0
      - 0
      - every corner
-     - extracted column
+     - four extracted blocks
      - rw_code
    * - code_stored, cells not holding the coded word
      - 0
      - 0
      - 0
      - every corner
-     - extracted column
+     - four extracted blocks
      - rw_code
    * - code_read_access, clk to q in code 1
      - at most 3 ns
-     - 2.84 ns
-     - 0.16 ns
+     - 2.82 ns
+     - 0.18 ns
      - ss_1v62_m40
-     - extracted column
+     - four extracted blocks
      - rw_code
    * - code_single_q_edge, extra q edges in code 1
      - 0
      - 0
      - 0
      - every corner
-     - extracted column
+     - four extracted blocks
      - rw_code
    * - truncation_function, bits wrong with truncation
      - 0
      - 0
      - 0
-     - tt, ff_1v98_125
-     - extracted column
+     - every corner
+     - four extracted blocks
      - truncation
    * - truncation_single_q_edge, extra q edges with truncation
      - 0
      - 0
      - 0
-     - tt, ff_1v98_125
-     - extracted column
+     - every corner
+     - four extracted blocks
      - truncation
    * - truncation_write_kept, truncated cells changed by a write
      - 0
      - 0
      - 0
-     - tt, ff_1v98_125
-     - extracted column
+     - every corner
+     - four extracted blocks
      - truncation
    * - truncation_rbl, farthest truncated rbl from vss
      - at most 50 mV
-     - 22.0 mV
-     - 28.0 mV
+     - 20.8 mV
+     - 29.2 mV
      - ff_1v98_125
-     - extracted column
+     - four extracted blocks
      - truncation
    * - decode_energy, a byte read with MSB 0 in code 1
      - at most 0.12 pJ
-     - 0.105 pJ
-     - 0.015 pJ
+     - 0.108 pJ
+     - 0.012 pJ
      - tt
-     - extracted column
+     - four extracted blocks
      - energy_code
    * - model_energy_code, model against the macro in code 1
      - at most 15%
-     - 3.99%
-     - 11.0%
+     - 4.24%
+     - 10.76%
      - tt
-     - model against extracted column
+     - model against four extracted blocks
      - model
    * - frames_energy_code, mean read on the frames in code 1
      - at most 1.75 pJ
-     - 1.549 pJ
-     - 0.201 pJ
+     - 1.696 pJ
+     - 0.054 pJ
      - tt
-     - model, figures from the extracted column
+     - model, figures from the four extracted blocks
      - model
    * - frames_energy_truncated, the same with truncation
      - at most 1.35 pJ
-     - 1.177 pJ
-     - 0.173 pJ
+     - 1.310 pJ
+     - 0.040 pJ
      - tt
-     - model, figures from the extracted column
+     - model, figures from the four extracted blocks
      - model
    * - column_sample_margin_nominal
      - at least 0.15 ns
-     - 0.428 ns
-     - 0.278 ns
+     - 0.419 ns
+     - 0.269 ns
      - ff_1v98_125
-     - extracted column
+     - four extracted blocks
      - column
    * - column_sample_margin, 30 samples
      - at least 0.15 ns
-     - 0.386 ns
-     - 0.236 ns
+     - 0.384 ns
+     - 0.234 ns
      - ff_1v98_125
-     - extracted column
+     - four extracted blocks
      - column
    * - column_code_sample_margin_nominal, code 1
      - at least 0.15 ns
-     - 0.248 ns
-     - 0.098 ns
+     - 0.239 ns
+     - 0.089 ns
      - ff_1v98_125
-     - extracted column
+     - four extracted blocks
      - column
    * - column_code_sample_margin, code 1, 30 samples
      - at least 0.15 ns
-     - 0.208 ns
-     - 0.058 ns
+     - 0.205 ns
+     - 0.055 ns
      - fs_1v98_125
-     - extracted column
+     - four extracted blocks
      - column
    * - column_probable_trips, 30 samples
      - 0
      - 0
      - 0
      - every corner
-     - extracted column
+     - four extracted blocks
      - column
    * - column_write_margin, 30 samples
      - at least 0
-     - 4.88 ns
-     - 4.88 ns
+     - 4.89 ns
+     - 4.89 ns
      - fs_1v98_125
-     - extracted column
+     - four extracted blocks
      - column
 
 The rows down to sequencer_hold are the specification's, with its limits, measured in code 0 with
@@ -1064,9 +1082,15 @@ Every row of the specification is run and met, and every part is built. What fol
 or is left out of the figures.
 
 - The read column, the write driver, the output stage, the wordline driver and the predecoder are
-  drawn and extracted. The control, the header, the read path and coding cells, the truncation
-  cells and the input latches are schematic with no wire load, and the select bus and the clk wire
-  are not drawn. The macro has no assembled layout or LEF.
+  drawn and extracted, and all but the output stage are simulated in the macro benches. The output
+  stage's drawn rails and latch nodes miss the energy, code access and power-down rows
+  (doc/failures.rst), so it stays schematic there until it is drawn again. The predecoders' drawn
+  address tracks raise the frames energy to 1.958 pJ, over its 1.95 pJ budget. The control, the
+  header, the read path and coding cells, the truncation cells and the input latches are schematic
+  with no wire load, and the select bus and the clk wire are not drawn. The macro has no assembled
+  layout or LEF.
+- The clock's shortest phases and the held clock were not found: ``make clock`` is built, but its
+  runs did not fit in this release's work.
 - The macro has no Liberty view. Its timing and energy view is the model.
 - The model's energy figures are measured at tt only, and write energy is not modelled. Its ready
   follows the sequencer's RTL with no clock-to-ready delay.

@@ -348,3 +348,17 @@ left pchb high after the column bench's last read at ss and sf, a wider read_dec
 0.01 ns and cost 0.011 pJ of decoding, and moving read_data's track away from the latch node took its
 wiring only from 1.39 to 1.35 fF, so all three were reverted. The macro benches keep the output
 stage's schematic until the slice is drawn again with short latch nodes and lighter rails.
+
+Predecoder wiring in the macro
+------------------------------
+
+The first drawn predecoder stacks its four line gates in four rows of 4.22 um, so its address inputs
+and their complements run as metal2 tracks over most of its 16.88 um height, and its extraction
+gives 31.4 fF of wiring. Three of them in the macro raised the model bench's GROUP_PJ at tt from
+0.106 to 0.171 pJ and FIXED_PJ from 0.616 to 0.634 pJ, and the frames energy, in which nearly every
+read changes the low address group, from 1.862 to 1.958 pJ against the 1.95 pJ budget. With the
+predecoders' schematic in place of their extraction, and the wordline drivers still extracted, the
+sleep bench at tt kept only 223 of 256 bits through power-down, where the extracted predecoders keep
+all of them, so the wake-up order of the row decoder is sensitive to the predecoders' delay and was
+not probed further. The extracted predecoders stay in the macro, and frames_energy stays open until
+the block is drawn again with shorter address tracks.

@@ -53,64 +53,66 @@ the coding cells are on vddp, which the header gates.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a fresh clone of commit fa6bcfa, read from the
-tables that `signoff run` wrote (build/signoff/NAME/spec/values.csv) and from the run logs. Both
-configurations ended in SIGNOFF PASS. In the rw, rw_code, truncation, energy, energy_code, sleep,
-standby and model benches all sixteen read columns are the extracted layout, with capacitance only,
-and the rest of the macro is schematic with estimated wire loads and the synthesised sequencer as kit
-cells. The hold and decoder benches simulate schematic cells alone. The first rows are the
-specification's, with its limits, and the rows from vdd_dip down are the project's own. The
-specification's rows are measured in code 0 with truncate at 0. doc/datasheet.rst gives the same rows
-with their margins, and the plots.
+The figures below come from one run of `.ci/run` on a fresh clone of commit 522fb61, read from the
+tables that `signoff run` wrote (build/signoff/NAME/spec/values.csv) and from the run logs. Every block
+configuration ended in SIGNOFF PASS and signoff/chroma_lb.toml in SIGNOFF OPEN, with only
+frames_energy failing, which signoff/pending holds. In the rw, rw_code, truncation, energy, energy_code, sleep,
+standby and model benches four drawn blocks are extracted with capacitance only: the sixteen read
+columns, the sixteen write drivers, the sixteen wordline drivers and the three predecoders ("four
+extracted blocks" below). The output stages, the control, the header, the coding and read path cells
+and the truncation cells are schematic, and the synthesised sequencer is kit cells. The decoder bench
+simulates the extracted predecoders and wordline drivers with the schematic control, and the hold
+bench a schematic bitcell. The first rows are the specification's, with its limits, and the rows
+from vdd_dip down are the project's own. The specification's rows are measured in code 0 with
+truncate at 0. doc/datasheet.rst gives the same rows with their margins, and the plots.
 
 | Row | Limit | tt | ss_1v62_m40 | sf_1v62_m40 | ff_1v98_125 | fs_1v98_125 | Source | Bench |
 |---|---|---|---|---|---|---|---|---|
-| function_tt, function_corners (bits wrong) | 0 | 0 | 0 | 0 | 0 | 0 | extracted column | rw |
-| read_access, clk to q | at most 5 ns | 1.78 ns | 2.79 ns | 2.70 ns | 1.36 ns | 1.57 ns | extracted column | rw |
-| single_q_edge (extra q edges) | 0 | 0 | 0 | 0 | 0 | 0 | extracted column | rw |
-| read_energy_ratio | at most 0.5 | 0.230 | | | | | extracted column | energy |
-| active_power | at most 0.6 mW | 0.281 mW | | | | | extracted column | energy |
-| wakeup_time | at most 20 ns | 12.74 ns | 13.72 ns | 13.63 ns | 12.31 ns | 12.55 ns | extracted column | sleep |
-| retention (bits) | 256 | 256 | 256 | 256 | 256 | 256 | extracted column | sleep |
-| powerdown_floor | at least -200 mV | -65 mV | -46 mV | -35 mV | -72 mV | -98 mV | extracted column | sleep |
-| powerdown_current | at most 30 uA | | | | 3.17 uA | | extracted column | standby |
+| function_tt, function_corners (bits wrong) | 0 | 0 | 0 | 0 | 0 | 0 | four extracted blocks | rw |
+| read_access, clk to q | at most 5 ns | 1.79 ns | 2.85 ns | 2.73 ns | 1.37 ns | 1.58 ns | four extracted blocks | rw |
+| single_q_edge (extra q edges) | 0 | 0 | 0 | 0 | 0 | 0 | four extracted blocks | rw |
+| read_energy_ratio | at most 0.5 | 0.240 | | | | | four extracted blocks | energy |
+| active_power | at most 0.6 mW | 0.342 mW | | | | | four extracted blocks | energy |
+| wakeup_time | at most 20 ns | 12.73 ns | 13.72 ns | 13.65 ns | 12.32 ns | 12.55 ns | four extracted blocks | sleep |
+| retention (bits) | 256 | 256 | 256 | 256 | 256 | 256 | four extracted blocks | sleep |
+| powerdown_floor | at least -200 mV | -64 mV | -42 mV | -30 mV | -81 mV | -98 mV | four extracted blocks | sleep |
+| powerdown_current | at most 30 uA | | | | 3.17 uA | | four extracted blocks | standby |
 | hold_margin, mean minus 3 sigma of 30 samples at 1.62 V, 125 C | at least 150 mV | 536 mV | 569 mV | 461 mV | 499 mV | 567 mV | schematic | hold |
-| decoder_select (wrong wordline pulses) | 0 | 0 | 0 | 0 | 0 | 0 | schematic | decoder |
-| model_energy, largest error of nine words | at most 15% | 3.93% | | | | | model against extracted column | model |
+| decoder_select (wrong wordline pulses) | 0 | 0 | 0 | 0 | 0 | 0 | extracted predecoders and wordline drivers | decoder |
+| model_energy, largest error of nine words | at most 15% | 4.29% | | | | | model against the four extracted blocks | model |
 | sequencer_bench (failed checks) | 0 | 0 | | | | | model with the sequencer RTL, Icarus | sequencer |
 | sequencer_reset (unknown outputs) | 0 | 0 | | | | | sequencer RTL with the kit's cell models, Icarus | sequencer_reset |
 | sequencer_routing (violations) | 0 | 0 | | | | | routed sequencer, stock flow | sequencer_flow |
 | sequencer_setup, worst of slow and fast | at least 0 | 0.250 ns | | | | | routed sequencer, stock flow | sequencer_flow |
 | sequencer_hold, worst of slow and fast | at least 0 | 0.325 ns | | | | | routed sequencer, stock flow | sequencer_flow |
-| vdd_dip, lowest vdd at wake-up below its value | at most 5% | 0.85% | 0.58% | 0.68% | 1.04% | 0.87% | extracted column | sleep |
-| read_energy_probable, 0x8080 between reads of it | at most 0.70 pJ | 0.567 pJ | | | | | extracted column | energy |
-| read_energy_bit, slope over k = 0 to 16 | at most 0.12 pJ | 0.118 pJ | | | | | extracted column | energy |
-| idle_energy, clk running and en low | at most 0.15 pJ | 0.065 pJ | | | | | extracted column | energy |
-| frames_energy, mean read on the project's frames | at most 1.95 pJ | 1.805 pJ | | | | | model, figures from the extracted column | model |
+| vdd_dip, lowest vdd at wake-up below its value | at most 5% | 0.87% | 0.59% | 0.69% | 1.06% | 0.89% | four extracted blocks | sleep |
+| read_energy_probable, 0x8080 between reads of it | at most 0.70 pJ | 0.608 pJ | | | | | four extracted blocks | energy |
+| read_energy_bit, slope over k = 0 to 16 | at most 0.12 pJ | 0.1199 pJ | | | | | four extracted blocks | energy |
+| idle_energy, clk running and en low | at most 0.15 pJ | 0.065 pJ | | | | | four extracted blocks | energy |
+| frames_energy, mean read on the project's frames | at most 1.95 pJ | 1.958 pJ | | | | | model, figures from the four extracted blocks | model |
 
 The sequencer rows sit at tt by the locked file, and their benches simulate no process corner: the
 flow times the routed sequencer at the kit's slow and fast Liberty corners with a 5% derate. The
-stretch row read_access_fast (at most 3 ns) is met at every corner by the same figures. signoff
-prints every row of signoff/chroma_lb.toml as met on the schematic, because all cells but the read
-column are schematic. Each run's cells.spice holds the extracted read_column in place of the
-schematic.
+stretch row read_access_fast (at most 3 ns) is met at every corner by the same figures. signoff prints every row of
+signoff/chroma_lb.toml as met on the schematic, because most cells are schematic. Each run's
+cells.spice holds the extracted blocks in place of their schematics.
 
 The rows of the two modes, all the project's own, come from the same run.
 
 | Row | Limit | tt | ss_1v62_m40 | sf_1v62_m40 | ff_1v98_125 | fs_1v98_125 | Source | Bench |
 |---|---|---|---|---|---|---|---|---|
-| code_function_tt, code_function_corners (bits wrong) | 0 | 0 | 0 | 0 | 0 | 0 | extracted column | rw_code |
-| code_stored (cells not holding the coded word) | 0 | 0 | 0 | 0 | 0 | 0 | extracted column | rw_code |
-| code_read_access, clk to q | at most 3 ns | 1.77 ns | 2.84 ns | 2.60 ns | 1.37 ns | 1.57 ns | extracted column | rw_code |
-| code_single_q_edge (extra q edges) | 0 | 0 | 0 | 0 | 0 | 0 | extracted column | rw_code |
-| truncation_function (bits wrong) | 0 | 0 | | | 0 | | extracted column | truncation |
-| truncation_single_q_edge (extra q edges) | 0 | 0 | | | 0 | | extracted column | truncation |
-| truncation_write_kept (truncated cells changed by a write) | 0 | 0 | | | 0 | | extracted column | truncation |
-| truncation_rbl, farthest truncated rbl from vss | at most 50 mV | 16.3 mV | | | 22.0 mV | | extracted column | truncation |
-| decode_energy, a byte read with MSB 0 | at most 0.12 pJ | 0.105 pJ | | | | | extracted column | energy_code |
-| model_energy_code, largest error of four words in code 1 | at most 15% | 3.99% | | | | | model against extracted column | model |
-| frames_energy_code, mean read on the frames in code 1 | at most 1.75 pJ | 1.549 pJ | | | | | model, figures from the extracted column | model |
-| frames_energy_truncated, the same with truncation | at most 1.35 pJ | 1.177 pJ | | | | | model, figures from the extracted column | model |
+| code_function_tt, code_function_corners (bits wrong) | 0 | 0 | 0 | 0 | 0 | 0 | four extracted blocks | rw_code |
+| code_stored (cells not holding the coded word) | 0 | 0 | 0 | 0 | 0 | 0 | four extracted blocks | rw_code |
+| code_read_access, clk to q | at most 3 ns | 1.78 ns | 2.82 ns | 2.69 ns | 1.37 ns | 1.58 ns | four extracted blocks | rw_code |
+| code_single_q_edge (extra q edges) | 0 | 0 | 0 | 0 | 0 | 0 | four extracted blocks | rw_code |
+| truncation_function (bits wrong) | 0 | 0 | | | 0 | | four extracted blocks | truncation |
+| truncation_single_q_edge (extra q edges) | 0 | 0 | | | 0 | | four extracted blocks | truncation |
+| truncation_write_kept (truncated cells changed by a write) | 0 | 0 | | | 0 | | four extracted blocks | truncation |
+| truncation_rbl, farthest truncated rbl from vss | at most 50 mV | 15.5 mV | | | 20.8 mV | | four extracted blocks | truncation |
+| decode_energy, a byte read with MSB 0 | at most 0.12 pJ | 0.108 pJ | | | | | four extracted blocks | energy_code |
+| model_energy_code, largest error of four words in code 1 | at most 15% | 4.24% | | | | | model against the four extracted blocks | model |
+| frames_energy_code, mean read on the frames in code 1 | at most 1.75 pJ | 1.696 pJ | | | | | model, figures from the four extracted blocks | model |
+| frames_energy_truncated, the same with truncation | at most 1.35 pJ | 1.310 pJ | | | | | model, figures from the four extracted blocks | model |
 
 The column bench of signoff/read_column.toml holds one extracted column with its control, row
 decoder, write driver and output stage, and draws 30 fixed-seed mismatch samples at each corner.
@@ -121,12 +123,12 @@ from the same CI run.
 
 | Row | Limit | tt | ss_1v62_m40 | sf_1v62_m40 | ff_1v98_125 | fs_1v98_125 |
 |---|---|---|---|---|---|---|
-| column_sample_margin_nominal, no mismatch | at least 0.15 ns | 0.550 ns | 0.828 ns | 0.931 ns | 0.428 ns | 0.441 ns |
-| column_sample_margin, 30 samples | at least 0.15 ns | 0.495 ns | 0.759 ns | 0.885 ns | 0.386 ns | 0.407 ns |
-| column_code_sample_margin_nominal, code 1 | at least 0.15 ns | 0.340 ns | 0.494 ns | 0.623 ns | 0.248 ns | 0.250 ns |
-| column_code_sample_margin, code 1, 30 samples | at least 0.15 ns | 0.283 ns | 0.427 ns | 0.580 ns | 0.209 ns | 0.208 ns |
+| column_sample_margin_nominal, no mismatch | at least 0.15 ns | 0.547 ns | 0.822 ns | 0.926 ns | 0.419 ns | 0.432 ns |
+| column_sample_margin, 30 samples | at least 0.15 ns | 0.485 ns | 0.761 ns | 0.878 ns | 0.384 ns | 0.403 ns |
+| column_code_sample_margin_nominal, code 1 | at least 0.15 ns | 0.336 ns | 0.489 ns | 0.617 ns | 0.239 ns | 0.248 ns |
+| column_code_sample_margin, code 1, 30 samples | at least 0.15 ns | 0.266 ns | 0.436 ns | 0.580 ns | 0.205 ns | 0.205 ns |
 | column_probable_trips, 30 samples | 0 | 0 | 0 | 0 | 0 | 0 |
-| column_write_margin, 30 samples | at least 0 | 4.97 ns | 4.98 ns | 5.11 ns | 4.96 ns | 4.88 ns |
+| column_write_margin, 30 samples | at least 0 | 5.03 ns | 5.06 ns | 5.22 ns | 4.99 ns | 4.89 ns |
 
 The column's sample margin is smallest with fs at 1.98 V and -40 C, which is not a corner of the
 sign-off. In a run of the column bench there on commit d7476e2, outside CI, the worst of 30 samples
@@ -324,17 +326,31 @@ LVS, is extracted with capacitance only and meets one row of its own at the five
 The limits come from the timing budgets of the first release: a tenth of the 5 ns write pulse, the
 0.6 ns from the output latch to q, and shares of the 0.6 ns from clk to rwl at ss.
 
+In the CI run of commit 522fb61, on the extracted blocks, the rows gave the figures below.
+
+| Row | Limit | tt | ss_1v62_m40 | sf_1v62_m40 | ff_1v98_125 | fs_1v98_125 |
+|---|---|---|---|---|---|---|
+| write_driver_pull | at most 0.5 ns | 0.234 ns | 0.247 ns | 0.171 ns | 0.234 ns | 0.325 ns |
+| data_out_delay | at most 0.6 ns | 0.299 ns | 0.511 ns | 0.434 ns | 0.210 ns | 0.263 ns |
+| wordline_driver_delay | at most 0.4 ns | 0.215 ns | 0.346 ns | 0.334 ns | 0.162 ns | 0.196 ns |
+| predecoder_delay | at most 0.5 ns | 0.255 ns | 0.396 ns | 0.361 ns | 0.195 ns | 0.219 ns |
+
+The write driver's worst figure at every corner is the write of 0, which pulls wbl.
+
 signoff/chroma_lb.toml lists the layouts of the read column, the write driver, the wordline driver
 and the predecoder, so every macro bench (rw, rw_code, truncation, energy, energy_code, sleep,
 standby, the model bench and the decoder bench) simulates their extraction in place of their
 schematics, with the wiring that the layout gives. The output stage is drawn and passes its own
 configuration, but the macro benches still simulate its schematic. With its extraction in place the
 macro missed five rows, because its sample, sample_b and clamp rails and its latch nodes carry 1.1 to
-4.2 fF of wiring a slice, which every read or the power-down entry swings sixteen times. signoff/pending
-holds it open with the figures and the attempts, and doc/failures.rst gives the cause. The control,
-the header, the coding and read path cells, the truncation cells and the input latches are not drawn
-and stay schematic, with no wire load. The select bus between the predecoders and the wordline
-drivers and the clk wire are not drawn either, and the top netlist keeps its 3 fF estimate on clk.
+4.2 fF of wiring a slice, which every read or the power-down entry swings sixteen times. The
+predecoders' extraction raises the model's frames energy to 1.958 pJ against the 1.95 pJ budget,
+because their address and complement tracks run the block's height and switch at every change of an
+address group. signoff/pending holds both open with their figures and attempts, and doc/failures.rst
+gives the causes. The control, the header, the coding and read path cells, the truncation cells and
+the input latches are not drawn and stay schematic, with no wire load. The select bus between the
+predecoders and the wordline drivers and the clk wire are not drawn either, and the top netlist
+keeps its 3 fF estimate on clk.
 
 A macro assembled from the drawn blocks would place the sixteen columns with their write drivers and
 output stages in a block 41.6 um wide and 113.7 um tall (72.34 + 27.10 + 14.25 um), the wordline
@@ -497,34 +513,36 @@ and writes doc/crossings.rst.
 
 `.ci/run` installs make from the distribution where it is missing, checks that the other tools and
 the OpenROAD flow under FLOW_HOME are present and runs `make check`, which runs the unit tests under
-tests/, then `signoff run` on signoff/read_column.toml and signoff/chroma_lb.toml, and prints
-signoff/pending. `make check` runs as many simulations at once as the machine has cores, and no more
+tests/, then `signoff run` on the configuration of each drawn block (signoff/read_column.toml,
+write_driver.toml, data_out.toml, wordline_driver.toml and predecoder.toml) and on
+signoff/chroma_lb.toml, and prints signoff/pending. `make check` runs as many simulations at once as the machine has cores, and no more
 than one for each 4 GB of free memory, since a macro run with the drawn blocks extracted holds about
 3.5 GB and seven at once ran out of the 23 GB of this machine.
 
-On a fresh clone of commit fa6bcfa with an empty HOME, beside the shared folder so that the lock
-was compared, on this 8-core machine with seven runs at once, `.ci/run` took 2507 s of wall time
-(41.8 minutes) and 9657 s of CPU time (161 minutes), and exited 0 with both configurations in
-SIGNOFF PASS. The project's budget is 130 CPU-minutes, and it stays open in signoff/pending with its
-attempts. Before the coding and truncation benches the CI run of commit 307f669 took 134
-CPU-minutes, and earlier runs 147 to 163. The small vdd decap of the second release makes every
-macro bench about 40% slower than in the first release, whose CI took 102 CPU-minutes. The mode
-benches, their planted fault and the longer model bench make up most of the rest. On a 2-core
-machine 161 CPU-minutes need about 81 minutes of wall time at the least. The model bench, which
-started eleven minutes into the run, and its planted fault, which reruns it, set the wall time.
-The figures in this README and the datasheet come from the run of fa6bcfa, and the commits after it
-change only documents.
+On a fresh clone of commit 522fb61 with an empty HOME, beside the shared folder so that the lock
+was compared, on this 8-core machine with five runs at once, `.ci/run` took 3314 s of wall time
+(55.2 minutes) and 10917 s of CPU time (182 minutes), and exited 0 with every block configuration in
+SIGNOFF PASS and signoff/chroma_lb.toml in SIGNOFF OPEN, frames_energy being held in signoff/pending.
+The project's budget is 130 CPU-minutes, and it stays open in signoff/pending with its attempts. The
+CI run of commit fa6bcfa, before the periphery was drawn, took 161 CPU-minutes, and the one of commit
+307f669, before the coding and truncation benches, 134. The extracted blocks make each macro run
+slower and larger, and the four block configurations add a few minutes. On a 2-core machine 182
+CPU-minutes need about 91 minutes of wall time at the least. The figures in this README and the
+datasheet come from the run of 522fb61 where they name it, and from the run of fa6bcfa, before the
+periphery was drawn, where they name that one. The commits after 522fb61 change only documents and
+the text of signoff/pending.
 
-The six planted faults are patches that signoff applies to copies of the project, and the CI run
+The seven planted faults are patches that signoff applies to copies of the project, and the CI run
 caught each one.
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | tests/faults/short_sample_delay.patch | the long devices of control's sample delay chain drawn at 0.5 um | column_sample_margin_nominal, -0.33 to -0.18 ns at the five corners |
 | tests/faults/keeper_gate_via.patch | the via to the keeper gate left out of the layout script | LVS, the column unmatched |
-| tests/faults/type_map_off_by_one.patch | the type-1 columns on bits 14 and 6, one bit low | model_energy, 43.8% at tt |
+| tests/faults/complement_track_via.patch | the vias that take the address complements onto their metal2 tracks left out of the predecoder script | LVS, the predecoder unmatched (a0_b and a1_b) |
+| tests/faults/type_map_off_by_one.patch | the type-1 columns on bits 14 and 6, one bit low | model_energy, 42.4% at tt |
 | tests/faults/wake_count_kept.patch | power-down no longer clears the sequencer's wake count | sequencer_bench, 505 failed checks |
-| tests/faults/pchb_from_clock.patch | pchb driven from an inverted clk, so it rises at every edge | idle_energy, 0.183 pJ at tt |
+| tests/faults/pchb_from_clock.patch | pchb driven from an inverted clk, so it rises at every edge | idle_energy, 0.187 pJ at tt |
 | tests/faults/low_byte_decoded_from_high_msb.patch | the low byte's read_code fed from the high byte's MSB column | code_function_tt, 14 bits wrong and 11 extra q edges at tt, and twelve access measures without a value |
 
 ## Use
