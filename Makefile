@@ -107,8 +107,9 @@ build/crossings/%.log:
 	@mv $@.part $@
 
 # The clock's shortest phases at the two corners that bound them, and the clock held for 1 us,
-# on the macro with every drawn block extracted. Each search runs CLOCK_WORKERS macro runs at once,
-# so make -j 3 clock CLOCK_WORKERS=2 holds five runs of about 3.5 GB.
+# on the macro with the blocks that signoff/chroma_lb.toml lists extracted. Each search runs
+# CLOCK_WORKERS macro runs at once, so make -j 3 clock CLOCK_WORKERS=2 holds five runs of about
+# 3.5 GB.
 CLOCK_CORNERS := ss_1v62_m40 fs_1v98_125
 CLOCK_WORKERS ?= 4
 export CLOCK_WORKERS

@@ -159,7 +159,8 @@ Clock timing
 
 The high phase of clk carries the read, from the wordline through the sense to the output latch,
 which closes at the falling edge. The low phase precharges every rbl and opens the input latches.
-Every row below is met with a 100 MHz clock of two 5 ns phases, and no shorter phase is specified.
+The rows below are measured with a 100 MHz clock of two 5 ns phases, and no shorter phase is
+specified.
 
 ``make clock`` (benches/clock.py) finds the shortest phases on the macro as the benches simulate it.
 It runs rw again with the high or the low phase shortened while the other stays at 5 ns, narrowing
