@@ -529,8 +529,8 @@ CI run of commit fa6bcfa, before the periphery was drawn, took 161 CPU-minutes, 
 slower and larger, and the four block configurations add a few minutes. On a 2-core machine 182
 CPU-minutes need about 91 minutes of wall time at the least. The figures in this README and the
 datasheet come from the run of 522fb61 where they name it, and from the run of fa6bcfa, before the
-periphery was drawn, where they name that one. The commits after 522fb61 change only documents and
-the text of signoff/pending.
+periphery was drawn, where they name that one. The commits after 522fb61 change only documents, the
+text of signoff/pending and one comment in the Makefile, and were not run through CI again.
 
 The seven planted faults are patches that signoff applies to copies of the project, and the CI run
 caught each one.
