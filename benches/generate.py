@@ -355,11 +355,12 @@ def truncation():
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-def charge_measure(name, source, times, first, last=None):
-    """Charge drawn through a source over the cycles first to last, each from 1 ns before its edge,
-    so that a cycle's window holds the input changes for the access after it."""
+def charge_measure(name, source, times, first, last=None, before=1.0):
+    """Charge drawn through a source over the cycles first to last, each from before ns ahead of
+    its edge. With inputs that move 1 ns after an edge, a cycle's window holds the input changes
+    for the access after it."""
     last = first if last is None else last
-    return f"meas tran {name} integ i({source}) from={ns(times[first] - 1)} to={ns(times[last] + PERIOD - 1)}"
+    return f"meas tran {name} integ i({source}) from={ns(times[first] - before)} to={ns(times[last] + PERIOD - before)}"
 
 
 def energy_measures(times, middle_reads, active, idle_cycle, writes):

@@ -47,6 +47,15 @@ MODE_CHANGE_NS = 0.5
 CODE_COMPARED_WORDS = (0x8080, 0x7F7F, 0x7B86, 0x8B2A)
 CODE_ADDRESS = 8
 
+# Sequence run: a line written after release and read back in a varied order, with d held at the
+# last written word. Inputs move SEQUENCE_SETUP_NS before their edge, and each read is charged from
+# SEQUENCE_WINDOW_NS before its own edge, so that its address change falls in its own window as the
+# model charges it. The model runs as it ships, with no figure overridden.
+SEQUENCE_WRITES = ((0, 0x8677), (1, 0x936F), (2, 0x996B), (3, 0x8578), (4, 0x7370), (8, 0x6D67), (12, 0x8080), (13, 0x7F7F))
+SEQUENCE_READS = (0, 1, 2, 3, 4, 8, 12, 13, 13, 3, 0, 4, 2, 12, 1, 8, 8, 12, 12)
+SEQUENCE_SETUP_NS = 1.0
+SEQUENCE_WINDOW_NS = 1.2
+
 # words in each frame of tests/cases/frames
 FRAME_WORDS = 768
 FRAME_WIDTH = 32
@@ -63,6 +72,10 @@ SHARED_BLOCKS = {"xsequencer": "vdd", "xready_buffer": "vdd", "xclamp_buffer": "
 BIT_BLOCKS = {"xcolumn": "column", "xwrite": "write", "xoutput": "output", "xpolarity": "output",
               "xdecode": "decode", "xread_code": "read_code", "xwrite_code": "write_code",
               "xread_truncation": "read_truncation"}
+
+
+# the model's energy figures, each one parameter of chroma_lb_model in upper case
+FIGURES = ("fixed_pj", "bit_pj", "output_pj", "group_pj", "idle_pj", "decode_pj", "fixed_truncated_pj")
 
 
 class BenchError(Exception):
@@ -262,6 +275,33 @@ def macro_deck(header, netlist, top, types):
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
+def sequence_cycles():
+    """The sequence run's accesses and the cycles of its reads."""
+    read, write = generate.read, generate.write
+    stored = dict(SEQUENCE_WRITES)
+    held = SEQUENCE_WRITES[-1][1]
+    cycles = [generate.idle(), *(write(address, word) for address, word in SEQUENCE_WRITES)]
+    measured = list(range(len(cycles), len(cycles) + len(SEQUENCE_READS)))
+    cycles += [read(address, stored[address], data=held) for address in SEQUENCE_READS]
+    return cycles + [generate.idle(addr=SEQUENCE_READS[-1], data=held)], measured
+
+
+def sequence_deck(header, netlist, top, types):
+    cycles, measured = sequence_cycles()
+    stop = generate.edges(cycles)[-1] + generate.PERIOD / 2
+    contents = [generate.COMPLEMENT] * generate.WORDS
+    lines, times, _ = generate.harness("model sequence", cycles, contents, stop, 0.2, hold=generate.PERIOD - SEQUENCE_SETUP_NS,
+                                       preamble=preamble(header, netlist, top), types=types, saves=["vfeed#branch"])
+    lines += generate.read_checks(cycles, times)
+    figures = []
+    for index in measured:
+        lines += [generate.charge_measure(f"charge_read{index}", "vfeed", times, index, before=SEQUENCE_WINDOW_NS),
+                  f"let read{index}_pj = -charge_read{index} * level * 1e12"]
+        figures.append(f"read{index}_pj")
+    lines += generate.report(["bit_errors", *figures])
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
 def read_printed(text, names):
     """{name: value} for each name that ngspice printed as 'name = value'; a missing, failed or
     non-finite figure is an error."""
@@ -336,6 +376,31 @@ def mode_parameters(values, found, types, names):
     return {"decode_pj": decode_pj, "fixed_truncated_pj": fixed_truncated_pj}
 
 
+def shipped_testbench(corner):
+    """An Icarus testbench that prints the energy figures of the model as it ships."""
+    lines = [*testbench_head("model_shipped_bench", {}, corner), "  initial begin",
+             *(f"    $display(\"{name} = %.6f\", dut.{name.upper()});" for name in FIGURES), "    $finish;", "  end", "",
+             "endmodule"]
+    return "\n".join(lines) + "\n"
+
+
+def shipped_figures(folder, corner):
+    text = run_testbench(folder, shipped_testbench(corner), "model_shipped_bench", "model_shipped_bench", "shipped")
+    return read_printed(text, FIGURES)
+
+
+def worst_drift(shipped, found):
+    """Largest difference of a shipped figure from the block run's, in percent of the block run's."""
+    drifts = []
+    for name in FIGURES:
+        if name not in shipped or name not in found:
+            raise BenchError(f"{name} is missing from the {'shipped' if name not in shipped else 'measured'} figures")
+        if found[name] <= 0:
+            raise BenchError(f"the block run's {name} of {found[name]} pJ is not positive")
+        drifts.append(abs(shipped[name] - found[name]) / found[name] * 100)
+    return max(drifts)
+
+
 def worst_error(model, macro):
     """Largest error of the model against the macro, in percent of the macro's energy, over words."""
     if not macro or len(model) != len(macro):
@@ -349,13 +414,14 @@ def worst_error(model, macro):
 
 
 def testbench_head(module, parameters_pj, corner, declarations=(), code=0, truncate=0):
-    """Opening lines of a model testbench: the pins, the model with the given figures and clk."""
-    overrides = ", ".join(f".{name.upper()}({value:.6f})" for name, value in parameters_pj.items())
+    """Opening lines of a model testbench: the pins, the model with the given figures, or as it
+    ships where none are given, and clk."""
+    overrides = "".join(f", .{name.upper()}({value:.6f})" for name, value in parameters_pj.items())
     return ["`timescale 1ns/1ps", f"module {module};", "",
             "  logic clk = 0, en = 0, we = 0, pd = 0;", "  logic rst_n;", "  logic [3:0] addr = 0;", "  logic [15:0] d = 0;",
             "  logic [2:0] wake_cycles = 3'd1;", f"  logic code = {code}, truncate = {truncate};", "  logic [15:0] q;",
             "  logic ready;", *declarations, "",
-            f"  chroma_lb_model #(.CORNER(\"{corner}\"), {overrides}) dut (",
+            f"  chroma_lb_model #(.CORNER(\"{corner}\"){overrides}) dut (",
             "    .clk, .en, .we, .addr, .d, .q, .pd, .wake_cycles, .code, .truncate, .ready, .rst_n);", "",
             f"  always #{generate.PERIOD / 2:g} clk = !clk;", ""]
 
@@ -403,6 +469,34 @@ def model_testbench(parameters_pj, corner):
                       f"    if (q !== 16'h{cycle.expect:04X}) $display(\"read{index}_wrong = 1\");"]
     lines += ["    @(posedge clk);", "    $display(\"violations = %0d\", dut.violations);", "    $finish;", "  end", "", "endmodule"]
     return "\n".join(lines) + "\n"
+
+
+def sequence_testbench(parameters_pj, corner):
+    """An Icarus testbench that runs the sequence run's accesses through the model, each cycle's
+    inputs set SEQUENCE_SETUP_NS before its edge, and prints the energy of each read."""
+    cycles, measured = sequence_cycles()
+    lines = [*testbench_head("model_sequence_bench", parameters_pj, corner),
+             "  task automatic access(input logic enable, input logic write, input logic [3:0] address, input logic [15:0] data);",
+             "    {en, we, addr, d} = {enable, write, address, data};", "    @(posedge clk);", "    #3;", "  endtask", "",
+             "  initial begin", "    #1 rst_n = 0;", "    #1 rst_n = 1;", f"    #{generate.FIRST_EDGE - 2 - SEQUENCE_SETUP_NS:g};"]
+    for index, cycle in enumerate(cycles):
+        lines.append(f"    access({cycle.en}, {cycle.we}, 4'd{cycle.addr}, 16'h{cycle.data:04X});")
+        if index in measured:
+            lines += [f"    $display(\"read{index}_pj = %.6f\", dut.read_energy_pj);",
+                      f"    if (q !== 16'h{cycle.expect:04X}) $display(\"read{index}_wrong = 1\");"]
+        lines.append(f"    #{generate.PERIOD - 3 - SEQUENCE_SETUP_NS:g};")
+    lines += ["    $display(\"violations = %0d\", dut.violations);", "    $finish;", "  end", "", "endmodule"]
+    return "\n".join(lines) + "\n"
+
+
+def sequence_energies(folder, parameters_pj, corner):
+    text = run_testbench(folder, sequence_testbench(parameters_pj, corner), "model_sequence_bench", "model_sequence_bench",
+                         "sequence")
+    _, measured = sequence_cycles()
+    values = read_printed(text, [f"read{index}_pj" for index in measured] + ["violations"])
+    if values["violations"] or "_wrong = 1" in text:
+        raise BenchError("the model flagged a timing violation or read a word wrong, see sequence_run.log")
+    return [values[f"read{index}_pj"] for index in measured]
 
 
 def frames_testbench(parameters_pj, corner, frames, code=0, truncate=0):
@@ -537,6 +631,15 @@ def main():
                                     [simulated for simulated, (_, _, read_code) in zip(macro, measured) if read_code == code])
                   for code in (0, 1)}
 
+        shipped = shipped_figures(folder, corner)
+        drift = worst_drift(shipped, found)
+        _, sequence_measured = sequence_cycles()
+        sequence_names = ["bit_errors", *(f"read{index}_pj" for index in sequence_measured)]
+        sequence_values = simulate(folder, "sequence", sequence_deck(header, netlist, top, types), sequence_names)
+        sequence_macro = [sequence_values[f"read{index}_pj"] for index in sequence_measured]
+        sequence_model = sequence_energies(folder, {}, corner)
+        sequence_error = worst_error(sequence_model, sequence_macro)
+
         frames_figures = {name: frames_energy(folder, found, corner, code=code, truncate=truncate, name=name)
                           for name, code, truncate in FRAMES_MODES}
         streams = {scene: stream_energy(folder, found, corner, stream_words(ROOT / f"tests/cases/frames/{scene}.hex"), scene)
@@ -550,8 +653,19 @@ def main():
         for (_, word, code), modelled, simulated in zip(measured, model, macro):
             handle.write(f"{code} {word:04X} {non_probable(coded(word, code), types)} {modelled:.4f} {simulated:.4f} "
                          f"{(modelled - simulated) / simulated * 100:+.2f}\n")
+    with open(folder / "model_sequence.txt", "w", encoding="utf-8") as handle:
+        handle.write("cycle address word model_pj macro_pj error_pct\n")
+        cycles, _ = sequence_cycles()
+        for index, modelled, simulated in zip(sequence_measured, sequence_model, sequence_macro):
+            handle.write(f"{index} {cycles[index].addr} {cycles[index].expect:04X} {modelled:.4f} {simulated:.4f} "
+                         f"{(modelled - simulated) / simulated * 100:+.2f}\n")
     for name, value in found.items():
         print(f"{name} = {value:.4f}")
+    for name, value in shipped.items():
+        print(f"shipped_{name} = {value:.4f}")
+    print(f"figures_drift_pct = {drift:.3f}")
+    print(f"sequence_error_pct = {sequence_error:.3f}")
+    print(f"sequence_sum_error_pct = {(sum(sequence_model) - sum(sequence_macro)) / sum(sequence_macro) * 100:.3f}")
     for group, value in block_energies(block_values, "steady", names).items():
         print(f"steady_{group}_pj = {value:.4f}")
     print(f"energy_error_pct = {errors[0]:.3f}")

@@ -22,16 +22,16 @@ function automatic real corner_figure(input logic [127:0] corner, input logic [2
   if (corner == "fs_1v98_125" && figure == "HOLD_NS")    return 0.1;
 
   // read energy
-  // The tt figures are those of the model bench's block run at tt, and the other corners
-  // have no block run.
-  if (corner == "tt"          && figure == "FIXED_PJ")   return 0.5890;
-  if (corner == "tt"          && figure == "BIT_PJ")     return 0.1171;
-  if (corner == "tt"          && figure == "OUTPUT_PJ")  return 0.0292;
-  if (corner == "tt"          && figure == "GROUP_PJ")   return 0.0906;
-  if (corner == "tt"          && figure == "IDLE_PJ")    return 0.0636;
+  // The tt figures are those of the model bench's block run at tt, to which the row
+  // model_figures_current holds them. The other corners have no block run.
+  if (corner == "tt"          && figure == "FIXED_PJ")   return 0.6339;
+  if (corner == "tt"          && figure == "BIT_PJ")     return 0.1181;
+  if (corner == "tt"          && figure == "OUTPUT_PJ")  return 0.0289;
+  if (corner == "tt"          && figure == "GROUP_PJ")   return 0.1713;
+  if (corner == "tt"          && figure == "IDLE_PJ")    return 0.0656;
 
-  if (corner == "tt"          && figure == "DECODE_PJ")  return 0.0886;
-  if (corner == "tt"          && figure == "FIXED_TRUNCATED_PJ") return 0.5422;
+  if (corner == "tt"          && figure == "DECODE_PJ")  return 0.0867;
+  if (corner == "tt"          && figure == "FIXED_TRUNCATED_PJ") return 0.5744;
 
   if (corner == "ss_1v62_m40" && figure == "FIXED_PJ")   return NOT_CHARACTERISED;
   if (corner == "ss_1v62_m40" && figure == "BIT_PJ")     return NOT_CHARACTERISED;

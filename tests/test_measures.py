@@ -183,6 +183,31 @@ class Decode(unittest.TestCase):
         self.assertNotIsInstance(values.get("decode_pj"), float)
 
 
+class ChargeWindow(unittest.TestCase):
+    # a 0.1 ns pulse of a different current 1.1 ns before each edge, in mA
+    pulses = [1.0, 2.0, 4.0, 8.0, 16.0, 32.0]
+
+    def charges(self, before):
+        cycles = [idle()] * len(self.pulses)
+        times = generate.edges(cycles)
+        corners = [(0.0, 0.0)]
+        for time, level in zip(times, self.pulses):
+            corners += [(time - 1.15, 0.0), (time - 1.14, level * 1e-3), (time - 1.06, level * 1e-3), (time - 1.05, 0.0)]
+        lines = ["vfeed feed 0 1.8", "iload feed 0 pwl(" + " ".join(f"{generate.ns(time)} {level}" for time, level in corners) + ")"]
+        measures = [generate.charge_measure(f"charge{index}", "vfeed", times, index, before=before) for index in (2, 3)]
+        values, _ = simulate(lines, times[-1] + PERIOD, measures, ["charge2", "charge3"])
+        return [values[f"charge{index}"] for index in (2, 3)]
+
+    def test_pulse_before_the_edge_is_charged_to_its_own_cycle(self):
+        # each pulse carries its current for 0.09 ns, and the charge drawn from vfeed is negative
+        for index, charge in zip((2, 3), self.charges(1.2)):
+            self.assertAlmostEqual(-charge, self.pulses[index] * 1e-3 * 0.09e-9, delta=0.05 * self.pulses[index] * 1e-3 * 0.09e-9)
+
+    def test_default_window_charges_it_to_the_cycle_before(self):
+        for index, charge in zip((2, 3), self.charges(1.0)):
+            self.assertAlmostEqual(-charge, self.pulses[index + 1] * 1e-3 * 0.09e-9, delta=0.05 * self.pulses[index + 1] * 1e-3 * 0.09e-9)
+
+
 class Rbl(unittest.TestCase):
     def run_rbl(self, pulses, missing=()):
         lines = []

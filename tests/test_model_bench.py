@@ -309,6 +309,81 @@ class StreamEnergy(unittest.TestCase):
                 model.stream_words(path)
 
 
+class Sequence(unittest.TestCase):
+    PARAMETERS = FramesEnergy.PARAMETERS
+
+    def test_writes_then_reads_with_d_held(self):
+        cycles, measured = model.sequence_cycles()
+        writes = [(cycle.addr, cycle.data) for cycle in cycles if cycle.en and cycle.we]
+        self.assertEqual(writes, list(model.SEQUENCE_WRITES))
+        self.assertEqual([cycles[index].addr for index in measured], list(model.SEQUENCE_READS))
+        self.assertEqual(measured[0], 1 + len(model.SEQUENCE_WRITES))
+        stored = dict(model.SEQUENCE_WRITES)
+        self.assertEqual([cycles[index].expect for index in measured], [stored[address] for address in model.SEQUENCE_READS])
+        self.assertEqual({cycle.data for cycle in cycles[measured[0] - 1:]}, {model.SEQUENCE_WRITES[-1][1]})
+
+    def test_inputs_move_before_their_edge_inside_the_window(self):
+        lines = [".control"]
+        times = [5.0 + 10 * index for index in range(40)]
+        with mock.patch.object(model.generate, "harness", return_value=(lines, times, None)) as harness:
+            deck = model.sequence_deck("header.spice", "cells.spice", "top.spice", TYPES)
+        self.assertEqual(harness.call_args.kwargs["hold"], 9.0)
+        first = model.sequence_cycles()[1][0]
+        self.assertIn(f"meas tran charge_read{first} integ i(vfeed) from={times[first] - 1.2:.4f}n to={times[first] + 8.8:.4f}n", deck)
+
+    def test_known_energies(self):
+        # first read: 0x8677 has nine non-probable bits, raises nine q bits from reset and changes
+        # both groups after the write to 13; then 0x936F, ten bits, five q bits and addr[1:0]; the
+        # second read of 13 only its sixteen non-probable bits
+        with tempfile.TemporaryDirectory() as folder:
+            found = model.sequence_energies(Path(folder), self.PARAMETERS, "tt")
+        self.assertEqual(len(found), len(model.SEQUENCE_READS))
+        self.assertAlmostEqual(found[0], 0.5 + 9 * 0.125 + 9 * 0.03125 + 2 * 0.25, places=5)
+        self.assertAlmostEqual(found[1], 0.5 + 10 * 0.125 + 5 * 0.03125 + 0.25, places=5)
+        self.assertAlmostEqual(found[8], 0.5 + 16 * 0.125, places=5)
+
+    def test_model_runs_as_shipped(self):
+        text = model.sequence_testbench({}, "tt")
+        self.assertIn("chroma_lb_model #(.CORNER(\"tt\")) dut (", text)
+
+
+class ShippedFigures(unittest.TestCase):
+    FOUND = {name: 0.1 * (index + 1) for index, name in enumerate(model.FIGURES)}
+
+    def test_known_drift(self):
+        shipped = dict(self.FOUND, bit_pj=0.22)
+        self.assertAlmostEqual(model.worst_drift(shipped, self.FOUND), 10.0)
+        self.assertAlmostEqual(model.worst_drift(self.FOUND, self.FOUND), 0.0)
+
+    def test_worst_in_both_orders(self):
+        for low, high in (("fixed_pj", "idle_pj"), ("idle_pj", "fixed_pj")):
+            shipped = dict(self.FOUND)
+            shipped[low] *= 1.02
+            shipped[high] *= 0.95
+            self.assertAlmostEqual(model.worst_drift(shipped, self.FOUND), 5.0)
+
+    def test_drift_is_against_the_block_run(self):
+        self.assertAlmostEqual(model.worst_drift(dict(self.FOUND, fixed_pj=0.2), self.FOUND), 100.0)
+        self.assertAlmostEqual(model.worst_drift(self.FOUND, dict(self.FOUND, fixed_pj=0.2)), 50.0)
+
+    def test_missing_or_non_positive_figure_fails(self):
+        shipped = dict(self.FOUND)
+        del shipped["decode_pj"]
+        for shipped, found in ((shipped, self.FOUND), (self.FOUND, dict(self.FOUND, output_pj=0.0))):
+            with self.assertRaises(model.BenchError):
+                model.worst_drift(shipped, found)
+
+    def test_shipped_figures_at_typical(self):
+        with tempfile.TemporaryDirectory() as folder:
+            shipped = model.shipped_figures(Path(folder), "tt")
+        self.assertEqual(set(shipped), set(model.FIGURES))
+        self.assertTrue(all(value > 0 for value in shipped.values()))
+
+    def test_unknown_corner_fails(self):
+        with tempfile.TemporaryDirectory() as folder, self.assertRaises(model.BenchError):
+            model.shipped_figures(Path(folder), "nokit")
+
+
 class WorstError(unittest.TestCase):
     def test_known_answer(self):
         self.assertAlmostEqual(model.worst_error([1.1, 2.0], [1.0, 2.0]), 10.0)
