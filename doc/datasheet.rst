@@ -361,6 +361,20 @@ and temperature), with high resistance and capacitance at ss and low at ff.
      - tt
      - model, figures from the four extracted blocks
      - model
+   * - model_figures_current, largest difference of a shipped energy figure from the block run
+     - at most 0.5%
+     - 0.137%
+     - 0.363%
+     - tt
+     - model against its block run
+     - model
+   * - model_energy_shipped, model as shipped, worst of 19 reads of a written line
+     - at most 15%
+     - 14.92%
+     - 0.08%
+     - tt
+     - model as shipped against four extracted blocks
+     - model
    * - code_function_tt, code_function_corners, bits wrong in code 1
      - 0
      - 0
@@ -488,6 +502,10 @@ and temperature), with high resistance and capacitance at ss and low at ff.
      - four extracted blocks
      - column
 
+The rows model_figures_current and model_energy_shipped came after that CI run. Their figures come
+from the model bench at tt on commit 7bf72e6, run by ``signoff sim`` outside CI, whose other rows gave
+the same figures as the CI run.
+
 The rows down to sequencer_hold are the specification's, with its limits, measured in code 0 with
 truncate at 0. The rows from vdd_dip on are the project's own rows of signoff/chroma_lb.toml for the
 second release, and the column rows are those of signoff/read_column.toml, which holds one extracted
@@ -527,9 +545,9 @@ same word. The slope over k was 0.118 pJ a bit. A clock cycle with en low betwee
 
 The line in the plot is the model's FIXED_PJ + BIT_PJ k, from the block run of the same CI run.
 
-The model bench of the same run measured the energy of each block in one read at tt, on the
-extracted column, with the header left out and every block on a supply of its own, for a steady read
-of 0x0F8F in code 0, which has nine non-probable bits.
+The model bench at tt on commit 7bf72e6, run outside CI, measured the energy of each block in one
+read, with the four extracted blocks, the header left out and every block on a supply of its own, for
+a steady read of 0x0F8F in code 0, which has nine non-probable bits.
 
 .. list-table::
    :header-rows: 1
@@ -540,27 +558,34 @@ of 0x0F8F in code 0, which has nine non-probable bits.
    * - wake-up sequencer and its output buffers
      - 0.042 pJ
    * - control
-     - 0.420 pJ
+     - 0.438 pJ
    * - row decoder
-     - 0.125 pJ
+     - 0.149 pJ
    * - sixteen read columns
-     - 1.059 pJ
+     - 1.063 pJ
    * - sixteen write drivers and the two write coding cells
-     - 0.000 pJ
+     - 0.001 pJ
    * - sixteen output stages, fourteen decoders, the two polarity inverters and two select buffers
-     - -0.005 pJ
+     - 0.002 pJ
    * - truncation cells
-     - 0.0025 pJ
+     - 0.002 pJ
    * - total
-     - 1.643 pJ
+     - 1.697 pJ
 
-A steady read moves no q bit, so the output stages draw almost nothing, and their small negative
-figure is charge that the sample lines couple back into their supply. From the same run the model
-bench derived a fixed part of 0.589 pJ, 0.1171 pJ for each non-probable bit, 0.0292 pJ for each q bit
-that changes, 0.0906 pJ for each predecoder group whose address changes and 0.0636 pJ for an idle
-cycle. In code 1 each byte read with MSB 0 added 0.0886 pJ, and with truncation the fixed part was
-0.5422 pJ. Across the nine compared reads in code 0 the model was within 3.93% of the whole macro,
-and across the four in code 1 within 3.99%.
+A steady read moves no q bit, so the output stages draw almost nothing. From the same run the model
+bench derived a fixed part of 0.6339 pJ, 0.1181 pJ for each non-probable bit, 0.0289 pJ for each q
+bit that changes, 0.1713 pJ for each predecoder group whose address changes and 0.0656 pJ for an idle
+cycle. In code 1 each byte read with MSB 0 added 0.0867 pJ, and with truncation the fixed part was
+0.5744 pJ. These are the model's tt figures. Across the nine compared reads in code 0 the model was
+within 4.29% of the whole macro, and across the four in code 1 within 4.24%.
+
+On a line of eight words written after release and read back 19 times with address changes, each
+read charged from 1.2 ns before its own edge, the model as it ships was within 14.92% of the macro on
+every read, and 1.5% low on their sum. The worst read is the first after the writes, 14.9% low
+(2.300 against 2.703 pJ), because the model has no term for the switch from a write to a read.
+OUTPUT_PJ is the mean over a read in which eight q bits rise and eight fall, and in the block run an
+output stage whose q rose drew about 0.033 pJ where one whose q fell drew 0.013 pJ, so a read of
+0x8080 after 0x6D67, which lowers ten q bits and raises two, read 13.4% high.
 
 Mode figures
 ~~~~~~~~~~~~
@@ -650,7 +675,7 @@ model's expected read energy from the statistics that it counted on every word o
 tests/cases/frames, each frame row written to consecutive addresses, in the mode named. A stream is
 the first 16 words of row 10 of one frame, written to addresses 0 to 15 and read back in order in
 code 0, and its figure is the mean of the model's energy of those 16 reads. All come from the model
-bench of the CI run of commit fa6bcfa, and none is a transistor run.
+bench at tt on commit 7bf72e6, run outside CI, and none is a transistor run.
 
 .. list-table::
    :header-rows: 1
@@ -660,19 +685,19 @@ bench of the CI run of commit fa6bcfa, and none is a transistor run.
      - Mean read energy
      - Limit
    * - six frames, code 0 (frames_energy)
-     - 1.805 pJ
+     - 1.958 pJ
      - at most 1.95 pJ
    * - six frames, code 1 (frames_energy_code)
-     - 1.549 pJ
+     - 1.696 pJ
      - at most 1.75 pJ
    * - six frames, code 1 with truncation (frames_energy_truncated)
-     - 1.177 pJ
+     - 1.310 pJ
      - at most 1.35 pJ
    * - portrait stream
-     - 1.828 pJ
+     - 1.981 pJ
      -
    * - foliage stream
-     - 2.168 pJ
+     - 2.323 pJ
      -
 
 Power-down current
@@ -796,10 +821,9 @@ probability is that of a change from one word to the next within a frame.
      - 0
      - 0
 
-With the model's figures at tt from the CI run of commit fa6bcfa, in code 0, and reads in the order
-of writing at consecutive addresses (1.25 predecoder groups changed a read), these probabilities give
-the mean read energies below. The
-mean toggle count is 4.51 bits a word for every map.
+With the model's tt figures, in code 0, and reads in the order of writing at consecutive addresses
+(1.25 predecoder groups changed a read), these probabilities give the mean read energies below, from
+the model's energy equation. The mean toggle count is 4.51 bits a word for every map.
 
 .. list-table::
    :header-rows: 1
@@ -810,18 +834,18 @@ mean toggle count is 4.51 bits a word for every map.
      - Mean read energy
    * - built (0x8080)
      - 8.29
-     - 1.805 pJ
+     - 1.958 pJ
    * - 0x807F
      - 7.64
-     - 1.729 pJ
+     - 1.881 pJ
    * - all type-0 (0x0000)
      - 7.96
-     - 1.766 pJ
+     - 1.919 pJ
    * - best for these frames (0x6470)
      - 7.13
-     - 1.669 pJ
+     - 1.821 pJ
 
-The best map would save 0.14 pJ a read (8%) on these frames against the built one, in code 0.
+The best map would save 0.14 pJ a read (7%) on these frames against the built one, in code 0.
 
 On these frames the built type map does worse than no type-1 column at all, because bit 7 is 0 in
 64% of the words and bit 15 is close to even. The best map for them has type-1 columns on bits 14,
@@ -895,43 +919,43 @@ modelled.
      - 1.0, 0.1
      - 1.0, 0.1
    * - FIXED_PJ
-     - 0.5890
+     - 0.6339
      - not characterised
      - not characterised
      - not characterised
      - not characterised
    * - BIT_PJ
-     - 0.1171
+     - 0.1181
      - not characterised
      - not characterised
      - not characterised
      - not characterised
    * - OUTPUT_PJ
-     - 0.0292
+     - 0.0289
      - not characterised
      - not characterised
      - not characterised
      - not characterised
    * - GROUP_PJ
-     - 0.0906
+     - 0.1713
      - not characterised
      - not characterised
      - not characterised
      - not characterised
    * - IDLE_PJ
-     - 0.0636
+     - 0.0656
      - not characterised
      - not characterised
      - not characterised
      - not characterised
    * - DECODE_PJ
-     - 0.0886
+     - 0.0867
      - not characterised
      - not characterised
      - not characterised
      - not characterised
    * - FIXED_TRUNCATED_PJ
-     - 0.5422
+     - 0.5744
      - not characterised
      - not characterised
      - not characterised
@@ -941,8 +965,9 @@ Each access time is the later of the rw and rw_code figures on the extracted col
 outside CI on the design of commit d7476e2 and, for rw_code at four corners, on the same decoders
 before the truncated columns' hold moved to vdd. The CI run of commit fa6bcfa gave the same to the
 picosecond except at sf_1v62_m40, where it gave 2.701 ns, so the model is 30 ps late there. The
-energy figures come from the model bench's block run of commit d7476e2, outside CI, and the CI run
-gave the same figures. The energy figures are measured at tt only. At the other corners the model
+energy figures are those of the model bench's block run at tt on commit 7bf72e6, outside CI, and the
+row model_figures_current holds them within 0.5% of the block run of every CI run. The energy
+figures are measured at tt only. At the other corners the model
 prints that read energy is not characterised and returns NaN.
 
 Wake-up

@@ -362,3 +362,19 @@ sleep bench at tt kept only 223 of 256 bits through power-down, where the extrac
 all of them, so the wake-up order of the row decoder is sensitive to the predecoders' delay and was
 not probed further. The extracted predecoders stay in the macro, and frames_energy stays open until
 the block is drawn again with shorter address tracks.
+
+Shipped model figures out of date
+---------------------------------
+
+The tt energy figures in model/chroma_lb_corners.svh stayed those of the block run of commit d7476e2
+after the write drivers, wordline drivers and predecoders were drawn and control's data gate and
+sample_b drivers were changed. The model bench handed the figures that it measured to the model as
+overrides, so the figures that ship were never compared with the macro, and its compared reads held
+no change of address or we in their windows. On a line written after release and read back with
+address changes, each read charged from 1.2 ns before its own edge, the model as shipped read the
+first read after the writes 22.8% low (2.087 against 2.703 pJ) in the model bench at tt outside CI,
+and its figures were up to 47% off the block run (GROUP_PJ 0.0906 against 0.1713 pJ). The tt figures
+are now those of the block run of the present design, the row model_figures_current holds them within
+0.5% of it, and the row model_energy_shipped compares the model as shipped on that line. There the
+worst read is the first after the writes, 14.9% low, since the model has no term for the switch from
+a write to a read.

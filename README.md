@@ -90,6 +90,12 @@ truncate at 0. doc/datasheet.rst gives the same rows with their margins, and the
 | read_energy_bit, slope over k = 0 to 16 | at most 0.12 pJ | 0.1199 pJ | | | | | four extracted blocks | energy |
 | idle_energy, clk running and en low | at most 0.15 pJ | 0.065 pJ | | | | | four extracted blocks | energy |
 | frames_energy, mean read on the project's frames | at most 1.95 pJ | 1.958 pJ | | | | | model, figures from the four extracted blocks | model |
+| model_figures_current, largest difference of a shipped energy figure from the block run | at most 0.5% | 0.137% | | | | | model against its block run | model |
+| model_energy_shipped, model as shipped, worst of 19 reads of a written line | at most 15% | 14.92% | | | | | model as shipped against the four extracted blocks | model |
+
+The rows model_figures_current and model_energy_shipped came after that run. Their figures come
+from the model bench at tt on commit 7bf72e6, run by `signoff sim` outside CI, whose other rows gave
+the same figures as the CI run.
 
 The sequencer rows sit at tt by the locked file, and their benches simulate no process corner: the
 flow times the routed sequencer at the kit's slow and fast Liberty corners with a 5% derate. The
@@ -145,33 +151,40 @@ took 0.915 pJ at k = 0 and 3.216 pJ at k = 16.
 |---|---|---|---|---|---|
 | read energy | 0.567 pJ | 1.053 pJ | 1.528 pJ | 1.992 pJ | 2.461 pJ |
 
-The model bench of the same run split a steady read of 0x0F8F (nine non-probable bits) by block,
-each block on a supply of its own and the header left out.
+The model bench at tt on commit 7bf72e6, run outside CI, split a steady read of 0x0F8F (nine
+non-probable bits) by block, each block on a supply of its own and the header left out.
 
 | Block | Energy |
 |---|---|
 | wake-up sequencer and its output buffers | 0.042 pJ |
-| control | 0.420 pJ |
-| row decoder | 0.125 pJ |
-| sixteen read columns | 1.059 pJ |
-| sixteen write drivers and the two write coding cells | 0.000 pJ |
-| sixteen output stages, fourteen decoders, the two polarity inverters and two select buffers | -0.005 pJ |
-| truncation cells | 0.0025 pJ |
-| total | 1.643 pJ |
+| control | 0.438 pJ |
+| row decoder | 0.149 pJ |
+| sixteen read columns | 1.063 pJ |
+| sixteen write drivers and the two write coding cells | 0.001 pJ |
+| sixteen output stages, fourteen decoders, the two polarity inverters and two select buffers | 0.002 pJ |
+| truncation cells | 0.002 pJ |
+| total | 1.697 pJ |
 
-A steady read moves no q bit, so the output stages draw almost nothing, and the small negative
-figure is charge that the sample lines couple back into their supply. From the same run the model
-took FIXED_PJ 0.589 pJ, BIT_PJ 0.1171 pJ, OUTPUT_PJ 0.0292 pJ, GROUP_PJ 0.0906 pJ, IDLE_PJ
-0.0636 pJ, DECODE_PJ 0.0886 pJ and FIXED_TRUNCATED_PJ 0.5422 pJ. With these the model gives a mean
-read of 1.805 pJ on the six frames of tests/cases/frames in code 0, 1.549 pJ in code 1 and 1.177 pJ
-in code 1 with truncation. On the first 16 words of row 10 of a frame, written to addresses 0 to 15
-and read back in order in code 0, it gives 1.828 pJ a read for the portrait frame and 2.168 pJ for
-the foliage frame. These frame and stream figures are the model's, and no transistor run of the
-frames or streams was made.
+A steady read moves no q bit, so the output stages draw almost nothing. From the same run the model
+took FIXED_PJ 0.6339 pJ, BIT_PJ 0.1181 pJ, OUTPUT_PJ 0.0289 pJ, GROUP_PJ 0.1713 pJ, IDLE_PJ
+0.0656 pJ, DECODE_PJ 0.0867 pJ and FIXED_TRUNCATED_PJ 0.5744 pJ, which are the tt figures of
+model/chroma_lb_corners.svh. With these the model gives a mean read of 1.958 pJ on the six frames of
+tests/cases/frames in code 0, 1.696 pJ in code 1 and 1.310 pJ in code 1 with truncation. On the first
+16 words of row 10 of a frame, written to addresses 0 to 15 and read back in order in code 0, it
+gives 1.981 pJ a read for the portrait frame and 2.323 pJ for the foliage frame. These frame and
+stream figures are the model's, and no transistor run of the frames or streams was made.
+
+In the sequence run of the same model bench, which writes a line after release and reads it back with
+address changes, the model as shipped read the first read after the writes 14.9% low (2.300 against
+2.703 pJ on the macro), the largest error of the 19 reads, and their sum 1.5% low. The model has no
+term for the switch from a write to a read. Its OUTPUT_PJ is the mean over a read in which eight q
+bits rise and eight fall, and in the block run an output stage whose q rose drew about 0.033 pJ where
+one whose q fell drew 0.013 pJ, so a read of 0x8080 after 0x6D67, which lowers ten q bits and raises
+two, read 13.4% high.
 
 In the energy_code run, repeated reads of 0x7F7F in code 1 (stored as 0x0000, both bytes decoded)
 took 1.017 pJ and repeated reads of 0x8181 (stored as it is, the same number of discharged columns,
-no byte decoded) 0.808 pJ, so decoding took 0.105 pJ a byte. The model's DECODE_PJ (0.0886 pJ) comes
+no byte decoded) 0.808 pJ, so decoding took 0.105 pJ a byte. The model's DECODE_PJ (0.0867 pJ) comes
 from the block run's word 0x0F8F, whose decoded byte discharges four of its seven columns where
 0x7F7F discharges none. A decoded bit whose column stays charged swings its latch input in every
 read, so the decoding costs more on bytes near 128.
@@ -442,6 +455,20 @@ frames_energy, frames_energy_code and frames_energy_truncated hold. It also writ
 to addresses 0 to 15, reads them back in order and prints the model's mean read energy of those
 reads (stream_portrait_pj, stream_foliage_pj).
 
+The model that ships takes its tt figures from model/chroma_lb_corners.svh, and the bench holds them
+to its block run. It prints them as the model reads them in Icarus (shipped_fixed_pj to
+shipped_fixed_truncated_pj) and their largest difference from the block run's figures, in percent of
+the latter (figures_drift_pct, row model_figures_current). A third macro run writes eight words after
+release (0x8677, 0x936F, 0x996B, 0x8578, 0x7370, 0x6D67, 0x8080 and 0x7F7F to addresses 0, 1, 2, 3,
+4, 8, 12 and 13) and reads them back 19 times in a varied order (0, 1, 2, 3, 4, 8, 12, 13, 13, 3, 0,
+4, 2, 12, 1, 8, 8, 12, 12) with d held at the last word written. Every input moves 1 ns before its
+edge, and each read is charged from 1.2 ns before its own edge to 1.2 ns before the next, so that
+the read's own address and we changes fall in its window, as the model charges them. The same
+cycles run through the model as it ships, with no figure overridden. The largest difference over the
+19 reads is sequence_error_pct (row model_energy_shipped), and the difference of their sums
+sequence_sum_error_pct. The compared reads of the earlier macro run hold no change of address or we
+in their windows.
+
 ## Wake-up sequencer
 
 rtl/wake_sequencer.sv counts wake_cycles clock cycles from release and raises ready. Its counting
@@ -483,7 +510,7 @@ the read energy that they imply.
 | energy_code | benches/energy_code.sp | decode_pj, read_decoded_pj, read_plain_pj, bit_errors | 2.0 min at tt |
 | decoder | benches/decoder.sp | wrong_lines, rwl_delay_ns | about 10 s |
 | hold | benches/hold.sp, benches/snm.py | snm_mv | under 1 s a sample |
-| model | benches/model.py | energy_error_pct, energy_code_error_pct, fixed_pj, bit_pj, output_pj, group_pj, idle_pj, decode_pj, fixed_truncated_pj, energy of each block group, frames_pj, frames_code_pj, frames_truncated_pj, stream_portrait_pj, stream_foliage_pj | 15.6 min at tt |
+| model | benches/model.py | energy_error_pct, energy_code_error_pct, fixed_pj, bit_pj, output_pj, group_pj, idle_pj, decode_pj, fixed_truncated_pj, shipped_fixed_pj to shipped_fixed_truncated_pj, figures_drift_pct, sequence_error_pct, sequence_sum_error_pct, energy of each block group, frames_pj, frames_code_pj, frames_truncated_pj, stream_portrait_pj, stream_foliage_pj | 27.7 min at tt (see below) |
 | sequencer | benches/sequencer.py | failures | a few seconds |
 | sequencer_reset | benches/sequencer_reset.py | unknown_outputs | a few seconds |
 | sequencer_flow | flow/sequencer_flow.py | violations, setup_slack_ns, hold_slack_ns | 1.3 min |
@@ -495,7 +522,8 @@ the read energy that they imply.
 | clock, clock_held (outside CI) | benches/clock.py | high_ns, low_ns, period_ns, period_high_ns, period_low_ns, period_access_ns, or held_bit_errors, held_extra_edges, held_access_ns, held_rbl_droop_pct | one macro run a point, CLOCK_WORKERS points at once |
 
 Each ngspice run uses one thread, and the times are wall times in the CI run of commit fa6bcfa, with
-seven runs at once on this 8-core machine. A macro-level run holds about 3 GB. The macro benches
+seven runs at once on this 8-core machine, except the model bench's, which is that of its run on
+commit 7bf72e6 outside CI, with no other run beside it. A macro-level run holds about 3 GB. The macro benches
 start from the array contents with `uic` and KLU and with every supply at its value, and each checks
 at the first clock edge that all 256 storage nodes hold their initial contents (start_errors), so
 that a start that loses a bit fails the run.
