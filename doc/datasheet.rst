@@ -521,10 +521,13 @@ Read energy
 
 .. image:: read_energy.png
 
-A read of a word with k non-probable bits took the energy below at tt, in code 0, in the energy bench
-of the CI run of commit fa6bcfa on the extracted column, each the middle one of three reads of the
-same word. The slope over k was 0.118 pJ a bit. A clock cycle with en low between such cycles took
-0.065 pJ, and a write of the checkerboard or its complement 3.29 pJ.
+A read of a word with k non-probable bits took the energy below at tt, in code 0, each the middle one
+of three reads of the same word, in the energy bench run outside CI on the design of commit 7bf72e6
+with the four extracted blocks. That run gave the same read of 0x8080 (0.608 pJ) and slope over k
+(0.1199 pJ a bit) as the CI run of commit 522fb61 in the characteristics. A clock cycle with en low
+between such cycles took 0.065 pJ (idle_energy), and a write of the checkerboard or its complement
+4.23 pJ. The sequencer's kit cells are simulated from the kit's netlists without their layout wiring,
+so the figures with clk running are low.
 
 .. list-table::
    :header-rows: 1
@@ -537,13 +540,14 @@ same word. The slope over k was 0.118 pJ a bit. A clock cycle with en low betwee
      - 12
      - 16
    * - read energy
-     - 0.567 pJ
-     - 1.053 pJ
-     - 1.528 pJ
-     - 1.992 pJ
-     - 2.461 pJ
+     - 0.608 pJ
+     - 1.098 pJ
+     - 1.583 pJ
+     - 2.049 pJ
+     - 2.530 pJ
 
-The line in the plot is the model's FIXED_PJ + BIT_PJ k, from the block run of the same CI run.
+The plot was drawn from the energy bench of the CI run of commit fa6bcfa, before the periphery was
+drawn, and its line is the model's FIXED_PJ + BIT_PJ k from the block run of that CI run.
 
 The model bench at tt on commit 7bf72e6, run outside CI, measured the energy of each block in one
 read, with the four extracted blocks, the header left out and every block on a supply of its own, for
@@ -721,6 +725,8 @@ the current is drawn by the sequencer's always-clocked cells, which stay on vdd.
      - standby bench, CI run of commit fa6bcfa
 
 The run is on the extracted column. The routed sequencer's clock tree buffers are not in these runs.
+The sequencer's kit cells are simulated from the kit's netlists without their layout wiring, so the
+figures with clk running are low.
 
 Data assumption
 ---------------

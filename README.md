@@ -142,14 +142,17 @@ was 0.247 ns at sn and 0.092 ns at the decoded bit's latch input in code 1, belo
 of the sign-off corners (doc/failures.rst). The crossing runs of doc/crossings.rst came before the
 coding and the present column bench.
 
-In the energy run at tt, a read between reads of the same word took the energy below for a word
-with k non-probable bits. The probable word 0x8080 is k = 0 and its complement k = 16. The slope
-over k (bit_pj) was 0.118 pJ, an idle cycle took 0.065 pJ and a write 3.29 pJ. The first release
-took 0.915 pJ at k = 0 and 3.216 pJ at k = 16.
+In the energy bench at tt, run outside CI on the design of commit 7bf72e6 with the four extracted
+blocks, a read between reads of the same word took the energy below for a word with k non-probable
+bits. The probable word 0x8080 is k = 0 and its complement k = 16. That run gave the same probable
+read (0.608 pJ) and slope over k (bit_pj, 0.1199 pJ) as the CI run of 522fb61, an idle cycle took
+0.065 pJ (idle_energy) and a write of the checkerboard or its complement 4.23 pJ. The sequencer's kit
+cells are simulated from the kit's netlists without their layout wiring, so the figures with clk
+running are low. The first release took 0.915 pJ at k = 0 and 3.216 pJ at k = 16.
 
 | k | 0 | 4 | 8 | 12 | 16 |
 |---|---|---|---|---|---|
-| read energy | 0.567 pJ | 1.053 pJ | 1.528 pJ | 1.992 pJ | 2.461 pJ |
+| read energy | 0.608 pJ | 1.098 pJ | 1.583 pJ | 2.049 pJ | 2.530 pJ |
 
 The model bench at tt on commit 7bf72e6, run outside CI, split a steady read of 0x0F8F (nine
 non-probable bits) by block, each block on a supply of its own and the header left out.
