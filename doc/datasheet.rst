@@ -648,9 +648,10 @@ row holding 0x7F7F (stored as 0x0000) read twice. The truncation bench runs in c
 at 1 from a wake-up, reads every truncated bit as 0 and the others right, and writes a row whose
 truncated cells must keep their values.
 
-In the energy_code bench, repeated reads of 0x7F7F in code 1 (stored as 0x0000, both bytes decoded)
-took 1.017 pJ and repeated reads of 0x8181 (stored as it is, the same number of discharged columns,
-no byte decoded) 0.808 pJ, so decoding took 0.105 pJ a byte (budget 0.12 pJ). The model's DECODE_PJ
+In the energy_code bench at tt, run outside CI on the design of commit 7bf72e6, repeated reads of
+0x7F7F in code 1 (stored as 0x0000, both bytes decoded) took 1.070 pJ and repeated reads of 0x8181
+(stored as it is, the same number of discharged columns, no byte decoded) 0.854 pJ, so decoding took
+0.108 pJ a byte (budget 0.12 pJ), as in the CI run of commit 522fb61. The model's DECODE_PJ
 comes from 0x0F8F, whose decoded byte discharges four of its seven columns where 0x7F7F discharges
 none. A decoded bit whose column stays charged swings its latch input in every read, so the model
 can read low on bytes just below 128.
@@ -1139,8 +1140,8 @@ or is left out of the figures.
 - The truncation bench runs in code 1 at tt and ff_1v98_125 only. No bench sets truncate back to 0
   and reads back the truncated bits, which the cells keep.
 - The model's DECODE_PJ is measured on a byte that discharges four of its seven decoded columns. On a
-  byte that discharges none (0x7F, stored as 0x00) the energy_code bench gave 0.105 pJ, so the
-  model's code-1 figures can read low by up to 0.016 pJ for each decoded byte.
+  byte that discharges none (0x7F, stored as 0x00) the energy_code bench gave 0.108 pJ, so the
+  model's code-1 figures can read low by up to 0.021 pJ for each decoded byte.
 - When sample opens onto an output latch that holds the other value, a decoded bit's latch input
   dips while the decoder charges the latch node, to 0.41 V at sf_1v62_m40 in the column bench of
   the CI run of commit fa6bcfa, and q follows later. The rw_code access figures include that delay,

@@ -185,9 +185,10 @@ bits rise and eight fall, and in the block run an output stage whose q rose drew
 one whose q fell drew 0.013 pJ, so a read of 0x8080 after 0x6D67, which lowers ten q bits and raises
 two, read 13.4% high.
 
-In the energy_code run, repeated reads of 0x7F7F in code 1 (stored as 0x0000, both bytes decoded)
-took 1.017 pJ and repeated reads of 0x8181 (stored as it is, the same number of discharged columns,
-no byte decoded) 0.808 pJ, so decoding took 0.105 pJ a byte. The model's DECODE_PJ (0.0867 pJ) comes
+In the energy_code bench at tt, run outside CI on the design of commit 7bf72e6, repeated reads of
+0x7F7F in code 1 (stored as 0x0000, both bytes decoded) took 1.070 pJ and repeated reads of 0x8181
+(stored as it is, the same number of discharged columns, no byte decoded) 0.854 pJ, so decoding took
+0.108 pJ a byte, as in the CI run of 522fb61. The model's DECODE_PJ (0.0867 pJ) comes
 from the block run's word 0x0F8F, whose decoded byte discharges four of its seven columns where
 0x7F7F discharges none. A decoded bit whose column stays charged swings its latch input in every
 read, so the decoding costs more on bytes near 128.
