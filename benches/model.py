@@ -633,7 +633,7 @@ def main():
 
         shipped = shipped_figures(folder, corner)
         drift = worst_drift(shipped, found)
-        _, sequence_measured = sequence_cycles()
+        sequence, sequence_measured = sequence_cycles()
         sequence_names = ["bit_errors", *(f"read{index}_pj" for index in sequence_measured)]
         sequence_values = simulate(folder, "sequence", sequence_deck(header, netlist, top, types), sequence_names)
         sequence_macro = [sequence_values[f"read{index}_pj"] for index in sequence_measured]
@@ -655,9 +655,8 @@ def main():
                          f"{(modelled - simulated) / simulated * 100:+.2f}\n")
     with open(folder / "model_sequence.txt", "w", encoding="utf-8") as handle:
         handle.write("cycle address word model_pj macro_pj error_pct\n")
-        cycles, _ = sequence_cycles()
         for index, modelled, simulated in zip(sequence_measured, sequence_model, sequence_macro):
-            handle.write(f"{index} {cycles[index].addr} {cycles[index].expect:04X} {modelled:.4f} {simulated:.4f} "
+            handle.write(f"{index} {sequence[index].addr} {sequence[index].expect:04X} {modelled:.4f} {simulated:.4f} "
                          f"{(modelled - simulated) / simulated * 100:+.2f}\n")
     for name, value in found.items():
         print(f"{name} = {value:.4f}")
