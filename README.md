@@ -178,7 +178,7 @@ gives 1.981 pJ a read for the portrait frame and 2.323 pJ for the foliage frame.
 stream figures are the model's, and no transistor run of the frames or streams was made.
 
 In the sequence run of the same model bench, which writes a line after release and reads it back with
-address changes, the model as shipped read the first read after the writes 14.9% low (2.300 against
+address changes, the model as shipped put the first read after the writes 14.9% low (2.300 against
 2.703 pJ on the macro), the largest error of the 19 reads, and their sum 1.5% low. The model has no
 term for the switch from a write to a read. Its OUTPUT_PJ is the mean over a read in which eight q
 bits rise and eight fall, and in the block run an output stage whose q rose drew about 0.033 pJ where
@@ -527,10 +527,10 @@ the read energy that they imply.
 
 Each ngspice run uses one thread, and the times are wall times in the CI run of commit fa6bcfa, with
 seven runs at once on this 8-core machine, except the model bench's, which is that of its run on
-commit 7bf72e6 outside CI, with no other run beside it. A macro-level run holds about 3 GB. The macro benches
-start from the array contents with `uic` and KLU and with every supply at its value, and each checks
-at the first clock edge that all 256 storage nodes hold their initial contents (start_errors), so
-that a start that loses a bit fails the run.
+commit 7bf72e6 outside CI, with no other run beside it. A macro-level run holds about 3 GB. The
+macro benches start from the array contents with `uic` and KLU and with every supply at its value,
+and each checks at the first clock edge that all 256 storage nodes hold their initial contents
+(start_errors), so that a start that loses a bit fails the run.
 
 benches/psnr.py is not a signoff bench. It prints the PSNR of the frames' chroma after truncation,
 for the datasheet.
