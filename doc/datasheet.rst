@@ -503,8 +503,8 @@ and temperature), with high resistance and capacitance at ss and low at ff.
      - column
 
 The rows model_figures_current and model_energy_shipped came after that CI run. Their figures come
-from the model bench at tt on commit 7bf72e6, run by ``signoff sim`` outside CI, whose other rows gave
-the same figures as the CI run.
+from the CI run of commit e229936, which gave every other row of signoff/chroma_lb.toml the same
+figure as the run of 522fb61.
 
 The rows down to sequencer_hold are the specification's, with its limits, measured in code 0 with
 truncate at 0. The rows from vdd_dip on are the project's own rows of signoff/chroma_lb.toml for the
@@ -522,9 +522,9 @@ Read energy
 .. image:: read_energy.png
 
 A read of a word with k non-probable bits took the energy below at tt, in code 0, each the middle one
-of three reads of the same word, in the energy bench run outside CI on the design of commit 7bf72e6
-with the four extracted blocks. That run gave the same read of 0x8080 (0.608 pJ) and slope over k
-(0.1199 pJ a bit) as the CI run of commit 522fb61 in the characteristics. A clock cycle with en low
+of three reads of the same word, in the energy bench of the CI run of commit e229936 with the four
+extracted blocks. That run gave the same read of 0x8080 (0.608 pJ) and slope over k (0.1199 pJ a
+bit) as the CI run of commit 522fb61 in the characteristics. A clock cycle with en low
 between such cycles took 0.065 pJ (idle_energy), and a write of the checkerboard or its complement
 4.23 pJ. The sequencer's kit cells are simulated from the kit's netlists without their layout wiring,
 so the figures with clk running are low.
@@ -549,9 +549,9 @@ so the figures with clk running are low.
 The plot was drawn from the energy bench of the CI run of commit fa6bcfa, before the periphery was
 drawn, and its line is the model's FIXED_PJ + BIT_PJ k from the block run of that CI run.
 
-The model bench at tt on commit 7bf72e6, run outside CI, measured the energy of each block in one
-read, with the four extracted blocks, the header left out and every block on a supply of its own, for
-a steady read of 0x0F8F in code 0, which has nine non-probable bits.
+The model bench of the CI run of commit e229936 measured the energy of each block in one read, with
+the four extracted blocks, the header left out and every block on a supply of its own, for a steady
+read of 0x0F8F in code 0, which has nine non-probable bits.
 
 .. list-table::
    :header-rows: 1
@@ -648,10 +648,10 @@ row holding 0x7F7F (stored as 0x0000) read twice. The truncation bench runs in c
 at 1 from a wake-up, reads every truncated bit as 0 and the others right, and writes a row whose
 truncated cells must keep their values.
 
-In the energy_code bench at tt, run outside CI on the design of commit 7bf72e6, repeated reads of
-0x7F7F in code 1 (stored as 0x0000, both bytes decoded) took 1.070 pJ and repeated reads of 0x8181
-(stored as it is, the same number of discharged columns, no byte decoded) 0.854 pJ, so decoding took
-0.108 pJ a byte (budget 0.12 pJ), as in the CI run of commit 522fb61. The model's DECODE_PJ
+In the energy_code bench of the CI run of commit e229936, repeated reads of 0x7F7F in code 1 (stored
+as 0x0000, both bytes decoded) took 1.070 pJ and repeated reads of 0x8181 (stored as it is, the same
+number of discharged columns, no byte decoded) 0.854 pJ, so decoding took 0.108 pJ a byte (budget
+0.12 pJ), as in the CI run of commit 522fb61. The model's DECODE_PJ
 comes from 0x0F8F, whose decoded byte discharges four of its seven columns where 0x7F7F discharges
 none. A decoded bit whose column stays charged swings its latch input in every read, so the model
 can read low on bytes just below 128.
@@ -680,7 +680,7 @@ model's expected read energy from the statistics that it counted on every word o
 tests/cases/frames, each frame row written to consecutive addresses, in the mode named. A stream is
 the first 16 words of row 10 of one frame, written to addresses 0 to 15 and read back in order in
 code 0, and its figure is the mean of the model's energy of those 16 reads. All come from the model
-bench at tt on commit 7bf72e6, run outside CI, and none is a transistor run.
+bench of the CI run of commit e229936, and none is a transistor run.
 
 .. list-table::
    :header-rows: 1
@@ -972,8 +972,9 @@ Each access time is the later of the rw and rw_code figures on the extracted col
 outside CI on the design of commit d7476e2 and, for rw_code at four corners, on the same decoders
 before the truncated columns' hold moved to vdd. The CI run of commit fa6bcfa gave the same to the
 picosecond except at sf_1v62_m40, where it gave 2.701 ns, so the model is 30 ps late there. The
-energy figures are those of the model bench's block run at tt on commit 7bf72e6, outside CI, and the
-row model_figures_current holds them within 0.5% of the block run of every CI run. The energy
+energy figures are those of the model bench's block run at tt, the same in the CI run of commit
+e229936 and in the run on commit 7bf72e6 outside CI that set them, and the row model_figures_current
+holds them within 0.5% of the block run of every CI run. The energy
 figures are measured at tt only. At the other corners the model
 prints that read energy is not characterised and returns NaN.
 

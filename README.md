@@ -94,8 +94,8 @@ truncate at 0. doc/datasheet.rst gives the same rows with their margins, and the
 | model_energy_shipped, model as shipped, worst of 19 reads of a written line | at most 15% | 14.92% | | | | | model as shipped against the four extracted blocks | model |
 
 The rows model_figures_current and model_energy_shipped came after that run. Their figures come
-from the model bench at tt on commit 7bf72e6, run by `signoff sim` outside CI, whose other rows gave
-the same figures as the CI run.
+from the CI run of commit e229936, which gave every other row of this table the same figure as the
+run of 522fb61.
 
 The sequencer rows sit at tt by the locked file, and their benches simulate no process corner: the
 flow times the routed sequencer at the kit's slow and fast Liberty corners with a 5% derate. The
@@ -142,11 +142,11 @@ was 0.247 ns at sn and 0.092 ns at the decoded bit's latch input in code 1, belo
 of the sign-off corners (doc/failures.rst). The crossing runs of doc/crossings.rst came before the
 coding and the present column bench.
 
-In the energy bench at tt, run outside CI on the design of commit 7bf72e6 with the four extracted
-blocks, a read between reads of the same word took the energy below for a word with k non-probable
-bits. The probable word 0x8080 is k = 0 and its complement k = 16. That run gave the same probable
-read (0.608 pJ) and slope over k (bit_pj, 0.1199 pJ) as the CI run of 522fb61, an idle cycle took
-0.065 pJ (idle_energy) and a write of the checkerboard or its complement 4.23 pJ. The sequencer's kit
+In the energy bench at tt of the CI run of commit e229936, with the four extracted blocks, a read
+between reads of the same word took the energy below for a word with k non-probable bits. The
+probable word 0x8080 is k = 0 and its complement k = 16. That run gave the same probable read
+(0.608 pJ) and slope over k (bit_pj, 0.1199 pJ) as the run of 522fb61, an idle cycle took 0.065 pJ
+(idle_energy) and a write of the checkerboard or its complement 4.23 pJ. The sequencer's kit
 cells are simulated from the kit's netlists without their layout wiring, so the figures with clk
 running are low. The first release took 0.915 pJ at k = 0 and 3.216 pJ at k = 16.
 
@@ -154,8 +154,8 @@ running are low. The first release took 0.915 pJ at k = 0 and 3.216 pJ at k = 16
 |---|---|---|---|---|---|
 | read energy | 0.608 pJ | 1.098 pJ | 1.583 pJ | 2.049 pJ | 2.530 pJ |
 
-The model bench at tt on commit 7bf72e6, run outside CI, split a steady read of 0x0F8F (nine
-non-probable bits) by block, each block on a supply of its own and the header left out.
+The model bench of the CI run of commit e229936 split a steady read of 0x0F8F (nine non-probable
+bits) by block, each block on a supply of its own and the header left out.
 
 | Block | Energy |
 |---|---|
@@ -185,11 +185,10 @@ bits rise and eight fall, and in the block run an output stage whose q rose drew
 one whose q fell drew 0.013 pJ, so a read of 0x8080 after 0x6D67, which lowers ten q bits and raises
 two, read 13.4% high.
 
-In the energy_code bench at tt, run outside CI on the design of commit 7bf72e6, repeated reads of
-0x7F7F in code 1 (stored as 0x0000, both bytes decoded) took 1.070 pJ and repeated reads of 0x8181
-(stored as it is, the same number of discharged columns, no byte decoded) 0.854 pJ, so decoding took
-0.108 pJ a byte, as in the CI run of 522fb61. The model's DECODE_PJ (0.0867 pJ) comes
-from the block run's word 0x0F8F, whose decoded byte discharges four of its seven columns where
+In the energy_code bench of the CI run of commit e229936, repeated reads of 0x7F7F in code 1 (stored
+as 0x0000, both bytes decoded) took 1.070 pJ and repeated reads of 0x8181 (stored as it is, the same
+number of discharged columns, no byte decoded) 0.854 pJ, so decoding took 0.108 pJ a byte, as in the
+run of 522fb61. The model's DECODE_PJ (0.0867 pJ) comes from the block run's word 0x0F8F, whose decoded byte discharges four of its seven columns where
 0x7F7F discharges none. A decoded bit whose column stays charged swings its latch input in every
 read, so the decoding costs more on bytes near 128.
 
@@ -514,7 +513,7 @@ the read energy that they imply.
 | energy_code | benches/energy_code.sp | decode_pj, read_decoded_pj, read_plain_pj, bit_errors | 2.0 min at tt |
 | decoder | benches/decoder.sp | wrong_lines, rwl_delay_ns | about 10 s |
 | hold | benches/hold.sp, benches/snm.py | snm_mv | under 1 s a sample |
-| model | benches/model.py | energy_error_pct, energy_code_error_pct, fixed_pj, bit_pj, output_pj, group_pj, idle_pj, decode_pj, fixed_truncated_pj, shipped_fixed_pj to shipped_fixed_truncated_pj, figures_drift_pct, sequence_error_pct, sequence_sum_error_pct, energy of each block group, frames_pj, frames_code_pj, frames_truncated_pj, stream_portrait_pj, stream_foliage_pj | 27.7 min at tt (see below) |
+| model | benches/model.py | energy_error_pct, energy_code_error_pct, fixed_pj, bit_pj, output_pj, group_pj, idle_pj, decode_pj, fixed_truncated_pj, shipped_fixed_pj to shipped_fixed_truncated_pj, figures_drift_pct, sequence_error_pct, sequence_sum_error_pct, energy of each block group, frames_pj, frames_code_pj, frames_truncated_pj, stream_portrait_pj, stream_foliage_pj | 39.2 min at tt (see below) |
 | sequencer | benches/sequencer.py | failures | a few seconds |
 | sequencer_reset | benches/sequencer_reset.py | unknown_outputs | a few seconds |
 | sequencer_flow | flow/sequencer_flow.py | violations, setup_slack_ns, hold_slack_ns | 1.3 min |
@@ -526,8 +525,8 @@ the read energy that they imply.
 | clock, clock_held (outside CI) | benches/clock.py | high_ns, low_ns, period_ns, period_high_ns, period_low_ns, period_access_ns, or held_bit_errors, held_extra_edges, held_access_ns, held_rbl_droop_pct | one macro run a point, CLOCK_WORKERS points at once |
 
 Each ngspice run uses one thread, and the times are wall times in the CI run of commit fa6bcfa, with
-seven runs at once on this 8-core machine, except the model bench's, which is that of its run on
-commit 7bf72e6 outside CI, with no other run beside it. A macro-level run holds about 3 GB. The
+seven runs at once on this 8-core machine, except the model bench's, which is that of the CI run of
+commit e229936, with five runs at once. A macro-level run holds about 3 GB. The
 macro benches start from the array contents with `uic` and KLU and with every supply at its value,
 and each checks at the first clock edge that all 256 storage nodes hold their initial contents
 (start_errors), so that a start that loses a bit fails the run.
@@ -551,18 +550,21 @@ signoff/chroma_lb.toml, and prints signoff/pending. `make check` runs as many si
 than one for each 4 GB of free memory, since a macro run with the drawn blocks extracted holds about
 3.5 GB and seven at once ran out of the 23 GB of this machine.
 
-On a fresh clone of commit 522fb61 with an empty HOME, beside the shared folder so that the lock
-was compared, on this 8-core machine with five runs at once, `.ci/run` took 3314 s of wall time
-(55.2 minutes) and 10917 s of CPU time (182 minutes), and exited 0 with every block configuration in
-SIGNOFF PASS and signoff/chroma_lb.toml in SIGNOFF OPEN, frames_energy being held in signoff/pending.
-The project's budget is 130 CPU-minutes, and it stays open in signoff/pending with its attempts. The
-CI run of commit fa6bcfa, before the periphery was drawn, took 161 CPU-minutes, and the one of commit
-307f669, before the coding and truncation benches, 134. The extracted blocks make each macro run
-slower and larger, and the four block configurations add a few minutes. On a 2-core machine 182
-CPU-minutes need about 91 minutes of wall time at the least. The figures in this README and the
-datasheet come from the run of 522fb61 where they name it, and from the run of fa6bcfa, before the
-periphery was drawn, where they name that one. The commits after 522fb61 change only documents, the
-text of signoff/pending and one comment in the Makefile, and were not run through CI again.
+On a fresh clone of commit e229936 with an empty HOME, beside the shared folder so that the lock
+was compared, on this 8-core machine with five runs at once, `.ci/run` took 6031 s of wall time
+(100.5 minutes) and 16398 s of CPU time (273 minutes), and exited 0 with every block configuration
+in SIGNOFF PASS and signoff/chroma_lb.toml in SIGNOFF OPEN, frames_energy being held in
+signoff/pending. The project's budget is 130 CPU-minutes, and it stays open in signoff/pending with
+its attempts. The run of commit 522fb61 took 182 CPU-minutes and 55.2 minutes of wall time, the one
+of fa6bcfa, before the periphery was drawn, 161 CPU-minutes, and the one of 307f669, before the
+coding and truncation benches, 134. Against 522fb61, the model bench's sequence run adds a macro run
+of 29 cycles to the model bench and to its planted fault, which reruns the whole bench after the
+rows. Each macro run also took longer than in the run of fa6bcfa whose times the benches table
+gives (rw at tt 8.3 against 6.2 minutes, the energy bench 10.0 against 7.0), which was not looked
+into. On a 2-core machine 273 CPU-minutes need about 137 minutes of wall time at the least. The
+figures in this README and the datasheet come from the runs of e229936, 522fb61 and fa6bcfa where
+they name them. The commits after e229936 change only documents and the text of signoff/pending, and
+were not run through CI again.
 
 The seven planted faults are patches that signoff applies to copies of the project, and the CI run
 caught each one.
