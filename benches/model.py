@@ -266,10 +266,17 @@ def macro_deck(header, netlist, top, types):
     lines, times, _ = generate.harness("model macro", cycles, stored, stop, 0.2, preamble=preamble(header, netlist, top),
                                        types=types, saves=["vfeed#branch"])
     switch_modes(lines, times, switches)
-    lines += generate.read_checks(cycles, times)
+    return read_energy_tail(lines, cycles, times, [index for index, _, _ in measured])
+
+
+def read_energy_tail(lines, cycles, times, reads, before=1.0):
+    """The end of a macro deck: its read checks, the vdd energy of each read from before ns ahead
+    of its edge, and the report."""
+    lines = lines + generate.read_checks(cycles, times)
     figures = []
-    for index, _, _ in measured:
-        lines += [generate.charge_measure(f"charge_read{index}", "vfeed", times, index), f"let read{index}_pj = -charge_read{index} * level * 1e12"]
+    for index in reads:
+        lines += [generate.charge_measure(f"charge_read{index}", "vfeed", times, index, before=before),
+                  f"let read{index}_pj = -charge_read{index} * level * 1e12"]
         figures.append(f"read{index}_pj")
     lines += generate.report(["bit_errors", *figures])
     return "\n".join(lines + [".endc", ".end"]) + "\n"
@@ -292,14 +299,7 @@ def sequence_deck(header, netlist, top, types):
     contents = [generate.COMPLEMENT] * generate.WORDS
     lines, times, _ = generate.harness("model sequence", cycles, contents, stop, 0.2, hold=generate.PERIOD - SEQUENCE_SETUP_NS,
                                        preamble=preamble(header, netlist, top), types=types, saves=["vfeed#branch"])
-    lines += generate.read_checks(cycles, times)
-    figures = []
-    for index in measured:
-        lines += [generate.charge_measure(f"charge_read{index}", "vfeed", times, index, before=SEQUENCE_WINDOW_NS),
-                  f"let read{index}_pj = -charge_read{index} * level * 1e12"]
-        figures.append(f"read{index}_pj")
-    lines += generate.report(["bit_errors", *figures])
-    return "\n".join(lines + [".endc", ".end"]) + "\n"
+    return read_energy_tail(lines, cycles, times, measured, before=SEQUENCE_WINDOW_NS)
 
 
 def read_printed(text, names):
