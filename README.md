@@ -563,7 +563,8 @@ rows. Each macro run also took longer than in the run of fa6bcfa whose times the
 gives (rw at tt 8.3 against 6.2 minutes, the energy bench 10.0 against 7.0), which was not looked
 into. On a 2-core machine 273 CPU-minutes need about 137 minutes of wall time at the least. The
 figures in this README and the datasheet come from the runs of e229936, 522fb61 and fa6bcfa where
-they name them. The commits after e229936 change only documents and the text of signoff/pending, and
+they name them. The commits after e229936 change documents, the text of signoff/pending and the
+structure of benches/model.py, whose macro and sequence decks came out byte for byte the same, and
 were not run through CI again.
 
 The seven planted faults are patches that signoff applies to copies of the project, and the CI run
