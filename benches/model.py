@@ -22,16 +22,25 @@ ICARUS_MINUTES = 2
 # the kit's models need HSPICE compatibility, and each run keeps to one thread
 SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
-# block run: a steady read, the same read before an address change, and a read after a write that
-# changes every output bit
+# In every run inputs move SETUP_NS before their edge, and each read is charged from WINDOW_NS
+# before its own edge to WINDOW_NS before the next, so that its address and we changes fall in
+# its own window as the model charges them.
+SETUP_NS = 1.0
+WINDOW_NS = 1.2
+
+# Block run: a steady read, a read of the same word at an address in the other line of both
+# predecoder groups, reads that only lower or only raise q bits, and a read right after a write
+# that leaves q as it was. Every measured address change flips one address bit in each group,
+# because a group whose two bits flip costs more than one whose single bit does.
 BLOCK_WORD = 0x0F8F
 BLOCK_ADDRESS = 0
 CHANGED_ADDRESS = 5
 CHANGED_GROUPS = 2
-CHANGED_WORD = 0x5555
+LOWERED_ADDRESS, LOWERED_WORD = 15, 0x0000
+RAISED_ADDRESS, RAISED_WORD = 10, 0xFFFF
 
 # macro run: each word read three times, the middle read measured, then a write-and-read alternation
-# at one address in which every output bit changes
+# at one address in which every output bit changes, with d held at the word written
 COMPARED_WORDS = (0x8080, 0x8281, 0x8479, 0x807F, 0x7B86, 0x5555, 0x7F7F)
 ALTERNATION_ADDRESS = 7
 ALTERNATION = (0xAAAA, 0x5555)
@@ -48,13 +57,15 @@ CODE_COMPARED_WORDS = (0x8080, 0x7F7F, 0x7B86, 0x8B2A)
 CODE_ADDRESS = 8
 
 # Sequence run: a line written after release and read back in a varied order, with d held at the
-# last written word. Inputs move SEQUENCE_SETUP_NS before their edge, and each read is charged from
-# SEQUENCE_WINDOW_NS before its own edge, so that its address change falls in its own window as the
-# model charges it. The model runs as it ships, with no figure overridden.
+# last written word. The model runs as it ships, with no figure overridden.
 SEQUENCE_WRITES = ((0, 0x8677), (1, 0x936F), (2, 0x996B), (3, 0x8578), (4, 0x7370), (8, 0x6D67), (12, 0x8080), (13, 0x7F7F))
 SEQUENCE_READS = (0, 1, 2, 3, 4, 8, 12, 13, 13, 3, 0, 4, 2, 12, 1, 8, 8, 12, 12)
-SEQUENCE_SETUP_NS = 1.0
-SEQUENCE_WINDOW_NS = 1.2
+
+# The sequence run then mixes writes, given as (address, word), with reads, given as an address: the
+# probable word read right after writes and right after reads of its complement, and reads of
+# other words right after writes.
+SEQUENCE_MIXED = ((13, 0x7F7F), 12, 13, 12, (5, 0x8181), 12, (6, 0x7F7F), 1, (7, 0x8080), 7, (9, 0x8A79), 12,
+                  (10, 0x7B86), 0, (13, 0x7F7F), 13, 12)
 
 # words in each frame of tests/cases/frames
 FRAME_WORDS = 768
@@ -75,7 +86,7 @@ BIT_BLOCKS = {"xcolumn": "column", "xwrite": "write", "xoutput": "output", "xpol
 
 
 # the model's energy figures, each one parameter of chroma_lb_model in upper case
-FIGURES = ("fixed_pj", "bit_pj", "output_pj", "group_pj", "idle_pj", "decode_pj", "fixed_truncated_pj")
+FIGURES = ("fixed_pj", "bit_pj", "rise_pj", "fall_pj", "group_pj", "turn_pj", "idle_pj", "decode_pj", "fixed_truncated_pj")
 
 
 class BenchError(Exception):
@@ -117,8 +128,9 @@ def bit_of(name):
 
 
 def block_netlist(text, root=ROOT):
-    """The macro as subcircuit chroma_lb_blocks, with its header left out and each block on a
-    supply port of its own, so that every block's charge can be measured on its own source."""
+    """The macro as subcircuit chroma_lb_blocks, with each block on a supply port of its own, so
+    that every block's charge can be measured on its own source. The header stays on the vdd pin
+    and drives discharge as in the macro, but its vddp output is left unloaded."""
     names = supply_names(text)
     lines = []
     for line in text.splitlines():
@@ -136,7 +148,7 @@ def block_netlist(text, root=ROOT):
         elif words[0] == ".ends":
             lines.append(".ends chroma_lb_blocks")
         elif words[0] == "xheader":
-            continue
+            lines.append(" ".join("unloaded_vddp" if word == "vddp" else word for word in words))
         elif words[0].startswith("x"):
             lines.append(" ".join(resupplied(words)))
         else:
@@ -158,10 +170,11 @@ def block_cycles():
     """The block run's accesses, and its mode changes as (cycle, pin, level): in code 1 and then in
     truncation, three reads of BLOCK_WORD as stored, the middle one measured."""
     read, write = generate.read, generate.write
-    cycles = [generate.idle(), read(BLOCK_ADDRESS, BLOCK_WORD), read(BLOCK_ADDRESS, BLOCK_WORD), read(BLOCK_ADDRESS, BLOCK_WORD),
-              read(CHANGED_ADDRESS, CHANGED_WORD), write(CHANGED_ADDRESS, CHANGED_WORD ^ 0xFFFF),
-              read(CHANGED_ADDRESS, CHANGED_WORD ^ 0xFFFF), read(CHANGED_ADDRESS, CHANGED_WORD ^ 0xFFFF),
-              *[generate.idle(addr=CHANGED_ADDRESS)] * 3, generate.idle()]
+    cycles = [generate.idle(), read(BLOCK_ADDRESS, BLOCK_WORD), read(BLOCK_ADDRESS, BLOCK_WORD), read(CHANGED_ADDRESS, BLOCK_WORD),
+              read(LOWERED_ADDRESS, LOWERED_WORD), read(LOWERED_ADDRESS, LOWERED_WORD),
+              read(RAISED_ADDRESS, RAISED_WORD), read(RAISED_ADDRESS, RAISED_WORD), write(RAISED_ADDRESS, RAISED_WORD),
+              *[read(RAISED_ADDRESS, RAISED_WORD, data=RAISED_WORD)] * 2,
+              *[generate.idle(addr=RAISED_ADDRESS, data=RAISED_WORD)] * 3, generate.idle()]
     switches = [(len(cycles) - 1, "code", 1)]
     cycles += [read(BLOCK_ADDRESS, read_word(BLOCK_WORD, 1, 0))] * 3 + [generate.idle()] * 2
     switches.append((len(cycles) - 1, "truncate", 1))
@@ -169,9 +182,12 @@ def block_cycles():
     return cycles, switches
 
 
-# steady read, read before the address change, read after the write, idle cycle between idle cycles,
-# and the steady read in code 1 and in truncation
-BLOCK_READS = {"steady": 2, "address": 3, "changed": 6, "idle": 9, "code": 13, "truncated": 18}
+# Measured cycles: the steady read, the same word at the other address, the word that lowers q
+# bits and its steady read, the word that raises them and its steady read, the read right after a
+# write and the read after it, an idle cycle between idle cycles, and the steady read in code 1
+# and in truncation.
+BLOCK_READS = {"steady": 2, "address": 3, "lowered": 4, "lowered_steady": 5, "raised": 6, "raised_steady": 7, "turn": 9,
+               "settled": 10, "idle": 12, "code": 16, "truncated": 21}
 
 
 def coded(word, code=1):
@@ -202,12 +218,14 @@ def switch_modes(lines, times, switches):
 def block_deck(header, netlist, top, types, names):
     """The block run, in code 0 with the reads of BLOCK_READS, then in code 1 and in truncation."""
     contents = [generate.COMPLEMENT] * generate.WORDS
-    contents[BLOCK_ADDRESS], contents[CHANGED_ADDRESS] = BLOCK_WORD, CHANGED_WORD
+    contents[BLOCK_ADDRESS] = contents[CHANGED_ADDRESS] = BLOCK_WORD
+    contents[LOWERED_ADDRESS], contents[RAISED_ADDRESS] = LOWERED_WORD, RAISED_WORD
     cycles, switches = block_cycles()
     stop = generate.edges(cycles)[-1] + generate.PERIOD / 2
     supplies = [f"supply_{name}" for name in names]
-    lines, times, _ = generate.harness("model blocks", cycles, contents, stop, 0.2, preamble=preamble(header, netlist, top),
-                                       macro="chroma_lb_blocks", supplies=supplies, types=types, header=False,
+    lines, times, _ = generate.harness("model blocks", cycles, contents, stop, 0.2, hold=generate.PERIOD - SETUP_NS,
+                                       preamble=preamble(header, netlist, top),
+                                       macro="chroma_lb_blocks", supplies=supplies, types=types,
                                        saves=[f"{source}#branch" for _, source in block_sources(names)])
     switch_modes(lines, times, switches)
     sources = ["* block supplies, each through 1 ohm"]
@@ -221,7 +239,8 @@ def block_deck(header, netlist, top, types, names):
     for read, index in BLOCK_READS.items():
         for name, source in block_sources(names):
             figure = f"{read}_{name}"
-            lines += [generate.charge_measure(f"charge_{figure}", source, times, index), f"let {figure}_pj = -charge_{figure} * level * 1e12"]
+            lines += [generate.charge_measure(f"charge_{figure}", source, times, index, before=WINDOW_NS),
+                      f"let {figure}_pj = -charge_{figure} * level * 1e12"]
             figures.append(f"{figure}_pj")
     lines += generate.report(["bit_errors", *figures])
     return "\n".join(lines + [".endc", ".end"]) + "\n"
@@ -238,7 +257,7 @@ def compared_cycles():
     first, second = ALTERNATION
     cycles.append(read(ALTERNATION_ADDRESS, first))
     for word in (second, first):
-        cycles += [write(ALTERNATION_ADDRESS, word), read(ALTERNATION_ADDRESS, word), read(ALTERNATION_ADDRESS, word)]
+        cycles += [write(ALTERNATION_ADDRESS, word), *[read(ALTERNATION_ADDRESS, word, data=word)] * 2]
         measured.append((len(cycles) - 2, word, 0))
     cycles += [generate.idle()] * 2
     switches = [(len(cycles) - 1, "code", 1)]
@@ -263,13 +282,13 @@ def macro_deck(header, netlist, top, types):
     cycles, measured, switches = compared_cycles()
     stop = generate.edges(cycles)[-1] + generate.PERIOD / 2
     stored = [coded(word, code) for word, code in compared_contents()]
-    lines, times, _ = generate.harness("model macro", cycles, stored, stop, 0.2, preamble=preamble(header, netlist, top),
-                                       types=types, saves=["vfeed#branch"])
+    lines, times, _ = generate.harness("model macro", cycles, stored, stop, 0.2, hold=generate.PERIOD - SETUP_NS,
+                                       preamble=preamble(header, netlist, top), types=types, saves=["vfeed#branch"])
     switch_modes(lines, times, switches)
-    return read_energy_tail(lines, cycles, times, [index for index, _, _ in measured])
+    return read_energy_tail(lines, cycles, times, [index for index, _, _ in measured], before=WINDOW_NS)
 
 
-def read_energy_tail(lines, cycles, times, reads, before=1.0):
+def read_energy_tail(lines, cycles, times, reads, before):
     """The end of a macro deck: its read checks, the vdd energy of each read from before ns ahead
     of its edge, and the report."""
     lines = lines + generate.read_checks(cycles, times)
@@ -284,22 +303,35 @@ def read_energy_tail(lines, cycles, times, reads, before=1.0):
 
 def sequence_cycles():
     """The sequence run's accesses and the cycles of its reads."""
-    read, write = generate.read, generate.write
-    stored = dict(SEQUENCE_WRITES)
-    held = SEQUENCE_WRITES[-1][1]
-    cycles = [generate.idle(), *(write(address, word) for address, word in SEQUENCE_WRITES)]
-    measured = list(range(len(cycles), len(cycles) + len(SEQUENCE_READS)))
-    cycles += [read(address, stored[address], data=held) for address in SEQUENCE_READS]
-    return cycles + [generate.idle(addr=SEQUENCE_READS[-1], data=held)], measured
+    stored = {}
+    cycles = [generate.idle()]
+    for access in (*SEQUENCE_WRITES, *SEQUENCE_READS, *SEQUENCE_MIXED):
+        if isinstance(access, tuple):
+            stored[access[0]] = access[1]
+            cycles.append(generate.write(*access))
+        else:
+            cycles.append(generate.read(access, stored[access], data=cycles[-1].data))
+    measured = [index for index, cycle in enumerate(cycles) if cycle.en and not cycle.we]
+    return cycles + [generate.idle(addr=cycles[-1].addr, data=cycles[-1].data)], measured
+
+
+def sequence_groups(cycles, measured):
+    """The sequence run's reads by row: the line's reads, the reads right after a write, and the
+    probable word read right after its complement."""
+    line = measured[:len(SEQUENCE_READS)]
+    after_write = [index for index in measured if cycles[index - 1].en and cycles[index - 1].we]
+    after_complement = [index for index in measured if cycles[index].expect == generate.PROBABLE
+                        and cycles[index - 1].en and not cycles[index - 1].we and cycles[index - 1].expect == generate.COMPLEMENT]
+    return {"sequence": line, "after_write": after_write, "after_complement": after_complement}
 
 
 def sequence_deck(header, netlist, top, types):
     cycles, measured = sequence_cycles()
     stop = generate.edges(cycles)[-1] + generate.PERIOD / 2
     contents = [generate.COMPLEMENT] * generate.WORDS
-    lines, times, _ = generate.harness("model sequence", cycles, contents, stop, 0.2, hold=generate.PERIOD - SEQUENCE_SETUP_NS,
+    lines, times, _ = generate.harness("model sequence", cycles, contents, stop, 0.2, hold=generate.PERIOD - SETUP_NS,
                                        preamble=preamble(header, netlist, top), types=types, saves=["vfeed#branch"])
-    return read_energy_tail(lines, cycles, times, measured, before=SEQUENCE_WINDOW_NS)
+    return read_energy_tail(lines, cycles, times, measured, before=WINDOW_NS)
 
 
 def read_printed(text, names):
@@ -344,7 +376,9 @@ def bit_slice(values, read, bit, names):
 
 
 def parameters(values, types, names):
-    """FIXED_PJ, BIT_PJ, OUTPUT_PJ, GROUP_PJ and IDLE_PJ of the model from the block run's energies."""
+    """FIXED_PJ, BIT_PJ, RISE_PJ, FALL_PJ, GROUP_PJ, TURN_PJ and IDLE_PJ of the model from the block
+    run's energies. Each read that changes q or the groups is taken against the steady read of its
+    own word."""
     discharging = [bit for bit in range(BITS) if (BLOCK_WORD >> bit & 1) != types[bit]]
     holding = [bit for bit in range(BITS) if bit not in discharging]
     if not discharging or not holding:
@@ -352,12 +386,17 @@ def parameters(values, types, names):
     bit_pj = (sum(bit_slice(values, "steady", bit, names) for bit in discharging) / len(discharging)
               - sum(bit_slice(values, "steady", bit, names) for bit in holding) / len(holding))
 
-    total = {read: sum(block_energies(values, read, names).values()) for read in ("steady", "address", "changed", "idle")}
+    total = {read: sum(block_energies(values, read, names).values()) for read in BLOCK_READS if read not in ("code", "truncated")}
     fixed_pj = total["steady"] - bit_pj * len(discharging)
     group_pj = (total["address"] - total["steady"]) / CHANGED_GROUPS
-    changed = CHANGED_WORD ^ 0xFFFF
-    output_pj = (total["changed"] - total["steady"] - bit_pj * (non_probable(changed, types) - len(discharging))) / BITS
-    return {"fixed_pj": fixed_pj, "bit_pj": bit_pj, "output_pj": output_pj, "group_pj": group_pj, "idle_pj": total["idle"]}
+    falling = bin(BLOCK_WORD & ~LOWERED_WORD & 0xFFFF).count("1")
+    rising = bin(RAISED_WORD & ~LOWERED_WORD & 0xFFFF).count("1")
+    if not falling or not rising or LOWERED_WORD & ~BLOCK_WORD or LOWERED_WORD & ~RAISED_WORD:
+        raise BenchError("the lowered word must only lower q bits and the raised word only raise them")
+    fall_pj = (total["lowered"] - total["lowered_steady"] - group_pj * CHANGED_GROUPS) / falling
+    rise_pj = (total["raised"] - total["raised_steady"] - group_pj * CHANGED_GROUPS) / rising
+    return {"fixed_pj": fixed_pj, "bit_pj": bit_pj, "rise_pj": rise_pj, "fall_pj": fall_pj, "group_pj": group_pj,
+            "turn_pj": total["turn"] - total["settled"], "idle_pj": total["idle"]}
 
 
 def mode_parameters(values, found, types, names):
@@ -473,18 +512,18 @@ def model_testbench(parameters_pj, corner):
 
 def sequence_testbench(parameters_pj, corner):
     """An Icarus testbench that runs the sequence run's accesses through the model, each cycle's
-    inputs set SEQUENCE_SETUP_NS before its edge, and prints the energy of each read."""
+    inputs set SETUP_NS before its edge, and prints the energy of each read."""
     cycles, measured = sequence_cycles()
     lines = [*testbench_head("model_sequence_bench", parameters_pj, corner),
              "  task automatic access(input logic enable, input logic write, input logic [3:0] address, input logic [15:0] data);",
              "    {en, we, addr, d} = {enable, write, address, data};", "    @(posedge clk);", "    #3;", "  endtask", "",
-             "  initial begin", "    #1 rst_n = 0;", "    #1 rst_n = 1;", f"    #{generate.FIRST_EDGE - 2 - SEQUENCE_SETUP_NS:g};"]
+             "  initial begin", "    #1 rst_n = 0;", "    #1 rst_n = 1;", f"    #{generate.FIRST_EDGE - 2 - SETUP_NS:g};"]
     for index, cycle in enumerate(cycles):
         lines.append(f"    access({cycle.en}, {cycle.we}, 4'd{cycle.addr}, 16'h{cycle.data:04X});")
         if index in measured:
             lines += [f"    $display(\"read{index}_pj = %.6f\", dut.read_energy_pj);",
                       f"    if (q !== 16'h{cycle.expect:04X}) $display(\"read{index}_wrong = 1\");"]
-        lines.append(f"    #{generate.PERIOD - 3 - SEQUENCE_SETUP_NS:g};")
+        lines.append(f"    #{generate.PERIOD - 3 - SETUP_NS:g};")
     lines += ["    $display(\"violations = %0d\", dut.violations);", "    $finish;", "  end", "", "endmodule"]
     return "\n".join(lines) + "\n"
 
@@ -638,7 +677,10 @@ def main():
         sequence_values = simulate(folder, "sequence", sequence_deck(header, netlist, top, types), sequence_names)
         sequence_macro = [sequence_values[f"read{index}_pj"] for index in sequence_measured]
         sequence_model = sequence_energies(folder, {}, corner)
-        sequence_error = worst_error(sequence_model, sequence_macro)
+        position = {index: number for number, index in enumerate(sequence_measured)}
+        sequence_errors = {name: worst_error([sequence_model[position[index]] for index in indices],
+                                             [sequence_macro[position[index]] for index in indices])
+                           for name, indices in sequence_groups(sequence, sequence_measured).items()}
 
         frames_figures = {name: frames_energy(folder, found, corner, code=code, truncate=truncate, name=name)
                           for name, code, truncate in FRAMES_MODES}
@@ -654,16 +696,18 @@ def main():
             handle.write(f"{code} {word:04X} {non_probable(coded(word, code), types)} {modelled:.4f} {simulated:.4f} "
                          f"{(modelled - simulated) / simulated * 100:+.2f}\n")
     with open(folder / "model_sequence.txt", "w", encoding="utf-8") as handle:
-        handle.write("cycle address word model_pj macro_pj error_pct\n")
+        handle.write("cycle address word before model_pj macro_pj error_pct\n")
         for index, modelled, simulated in zip(sequence_measured, sequence_model, sequence_macro):
-            handle.write(f"{index} {sequence[index].addr} {sequence[index].expect:04X} {modelled:.4f} {simulated:.4f} "
+            before = "write" if sequence[index - 1].we else "read"
+            handle.write(f"{index} {sequence[index].addr} {sequence[index].expect:04X} {before} {modelled:.4f} {simulated:.4f} "
                          f"{(modelled - simulated) / simulated * 100:+.2f}\n")
     for name, value in found.items():
         print(f"{name} = {value:.4f}")
     for name, value in shipped.items():
         print(f"shipped_{name} = {value:.4f}")
     print(f"figures_drift_pct = {drift:.3f}")
-    print(f"sequence_error_pct = {sequence_error:.3f}")
+    for name, value in sequence_errors.items():
+        print(f"{name}_error_pct = {value:.3f}")
     print(f"sequence_sum_error_pct = {(sum(sequence_model) - sum(sequence_macro)) / sum(sequence_macro) * 100:.3f}")
     for group, value in block_energies(block_values, "steady", names).items():
         print(f"steady_{group}_pj = {value:.4f}")

@@ -378,3 +378,31 @@ are now those of the block run of the present design, the row model_figures_curr
 0.5% of it, and the row model_energy_shipped compares the model as shipped on that line. There the
 worst read is the first after the writes, 14.9% low, since the model has no term for the switch from
 a write to a read.
+
+Model reads after a write and reads that lower q bits
+-----------------------------------------------------
+
+The model charged a read the same whatever access came before it, and one OUTPUT_PJ for a q bit that
+rose or fell. On reads charged from 1.2 ns before their own edge, with inputs moving 1 ns before
+it, the macro drew 0.1 to 0.4 pJ more than the model on a read right after a write, so the probable
+word read right after the writes of a line came out 21.3% low, and reads of 0x8080 right after
+0x7F7F came out 15.7% high. With the model bench's sequence run extended by such reads, the model
+as it shipped then missed the reads right after a write by up to 17.96% (0.805 against 0.981 pJ) and
+the probable word after its complement by up to 16.49%, in a run of the sequence deck at tt outside
+CI. Runs of the block netlist outside CI at tt found two causes. In a read
+right after a write, control drew about 0.2 pJ more than in a read after a read, from the change of
+we that the model bench's compared reads had left in the write's window. And the block run left the
+header out, and with it the 4 pF decoupling of the vdd pin and the driver of discharge. There a read
+that lowered fourteen q bits drew 0.14 pJ more than the same read with the header kept, which agreed
+with the whole macro within 0.01 pJ. The header now stays in the block run on the vdd pin.
+The model has RISE_PJ and FALL_PJ for a q bit that rises or falls and TURN_PJ for a read right after
+a write, each from its own read of the block run, and every run of the model bench moves inputs 1 ns
+before their edge and charges a read from 1.2 ns before its own edge. The rows
+model_energy_after_write and model_energy_after_complement hold the cases. A first block run moved
+the lowered word to an address whose two groups each flipped both bits, which cost 0.13 pJ more than
+the single-bit changes that GROUP_PJ is measured on, and gave FALL_PJ 0.031 pJ. The lowered and
+raised reads now each flip one address bit in each group.
+With the compared reads of the macro run moved into the same window, the two reads right after a
+write came out 21% and 25% low, because d fell from the word written to 0 at those reads, and a
+change of d costs about 0.08 pJ a bit in a read, where the data latches are open. Those reads now
+hold d at the word written, as the sequence run does, and were then within 1.5%.

@@ -24,40 +24,50 @@ function automatic real corner_figure(input logic [127:0] corner, input logic [2
   // read energy
   // The tt figures are those of the model bench's block run at tt, to which the row
   // model_figures_current holds them. The other corners have no block run.
-  if (corner == "tt"          && figure == "FIXED_PJ")   return 0.6339;
-  if (corner == "tt"          && figure == "BIT_PJ")     return 0.1181;
-  if (corner == "tt"          && figure == "OUTPUT_PJ")  return 0.0289;
-  if (corner == "tt"          && figure == "GROUP_PJ")   return 0.1713;
-  if (corner == "tt"          && figure == "IDLE_PJ")    return 0.0656;
+  if (corner == "tt"          && figure == "FIXED_PJ")   return 0.6087;
+  if (corner == "tt"          && figure == "BIT_PJ")     return 0.1174;
+  if (corner == "tt"          && figure == "RISE_PJ")    return 0.0474;
+  if (corner == "tt"          && figure == "FALL_PJ")    return 0.01257;
+  if (corner == "tt"          && figure == "GROUP_PJ")   return 0.1583;
+  if (corner == "tt"          && figure == "TURN_PJ")    return 0.2471;
+  if (corner == "tt"          && figure == "IDLE_PJ")    return 0.0620;
 
-  if (corner == "tt"          && figure == "DECODE_PJ")  return 0.0867;
-  if (corner == "tt"          && figure == "FIXED_TRUNCATED_PJ") return 0.5744;
+  if (corner == "tt"          && figure == "DECODE_PJ")  return 0.1040;
+  if (corner == "tt"          && figure == "FIXED_TRUNCATED_PJ") return 0.5616;
 
   if (corner == "ss_1v62_m40" && figure == "FIXED_PJ")   return NOT_CHARACTERISED;
   if (corner == "ss_1v62_m40" && figure == "BIT_PJ")     return NOT_CHARACTERISED;
-  if (corner == "ss_1v62_m40" && figure == "OUTPUT_PJ")  return NOT_CHARACTERISED;
+  if (corner == "ss_1v62_m40" && figure == "RISE_PJ")    return NOT_CHARACTERISED;
+  if (corner == "ss_1v62_m40" && figure == "FALL_PJ")    return NOT_CHARACTERISED;
   if (corner == "ss_1v62_m40" && figure == "GROUP_PJ")   return NOT_CHARACTERISED;
+  if (corner == "ss_1v62_m40" && figure == "TURN_PJ")    return NOT_CHARACTERISED;
   if (corner == "ss_1v62_m40" && figure == "IDLE_PJ")    return NOT_CHARACTERISED;
   if (corner == "ss_1v62_m40" && figure == "DECODE_PJ")  return NOT_CHARACTERISED;
   if (corner == "ss_1v62_m40" && figure == "FIXED_TRUNCATED_PJ") return NOT_CHARACTERISED;
   if (corner == "ff_1v98_125" && figure == "FIXED_PJ")   return NOT_CHARACTERISED;
   if (corner == "ff_1v98_125" && figure == "BIT_PJ")     return NOT_CHARACTERISED;
-  if (corner == "ff_1v98_125" && figure == "OUTPUT_PJ")  return NOT_CHARACTERISED;
+  if (corner == "ff_1v98_125" && figure == "RISE_PJ")    return NOT_CHARACTERISED;
+  if (corner == "ff_1v98_125" && figure == "FALL_PJ")    return NOT_CHARACTERISED;
   if (corner == "ff_1v98_125" && figure == "GROUP_PJ")   return NOT_CHARACTERISED;
+  if (corner == "ff_1v98_125" && figure == "TURN_PJ")    return NOT_CHARACTERISED;
   if (corner == "ff_1v98_125" && figure == "IDLE_PJ")    return NOT_CHARACTERISED;
   if (corner == "ff_1v98_125" && figure == "DECODE_PJ")  return NOT_CHARACTERISED;
   if (corner == "ff_1v98_125" && figure == "FIXED_TRUNCATED_PJ") return NOT_CHARACTERISED;
   if (corner == "sf_1v62_m40" && figure == "FIXED_PJ")   return NOT_CHARACTERISED;
   if (corner == "sf_1v62_m40" && figure == "BIT_PJ")     return NOT_CHARACTERISED;
-  if (corner == "sf_1v62_m40" && figure == "OUTPUT_PJ")  return NOT_CHARACTERISED;
+  if (corner == "sf_1v62_m40" && figure == "RISE_PJ")    return NOT_CHARACTERISED;
+  if (corner == "sf_1v62_m40" && figure == "FALL_PJ")    return NOT_CHARACTERISED;
   if (corner == "sf_1v62_m40" && figure == "GROUP_PJ")   return NOT_CHARACTERISED;
+  if (corner == "sf_1v62_m40" && figure == "TURN_PJ")    return NOT_CHARACTERISED;
   if (corner == "sf_1v62_m40" && figure == "IDLE_PJ")    return NOT_CHARACTERISED;
   if (corner == "sf_1v62_m40" && figure == "DECODE_PJ")  return NOT_CHARACTERISED;
   if (corner == "sf_1v62_m40" && figure == "FIXED_TRUNCATED_PJ") return NOT_CHARACTERISED;
   if (corner == "fs_1v98_125" && figure == "FIXED_PJ")   return NOT_CHARACTERISED;
   if (corner == "fs_1v98_125" && figure == "BIT_PJ")     return NOT_CHARACTERISED;
-  if (corner == "fs_1v98_125" && figure == "OUTPUT_PJ")  return NOT_CHARACTERISED;
+  if (corner == "fs_1v98_125" && figure == "RISE_PJ")    return NOT_CHARACTERISED;
+  if (corner == "fs_1v98_125" && figure == "FALL_PJ")    return NOT_CHARACTERISED;
   if (corner == "fs_1v98_125" && figure == "GROUP_PJ")   return NOT_CHARACTERISED;
+  if (corner == "fs_1v98_125" && figure == "TURN_PJ")    return NOT_CHARACTERISED;
   if (corner == "fs_1v98_125" && figure == "IDLE_PJ")    return NOT_CHARACTERISED;
   if (corner == "fs_1v98_125" && figure == "DECODE_PJ")  return NOT_CHARACTERISED;
   if (corner == "fs_1v98_125" && figure == "FIXED_TRUNCATED_PJ") return NOT_CHARACTERISED;

@@ -11,11 +11,14 @@ module chroma_lb_model #(
   parameter real HOLD_NS   = corner_figure(CORNER, "HOLD_NS"),
 
   // read and idle energy
-  // Reads and idle cycles are charged. Write energy is not modelled.
+  // Reads and idle cycles are charged. Write energy is not modelled, but a read right after
+  // a write pays the turn from write to read.
   parameter real FIXED_PJ  = corner_figure(CORNER, "FIXED_PJ"),
   parameter real BIT_PJ    = corner_figure(CORNER, "BIT_PJ"),
-  parameter real OUTPUT_PJ = corner_figure(CORNER, "OUTPUT_PJ"),
+  parameter real RISE_PJ   = corner_figure(CORNER, "RISE_PJ"),
+  parameter real FALL_PJ   = corner_figure(CORNER, "FALL_PJ"),
   parameter real GROUP_PJ  = corner_figure(CORNER, "GROUP_PJ"),
+  parameter real TURN_PJ   = corner_figure(CORNER, "TURN_PJ"),
   parameter real IDLE_PJ   = corner_figure(CORNER, "IDLE_PJ"),
   parameter real DECODE_PJ = corner_figure(CORNER, "DECODE_PJ"),
   parameter real FIXED_TRUNCATED_PJ = corner_figure(CORNER, "FIXED_TRUNCATED_PJ")
@@ -36,7 +39,8 @@ module chroma_lb_model #(
 
   `include "chroma_lb_corners.svh"
 
-  localparam bit ENERGY_CHARACTERISED = FIXED_PJ >= 0 && BIT_PJ >= 0 && OUTPUT_PJ >= 0 && GROUP_PJ >= 0 && IDLE_PJ >= 0;
+  localparam bit ENERGY_CHARACTERISED = FIXED_PJ >= 0 && BIT_PJ >= 0 && RISE_PJ >= 0 && FALL_PJ >= 0 && GROUP_PJ >= 0
+                                     && TURN_PJ >= 0 && IDLE_PJ >= 0;
   localparam bit DECODE_CHARACTERISED = DECODE_PJ >= 0;
   localparam bit TRUNCATED_CHARACTERISED = FIXED_TRUNCATED_PJ >= 0;
   localparam int EN = 0, WE = 1, ADDRESS = 2, DATA = 3, POWER_DOWN = 4, INPUTS = 5, CODE = 5, TRUNCATE = 6;
@@ -69,6 +73,10 @@ module chroma_lb_model #(
   int          changed_groups;
   int          accesses;
   int          group_changes;
+  bit          after_write;
+  bit          last_write;
+  int          counted_reads;
+  int          turns;
 
   // modes
   int  quiet_edges;
@@ -137,6 +145,8 @@ module chroma_lb_model #(
     checked[DATA] = rst_n && en && we;
     moved = '0;
 
+    after_write = last_write;
+    last_write = 0;
     if (!rst_n) reset();
     else if (pd) power_down();
     else if (en && ready) begin
@@ -224,6 +234,7 @@ module chroma_lb_model #(
   // Truncated columns are not written and keep what they hold.
   task automatic write(input logic [3:0] address);
     memory[address] = (coded(d, code) & ~truncated) | (memory[address] & truncated);
+    last_write = 1;
   endtask
 
   // spoiled access
@@ -258,17 +269,19 @@ module chroma_lb_model #(
   endtask
 
   // reset
-  // The group counts restart with the bit counter, which rst_n clears too.
+  // The group and turn counts restart with the bit counter, which rst_n clears too.
   task automatic reset();
     power_down();
     accesses = 0;
     group_changes = 0;
+    counted_reads = 0;
+    turns = 0;
   endtask
 
   // read
-  // Unknown bits count as discharging and as changing q, the worst case. Truncated bits
-  // neither discharge nor change q. At a corner or in a mode without energy figures every
-  // energy is NaN, so that no sum can pass for a number.
+  // Unknown bits count as discharging and as changing q the costlier way, the worst case.
+  // Truncated bits neither discharge nor change q. At a corner or in a mode without energy
+  // figures every energy is NaN, so that no sum can pass for a number.
   task automatic read(input logic [3:0] address);
     logic [15:0] stored, word, counted;
     logic [1:0]  signs;
@@ -277,11 +290,16 @@ module chroma_lb_model #(
     word = coded(stored, code) & ~truncated;
     counted = ~TRUNCATED_BITS | ~{16{truncate}};
     reads++;
+    counted_reads++;
+    turns += after_write;
     if (mode_characterised())
       read_energy_pj = (truncate ? FIXED_TRUNCATED_PJ : FIXED_PJ)
                      + BIT_PJ * $countbits((stored ^ PROBABLE_WORD) & counted, 1'b1, 1'bx)
-                     + OUTPUT_PJ * $countbits((word ^ q_settled) & counted, 1'b1, 1'bx)
+                     + RISE_PJ * $countbits(word & ~q_settled & counted, 1'b1)
+                     + FALL_PJ * $countbits(~word & q_settled & counted, 1'b1)
+                     + (RISE_PJ > FALL_PJ ? RISE_PJ : FALL_PJ) * $countbits((word ^ q_settled) & counted, 1'bx)
                      + GROUP_PJ * changed_groups
+                     + TURN_PJ * after_write
                      + (code ? DECODE_PJ * $countbits(~signs, 1'b1, 1'bx) : 0.0);
     else
       read_energy_pj = not_a_number;
@@ -322,8 +340,11 @@ module chroma_lb_model #(
   endtask
 
   // expected read energy from the written words, in the mode in force
+  // The words are taken as read in the order written, so each q bit rises as often as it
+  // falls. Reads right after a write count in the share of the reads counted so far, and in
+  // none while no read has been counted.
   function automatic real expected_read_energy_pj();
-    real non_probable, toggling, decoded;
+    real non_probable, toggling, decoded, turning;
     if (!mode_characterised() || $isunknown(words) || words < 2 || accesses == 0) return not_a_number;
     non_probable = 0;
     toggling = 0;
@@ -333,8 +354,9 @@ module chroma_lb_model #(
       toggling += real'(toggles[bit_index]) / (words - 1);
     end
     decoded = real'(2 * words - ones[15] - ones[7]) / words;
-    return (truncate ? FIXED_TRUNCATED_PJ : FIXED_PJ) + BIT_PJ * non_probable + OUTPUT_PJ * toggling
-         + GROUP_PJ * real'(group_changes) / accesses + (code ? DECODE_PJ * decoded : 0.0);
+    turning = counted_reads ? real'(turns) / counted_reads : 0.0;
+    return (truncate ? FIXED_TRUNCATED_PJ : FIXED_PJ) + BIT_PJ * non_probable + (RISE_PJ + FALL_PJ) / 2 * toggling
+         + GROUP_PJ * real'(group_changes) / accesses + TURN_PJ * turning + (code ? DECODE_PJ * decoded : 0.0);
   endfunction
 
 endmodule

@@ -207,8 +207,8 @@ module model_energy_tb;
   logic        ready, slow_ready;
   int          read_index;
 
-  chroma_lb_model #(.CORNER("tt"), .FIXED_PJ(0.5), .BIT_PJ(0.125), .OUTPUT_PJ(0.03125), .GROUP_PJ(0.25),
-                    .IDLE_PJ(0.0625)) dut (.*);
+  chroma_lb_model #(.CORNER("tt"), .FIXED_PJ(0.5), .BIT_PJ(0.125), .RISE_PJ(0.046875), .FALL_PJ(0.015625),
+                    .GROUP_PJ(0.25), .TURN_PJ(0.1875), .IDLE_PJ(0.0625)) dut (.*);
   chroma_lb_model #(.CORNER("ss_1v62_m40")) slow (
     .clk, .en, .we, .addr, .d, .q(slow_q), .pd, .wake_cycles, .code, .truncate, .ready(slow_ready), .rst_n);
 
@@ -265,7 +265,8 @@ module model_expected_tb;
   logic [15:0] q;
   logic        ready;
 
-  chroma_lb_model #(.CORNER("tt"), .FIXED_PJ(0.5), .BIT_PJ(0.125), .OUTPUT_PJ(0.03125), .GROUP_PJ(0.25)) dut (.*);
+  chroma_lb_model #(.CORNER("tt"), .FIXED_PJ(0.5), .BIT_PJ(0.125), .RISE_PJ(0.046875), .FALL_PJ(0.015625),
+                    .GROUP_PJ(0.25), .TURN_PJ(0.1875)) dut (.*);
 
   always #5 clk = !clk;
   initial #100000 $fatal(1, "model_expected_tb ran past 100 us");
@@ -296,6 +297,49 @@ module model_expected_tb;
 endmodule
 
 
+module model_turn_tb;
+
+  logic        clk = 0, en = 0, we = 0, pd = 0, rst_n;
+  logic [3:0]  addr = 0;
+  logic [15:0] d = 0;
+  logic [2:0]  wake_cycles = 3'd1;
+  logic        code = 0, truncate = 0;
+  logic [15:0] q;
+  logic        ready;
+
+  chroma_lb_model #(.CORNER("tt"), .FIXED_PJ(0.5), .BIT_PJ(0.125), .RISE_PJ(0.046875), .FALL_PJ(0.015625),
+                    .GROUP_PJ(0.25), .TURN_PJ(0.1875)) dut (.*);
+
+  always #5 clk = !clk;
+  initial #100000 $fatal(1, "model_turn_tb ran past 100 us");
+
+  task automatic access(input logic enable, input logic write, input logic [3:0] address, input logic [15:0] data);
+    @(negedge clk);
+    {en, we, addr, d} = {enable, write, address, data};
+  endtask
+
+  initial begin
+    #1 rst_n = 0;
+    #20 rst_n = 1;
+    wait (ready);
+    access(1, 1, 0, 16'h8080);
+    access(1, 1, 1, 16'h8080);
+    access(1, 0, 1, 16'h0);
+    access(0, 0, 1, 16'h0);
+    $display("after_write_pj = %.9f", dut.read_energy_pj);
+    access(1, 1, 0, 16'h8080);
+    access(0, 0, 0, 16'h0);
+    access(1, 0, 0, 16'h0);
+    access(0, 0, 0, 16'h0);
+    $display("after_idle_pj = %.9f", dut.read_energy_pj);
+    $display("expected_pj = %.9f", dut.expected_read_energy_pj());
+    $display("violations = %0d", dut.violations);
+    $finish;
+  end
+
+endmodule
+
+
 module model_code_tb;
 
   logic        clk = 0, en = 0, we = 0, pd = 0, rst_n;
@@ -307,8 +351,9 @@ module model_code_tb;
   logic        ready;
   int          read_index;
 
-  chroma_lb_model #(.CORNER("tt"), .FIXED_PJ(0.5), .BIT_PJ(0.125), .OUTPUT_PJ(0.03125), .GROUP_PJ(0.25),
-                    .IDLE_PJ(0.0625), .DECODE_PJ(0.0078125), .FIXED_TRUNCATED_PJ(0.375)) dut (.*);
+  chroma_lb_model #(.CORNER("tt"), .FIXED_PJ(0.5), .BIT_PJ(0.125), .RISE_PJ(0.03125), .FALL_PJ(0.03125),
+                    .GROUP_PJ(0.25), .TURN_PJ(0.1875), .IDLE_PJ(0.0625), .DECODE_PJ(0.0078125),
+                    .FIXED_TRUNCATED_PJ(0.375)) dut (.*);
 
   always #5 clk = !clk;
   initial #100000 $fatal(1, "model_code_tb ran past 100 us");
@@ -368,17 +413,17 @@ module model_mode_expected_tb;
   logic [15:0] plain_q, coded_q, truncated_q, late_q;
   logic        plain_ready, coded_ready, truncated_ready, late_ready;
 
-  chroma_lb_model #(.CORNER("tt"), .FIXED_PJ(0.5), .BIT_PJ(0.125), .OUTPUT_PJ(0.03125), .GROUP_PJ(0.25),
-                    .DECODE_PJ(0.0078125), .FIXED_TRUNCATED_PJ(0.375)) plain (
+  chroma_lb_model #(.CORNER("tt"), .FIXED_PJ(0.5), .BIT_PJ(0.125), .RISE_PJ(0.046875), .FALL_PJ(0.015625),
+                    .GROUP_PJ(0.25), .TURN_PJ(0.1875), .DECODE_PJ(0.0078125), .FIXED_TRUNCATED_PJ(0.375)) plain (
     .clk, .en, .we, .addr, .d, .q(plain_q), .pd, .wake_cycles, .code(low), .truncate(low), .ready(plain_ready), .rst_n);
-  chroma_lb_model #(.CORNER("tt"), .FIXED_PJ(0.5), .BIT_PJ(0.125), .OUTPUT_PJ(0.03125), .GROUP_PJ(0.25),
-                    .DECODE_PJ(0.0078125), .FIXED_TRUNCATED_PJ(0.375)) coded (
+  chroma_lb_model #(.CORNER("tt"), .FIXED_PJ(0.5), .BIT_PJ(0.125), .RISE_PJ(0.046875), .FALL_PJ(0.015625),
+                    .GROUP_PJ(0.25), .TURN_PJ(0.1875), .DECODE_PJ(0.0078125), .FIXED_TRUNCATED_PJ(0.375)) coded (
     .clk, .en, .we, .addr, .d, .q(coded_q), .pd, .wake_cycles, .code(high), .truncate(low), .ready(coded_ready), .rst_n);
-  chroma_lb_model #(.CORNER("tt"), .FIXED_PJ(0.5), .BIT_PJ(0.125), .OUTPUT_PJ(0.03125), .GROUP_PJ(0.25),
-                    .DECODE_PJ(0.0078125), .FIXED_TRUNCATED_PJ(0.375)) truncated (
+  chroma_lb_model #(.CORNER("tt"), .FIXED_PJ(0.5), .BIT_PJ(0.125), .RISE_PJ(0.046875), .FALL_PJ(0.015625),
+                    .GROUP_PJ(0.25), .TURN_PJ(0.1875), .DECODE_PJ(0.0078125), .FIXED_TRUNCATED_PJ(0.375)) truncated (
     .clk, .en, .we, .addr, .d, .q(truncated_q), .pd, .wake_cycles, .code(high), .truncate(high), .ready(truncated_ready), .rst_n);
-  chroma_lb_model #(.CORNER("tt"), .FIXED_PJ(0.5), .BIT_PJ(0.125), .OUTPUT_PJ(0.03125), .GROUP_PJ(0.25),
-                    .DECODE_PJ(0.0078125), .FIXED_TRUNCATED_PJ(0.375)) late_truncated (
+  chroma_lb_model #(.CORNER("tt"), .FIXED_PJ(0.5), .BIT_PJ(0.125), .RISE_PJ(0.046875), .FALL_PJ(0.015625),
+                    .GROUP_PJ(0.25), .TURN_PJ(0.1875), .DECODE_PJ(0.0078125), .FIXED_TRUNCATED_PJ(0.375)) late_truncated (
     .clk, .en, .we, .addr, .d, .q(late_q), .pd, .wake_cycles, .code(high), .truncate(late), .ready(late_ready), .rst_n);
 
   always #5 clk = !clk;

@@ -13,8 +13,8 @@ import sequencer  # noqa: E402
 
 FIGURE_LINE = re.compile(r"(\w+) = (\S+)")
 
-# energy figures that model_energy_tb and model_expected_tb pass to the model
-FIXED_PJ, BIT_PJ, OUTPUT_PJ, GROUP_PJ = 0.5, 0.125, 0.03125, 0.25
+# energy figures that model_energy_tb, model_expected_tb and model_turn_tb pass to the model
+FIXED_PJ, BIT_PJ, RISE_PJ, FALL_PJ, GROUP_PJ, TURN_PJ = 0.5, 0.125, 0.046875, 0.015625, 0.25, 0.1875
 IDLE_PJ = 0.0625
 
 
@@ -29,8 +29,12 @@ def simulate(top):
     return figures, text
 
 
-def read_energy(non_probable, changed_outputs, changed_groups):
-    return FIXED_PJ + BIT_PJ * non_probable + OUTPUT_PJ * changed_outputs + GROUP_PJ * changed_groups
+def read_energy(non_probable, rises, falls, changed_groups, after_write=0):
+    return FIXED_PJ + BIT_PJ * non_probable + RISE_PJ * rises + FALL_PJ * falls + GROUP_PJ * changed_groups + TURN_PJ * after_write
+
+
+def expected_energy(non_probable, toggling, changed_groups, turning=0.0):
+    return FIXED_PJ + BIT_PJ * non_probable + (RISE_PJ + FALL_PJ) / 2 * toggling + GROUP_PJ * changed_groups + TURN_PJ * turning
 
 
 class AccessTime(unittest.TestCase):
@@ -131,12 +135,12 @@ class PowerDown(unittest.TestCase):
 class ReadEnergy(unittest.TestCase):
     # Writes of 0x8081 to address 2 and 0x7F8C to address 6, reads of 2, 6 and 6, then a
     # power-down and a read of 6. Counted by hand, as non-probable bits against 0x8080, q bits
-    # changed and predecoder groups changed:
-    #   0x8081 from 6 to 2, q from 0:            1, 3 (0x8081), 1
-    #   0x7F8C from 2 to 6:                      10, 11 (0x8081 ^ 0x7F8C = 0xFF0D), 1
-    #   0x7F8C again:                            10, 0, 0
-    #   0x7F8C after power-down, q from 0:       10, 10 (0x7F8C), 2
-    HAND_COUNTS = ((1, 3, 1), (10, 11, 1), (10, 0, 0), (10, 10, 2))
+    # raised and lowered, predecoder groups changed and whether the edge before was a write:
+    #   0x8081 from 6 to 2, q from 0, after the write:  1, 3 (0x8081), 0, 1, 1
+    #   0x7F8C from 2 to 6:                             10, 9 (0x7F0C), 2 (0x8001), 1, 0
+    #   0x7F8C again:                                   10, 0, 0, 0, 0
+    #   0x7F8C after power-down, q from 0:              10, 10 (0x7F8C), 0, 2, 0
+    HAND_COUNTS = ((1, 3, 0, 1, 1), (10, 9, 2, 1, 0), (10, 0, 0, 0, 0), (10, 10, 0, 2, 0))
 
     @classmethod
     def setUpClass(cls):
@@ -181,7 +185,7 @@ class ExpectedEnergy(unittest.TestCase):
 
     def test_known_answer(self):
         self.assertEqual(self.figures["words"], "4")
-        expected = read_energy(self.NON_PROBABLE, self.TOGGLING, self.GROUPS)
+        expected = expected_energy(self.NON_PROBABLE, self.TOGGLING, self.GROUPS)
         self.assertAlmostEqual(float(self.figures["expected_pj"]), expected, delta=1e-6)
 
     def test_too_few_words(self):
@@ -189,8 +193,34 @@ class ExpectedEnergy(unittest.TestCase):
         self.assertEqual(self.figures["expected_one_pj"], "nan")
 
 
-# the figures that model_code_tb and model_mode_expected_tb add for the modes
+class Turn(unittest.TestCase):
+    # Writes of 0x8080 to 0 and 1, a read of 1 right after them, a write to 0, an idle cycle and a
+    # read of 0. The first read raises the two q bits of 0x8080 from reset and changes no group,
+    # and the second changes neither q nor a group. Over the five accesses, the first after
+    # release, the groups changed 2, 1, 0, 1 and 0 times, and one read of two followed a write.
+
+    @classmethod
+    def setUpClass(cls):
+        cls.figures, cls.text = simulate("model_turn_tb")
+
+    def test_read_right_after_a_write(self):
+        self.assertAlmostEqual(float(self.figures["after_write_pj"]), read_energy(0, 2, 0, 0, 1), delta=1e-9)
+
+    def test_idle_cycle_between(self):
+        self.assertAlmostEqual(float(self.figures["after_idle_pj"]), read_energy(0, 0, 0, 0), delta=1e-9)
+
+    def test_expected_share(self):
+        expected = expected_energy(0, 0, 4 / 5, 1 / 2)
+        self.assertAlmostEqual(float(self.figures["expected_pj"]), expected, delta=1e-9)
+
+    def test_no_violation(self):
+        self.assertEqual(self.figures["violations"], "0")
+
+
+# the figures that model_code_tb and model_mode_expected_tb add for the modes, and the q bit
+# energy of either direction in model_code_tb
 DECODE_PJ, FIXED_TRUNCATED_PJ = 0.0078125, 0.375
+OUTPUT_PJ = (RISE_PJ + FALL_PJ) / 2
 
 
 def mode_energy(non_probable, changed_outputs, changed_groups, decoded_bytes, truncated=False):
@@ -254,7 +284,7 @@ class ModeExpectedEnergy(unittest.TestCase):
         cls.figures, cls.text = simulate("model_mode_expected_tb")
 
     def test_code_zero_as_before(self):
-        expected = read_energy(ExpectedEnergy.NON_PROBABLE, ExpectedEnergy.TOGGLING, ExpectedEnergy.GROUPS)
+        expected = expected_energy(ExpectedEnergy.NON_PROBABLE, ExpectedEnergy.TOGGLING, ExpectedEnergy.GROUPS)
         self.assertAlmostEqual(float(self.figures["plain_pj"]), expected, delta=1e-6)
 
     def test_code_one(self):

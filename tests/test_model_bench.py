@@ -17,26 +17,31 @@ NAMES = model.supply_names(top_netlist.netlist())
 # energies that a block run would give for known parameters, in pJ
 PERIPHERY = {"control": 0.5, "decoder": 0.2, "sequencer": 0.05, "truncation": 0.004}
 SLICE = {"column": 0.01, "write": 0.002, "output": 0.003}
-BIT, OUTPUT, GROUP = 0.15, 0.02, 0.03
+BIT, RISE, FALL, GROUP, TURN = 0.15, 0.025, 0.0125, 0.03, 0.2
 IDLE = {"control": 0.07, "decoder": 0.001, "sequencer": 0.04, "truncation": 0.0005}
 
 
-def block_values(bit=BIT, output=OUTPUT, group=GROUP, names=NAMES):
-    words = {"steady": (model.BLOCK_WORD, 0, 0), "address": (model.BLOCK_WORD, 0, model.CHANGED_GROUPS),
-             "changed": (model.CHANGED_WORD ^ 0xFFFF, 0xFFFF, 0)}
+def block_values(bit=BIT, rise=RISE, fall=FALL, group=GROUP, turn=TURN, names=NAMES):
+    """Block energies of the measured reads, each as (word read, q before, changed groups, after a write)."""
+    block, lowered, raised = model.BLOCK_WORD, model.LOWERED_WORD, model.RAISED_WORD
+    words = {"steady": (block, block, 0, 0), "address": (block, block, 2, 0), "lowered": (lowered, block, 2, 0),
+             "lowered_steady": (lowered, lowered, 0, 0), "raised": (raised, lowered, 2, 0), "raised_steady": (raised, raised, 0, 0),
+             "turn": (raised, raised, 0, 1), "settled": (raised, raised, 0, 0)}
     values = {f"idle_{name}_pj": energy for name, energy in IDLE.items()}
     values |= {f"idle_{name}_pj": 0.0001 for name in names if model.bit_of(name) is not None}
-    for read, (word, changed, groups) in words.items():
+    for read, (word, before, groups, after_write) in words.items():
         for name, energy in PERIPHERY.items():
-            values[f"{read}_{name}_pj"] = energy + (group * groups if name == "control" else 0)
+            values[f"{read}_{name}_pj"] = energy + (group * groups + turn * after_write if name == "control" else 0)
         for name in names:
             index = model.bit_of(name)
             if index is None:
                 continue
-            block = name.rstrip("0123456789")
+            kind = name.rstrip("0123456789")
             discharges = (word >> index & 1) != TYPES[index]
-            values[f"{read}_{name}_pj"] = SLICE.get(block, 0.0) + (bit * discharges if block == "column" else 0) + \
-                (output * (changed >> index & 1) if block == "output" else 0)
+            rises = word >> index & 1 and not before >> index & 1
+            falls = before >> index & 1 and not word >> index & 1
+            values[f"{read}_{name}_pj"] = SLICE.get(kind, 0.0) + (bit * discharges if kind == "column" else 0) + \
+                ((rise * rises + fall * falls) if kind == "output" else 0)
     return values
 
 
@@ -57,20 +62,36 @@ class Parameters(unittest.TestCase):
         fixed = sum(PERIPHERY.values()) + 16 * sum(SLICE.values())
         self.assertAlmostEqual(found["fixed_pj"], fixed, places=9)
         self.assertAlmostEqual(found["bit_pj"], BIT, places=9)
-        self.assertAlmostEqual(found["output_pj"], OUTPUT, places=9)
+        self.assertAlmostEqual(found["rise_pj"], RISE, places=9)
+        self.assertAlmostEqual(found["fall_pj"], FALL, places=9)
         self.assertAlmostEqual(found["group_pj"], GROUP, places=9)
+        self.assertAlmostEqual(found["turn_pj"], TURN, places=9)
         per_bit = sum(model.bit_of(name) is not None for name in NAMES)
         self.assertAlmostEqual(found["idle_pj"], sum(IDLE.values()) + per_bit * 0.0001, places=9)
 
     def test_each_term_moves_alone(self):
         doubled = model.parameters(block_values(bit=2 * BIT), TYPES, NAMES)
         self.assertAlmostEqual(doubled["bit_pj"], 2 * BIT, places=9)
-        self.assertAlmostEqual(doubled["output_pj"], OUTPUT, places=9)
+        self.assertAlmostEqual(doubled["rise_pj"], RISE, places=9)
+        self.assertAlmostEqual(doubled["fall_pj"], FALL, places=9)
         self.assertAlmostEqual(doubled["group_pj"], GROUP, places=9)
+        self.assertAlmostEqual(doubled["turn_pj"], TURN, places=9)
+
+    def test_rise_and_fall_in_both_orders(self):
+        for rise, fall in ((0.04, 0.01), (0.01, 0.04)):
+            with self.subTest(rise=rise, fall=fall):
+                found = model.parameters(block_values(rise=rise, fall=fall), TYPES, NAMES)
+                self.assertAlmostEqual(found["rise_pj"], rise, places=9)
+                self.assertAlmostEqual(found["fall_pj"], fall, places=9)
+
+    def test_turn_is_not_a_group_change(self):
+        found = model.parameters(block_values(turn=0.0, group=0.1), TYPES, NAMES)
+        self.assertAlmostEqual(found["turn_pj"], 0.0, places=9)
+        self.assertAlmostEqual(found["group_pj"], 0.1, places=9)
 
     def test_missing_supply_fails(self):
         values = block_values()
-        del values["changed_output3_pj"]
+        del values["raised_output3_pj"]
         with self.assertRaises(KeyError):
             model.parameters(values, TYPES, NAMES)
 
@@ -141,17 +162,33 @@ class Coding(unittest.TestCase):
 
     def test_block_run_reads_in_each_mode(self):
         cycles, switches = model.block_cycles()
-        self.assertEqual(switches, [(11, "code", 1), (16, "truncate", 1)])
+        self.assertEqual(switches, [(14, "code", 1), (19, "truncate", 1)])
         for read, word in (("code", 0x708F), ("truncated", 0x708F & ~0x0307)):
             index = model.BLOCK_READS[read]
             self.assertEqual([cycles[index + step].expect for step in (-1, 0, 1)], [word] * 3)
             self.assertEqual({cycles[index + step].addr for step in (-1, 0, 1)}, {model.BLOCK_ADDRESS})
 
-    def test_code_zero_part_unchanged(self):
+    def test_code_zero_reads(self):
         cycles, _ = model.block_cycles()
         reads = {read: index for read, index in model.BLOCK_READS.items() if read not in ("code", "truncated")}
-        self.assertEqual(reads, {"steady": 2, "address": 3, "changed": 6, "idle": 9})
-        self.assertEqual([cycles[index].expect for index in (2, 3, 6)], [0x0F8F, 0x0F8F, 0x5555 ^ 0xFFFF])
+        self.assertEqual(reads, {"steady": 2, "address": 3, "lowered": 4, "lowered_steady": 5, "raised": 6, "raised_steady": 7,
+                                 "turn": 9, "settled": 10, "idle": 12})
+        words = [(cycles[index].addr, cycles[index].expect, cycles[index].we) for index in range(2, 11)]
+        self.assertEqual(words, [(0, 0x0F8F, 0), (5, 0x0F8F, 0), (15, 0x0000, 0), (15, 0x0000, 0), (10, 0xFFFF, 0),
+                                 (10, 0xFFFF, 0), (10, None, 1), (10, 0xFFFF, 0), (10, 0xFFFF, 0)])
+        for first, second in ((0, 5), (5, 15), (15, 10)):
+            changed = first ^ second
+            self.assertEqual((bin(changed & 3).count("1"), bin(changed >> 2).count("1")), (1, 1))
+        self.assertEqual(cycles[8].data, 0xFFFF)
+        self.assertEqual([cycles[index].en for index in range(11, 15)], [0] * 4)
+
+    def test_block_run_inputs_move_before_their_edge_inside_the_window(self):
+        lines = [".control", "vsource_code source_code 0 pwl(0 0)", "vsource_truncate source_truncate 0 pwl(0 0)"]
+        times = [5.0 + 10 * index for index in range(30)]
+        with mock.patch.object(model.generate, "harness", return_value=(lines, times, None)) as harness:
+            deck = model.block_deck("header.spice", "cells.spice", "top.spice", TYPES, NAMES)
+        self.assertEqual(harness.call_args.kwargs["hold"], 9.0)
+        self.assertIn(f"meas tran charge_turn_control integ i(vblock_control) from={times[9] - 1.2:.4f}n to={times[9] + 8.8:.4f}n", deck)
 
 
 class ModeChanges(unittest.TestCase):
@@ -204,11 +241,24 @@ class MacroRun(unittest.TestCase):
         self.assertEqual(lines[2], "vsource_truncate source_truncate 0 pwl(0 0)")
 
     def test_block_run_switches_both_pins(self):
-        # after the edges of cycles 11 and 16
+        # after the edges of cycles 14 and 19
         _, lines, _ = self.harness_call(model.block_deck, NAMES)
         sources = {line.split()[0]: line for line in lines if line.startswith("vsource_")}
-        self.assertTrue(sources["vsource_code"].endswith("115.4000n {0} 115.5000n {vdd})"))
-        self.assertTrue(sources["vsource_truncate"].endswith("165.4000n {0} 165.5000n {vdd})"))
+        self.assertTrue(sources["vsource_code"].endswith("145.4000n {0} 145.5000n {vdd})"))
+        self.assertTrue(sources["vsource_truncate"].endswith("195.4000n {0} 195.5000n {vdd})"))
+
+    def test_macro_run_inputs_move_before_their_edge_inside_the_window(self):
+        call, lines, times = self.harness_call(model.macro_deck)
+        self.assertEqual(call.kwargs["hold"], 9.0)
+        index = model.compared_cycles()[1][0][0]
+        deck = model.read_energy_tail(lines, model.compared_cycles()[0], times, [index], before=model.WINDOW_NS)
+        self.assertIn(f"meas tran charge_read{index} integ i(vfeed) from={times[index] - 1.2:.4f}n", deck)
+
+    def test_alternation_holds_d_at_the_word_written(self):
+        cycles, measured, _ = model.compared_cycles()
+        for index, word, _ in measured:
+            if cycles[index - 1].we:
+                self.assertEqual([cycles[index + step].data for step in (-1, 0, 1)], [word] * 3)
 
     def test_code_reads_compare_their_own_words(self):
         cycles, measured, _ = model.compared_cycles()
@@ -219,8 +269,8 @@ class MacroRun(unittest.TestCase):
 
 
 class FramesEnergy(unittest.TestCase):
-    PARAMETERS = {"fixed_pj": 0.5, "bit_pj": 0.125, "output_pj": 0.03125, "group_pj": 0.25, "idle_pj": 0.0625,
-                  "decode_pj": 0.0078125, "fixed_truncated_pj": 0.375}
+    PARAMETERS = {"fixed_pj": 0.5, "bit_pj": 0.125, "rise_pj": 0.046875, "fall_pj": 0.015625, "group_pj": 0.25,
+                  "turn_pj": 0.1875, "idle_pj": 0.0625, "decode_pj": 0.0078125, "fixed_truncated_pj": 0.375}
 
     def frames(self, folder, words):
         for index, word in enumerate(words):
@@ -278,19 +328,21 @@ class StreamEnergy(unittest.TestCase):
 
     def test_probable_stream(self):
         # the reads of 0 to 15 change addr[1:0] each time and addr[3:2] every fourth, and the first
-        # read follows the write to 15, so 16 + 4 group changes in 16 reads. The first read raises
-        # the two q bits of 0x8080 from reset.
+        # read follows the write to 15, so 16 + 4 group changes and one turn in 16 reads. The first
+        # read raises the two q bits of 0x8080 from reset.
         with tempfile.TemporaryDirectory() as folder:
             found = model.stream_energy(Path(folder), self.PARAMETERS, "tt", [0x8080] * 16, "test")
-        self.assertAlmostEqual(found, 0.5 + 20 / 16 * 0.25 + 2 / 16 * 0.03125, places=5)
+        self.assertAlmostEqual(found, 0.5 + 20 / 16 * 0.25 + 2 / 16 * 0.046875 + 0.1875 / 16, places=5)
 
     def test_bits_and_output_changes_count(self):
-        # k = 8 in every word, and each read after the first changes all sixteen q bits
+        # k = 8 in every word, the first read raises the six q bits of 0x7070 from reset, each of
+        # the eight reads of 0x8F8F after it raises ten and lowers six, and each of the seven reads
+        # of 0x7070 after 0x8F8F raises six and lowers ten
         words = [0x8F8F if index % 2 else 0x7070 for index in range(16)]
         with tempfile.TemporaryDirectory() as folder:
             found = model.stream_energy(Path(folder), self.PARAMETERS, "tt", words, "test")
-        changes = (model.BITS * 15 + bin(words[0]).count("1")) / 16
-        self.assertAlmostEqual(found, 0.5 + 8 * 0.125 + changes * 0.03125 + 20 / 16 * 0.25, places=5)
+        outputs = ((6 + 8 * 10 + 7 * 6) * 0.046875 + (8 * 6 + 7 * 10) * 0.015625) / 16
+        self.assertAlmostEqual(found, 0.5 + 8 * 0.125 + outputs + 20 / 16 * 0.25 + 0.1875 / 16, places=5)
 
     def test_first_words_of_row_ten(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -315,16 +367,41 @@ class Sequence(unittest.TestCase):
     def test_writes_then_reads_with_d_held(self):
         cycles, measured = model.sequence_cycles()
         writes = [(cycle.addr, cycle.data) for cycle in cycles if cycle.en and cycle.we]
-        self.assertEqual(writes, list(model.SEQUENCE_WRITES))
-        self.assertEqual([cycles[index].addr for index in measured], list(model.SEQUENCE_READS))
-        self.assertEqual(measured[0], 1 + len(model.SEQUENCE_WRITES))
+        mixed = [access for access in model.SEQUENCE_MIXED if isinstance(access, tuple)]
+        self.assertEqual(writes, list(model.SEQUENCE_WRITES) + mixed)
+        line = measured[:len(model.SEQUENCE_READS)]
+        self.assertEqual([cycles[index].addr for index in line], list(model.SEQUENCE_READS))
+        self.assertEqual(line[0], 1 + len(model.SEQUENCE_WRITES))
         stored = dict(model.SEQUENCE_WRITES)
-        self.assertEqual([cycles[index].expect for index in measured], [stored[address] for address in model.SEQUENCE_READS])
-        self.assertEqual({cycle.data for cycle in cycles[measured[0] - 1:]}, {model.SEQUENCE_WRITES[-1][1]})
+        self.assertEqual([cycles[index].expect for index in line], [stored[address] for address in model.SEQUENCE_READS])
+        self.assertEqual({cycle.data for cycle in cycles[line[0] - 1:line[-1] + 1]}, {model.SEQUENCE_WRITES[-1][1]})
+        self.assertEqual(len(measured), len(model.SEQUENCE_READS) + len(model.SEQUENCE_MIXED) - len(mixed))
+
+    def test_mixed_reads_return_the_last_word_written(self):
+        cycles, measured = model.sequence_cycles()
+        by_cycle = {index: (cycles[index].addr, cycles[index].expect, cycles[index].data) for index in measured[len(model.SEQUENCE_READS):]}
+        self.assertEqual(by_cycle[29], (12, 0x8080, 0x7F7F))
+        self.assertEqual(by_cycle[35], (1, 0x936F, 0x7F7F))
+        self.assertEqual(by_cycle[37], (7, 0x8080, 0x8080))
+        self.assertEqual(by_cycle[41], (0, 0x8677, 0x7B86))
+
+    def test_groups(self):
+        cycles, measured = model.sequence_cycles()
+        groups = model.sequence_groups(cycles, measured)
+        self.assertEqual(groups["sequence"], measured[:len(model.SEQUENCE_READS)])
+        self.assertEqual(groups["after_write"], [9, 29, 33, 35, 37, 39, 41, 43])
+        self.assertEqual(groups["after_complement"], [31, 44])
+
+    def test_groups_tell_the_order_apart(self):
+        read, write = model.generate.read, model.generate.write
+        cycles = [model.generate.idle(), write(1, 0x7F7F), read(2, 0x8080), read(1, 0x7F7F), read(2, 0x8080), read(1, 0x7F7F)]
+        groups = model.sequence_groups(cycles, [2, 3, 4, 5])
+        self.assertEqual(groups["after_write"], [2])
+        self.assertEqual(groups["after_complement"], [4])
 
     def test_inputs_move_before_their_edge_inside_the_window(self):
         lines = [".control"]
-        times = [5.0 + 10 * index for index in range(40)]
+        times = [5.0 + 10 * index for index in range(60)]
         with mock.patch.object(model.generate, "harness", return_value=(lines, times, None)) as harness:
             deck = model.sequence_deck("header.spice", "cells.spice", "top.spice", TYPES)
         self.assertEqual(harness.call_args.kwargs["hold"], 9.0)
@@ -332,14 +409,14 @@ class Sequence(unittest.TestCase):
         self.assertIn(f"meas tran charge_read{first} integ i(vfeed) from={times[first] - 1.2:.4f}n to={times[first] + 8.8:.4f}n", deck)
 
     def test_known_energies(self):
-        # first read: 0x8677 has nine non-probable bits, raises nine q bits from reset and changes
-        # both groups after the write to 13; then 0x936F, ten bits, five q bits and addr[1:0]; the
-        # second read of 13 only its sixteen non-probable bits
+        # first read: 0x8677 has nine non-probable bits, raises nine q bits from reset, changes
+        # both groups and follows the write to 13; then 0x936F, ten bits, three q bits raised and
+        # two lowered, and addr[1:0]; the second read of 13 only its sixteen non-probable bits
         with tempfile.TemporaryDirectory() as folder:
             found = model.sequence_energies(Path(folder), self.PARAMETERS, "tt")
-        self.assertEqual(len(found), len(model.SEQUENCE_READS))
-        self.assertAlmostEqual(found[0], 0.5 + 9 * 0.125 + 9 * 0.03125 + 2 * 0.25, places=5)
-        self.assertAlmostEqual(found[1], 0.5 + 10 * 0.125 + 5 * 0.03125 + 0.25, places=5)
+        self.assertEqual(len(found), len(model.sequence_cycles()[1]))
+        self.assertAlmostEqual(found[0], 0.5 + 9 * 0.125 + 9 * 0.046875 + 2 * 0.25 + 0.1875, places=5)
+        self.assertAlmostEqual(found[1], 0.5 + 10 * 0.125 + 3 * 0.046875 + 2 * 0.015625 + 0.25, places=5)
         self.assertAlmostEqual(found[8], 0.5 + 16 * 0.125, places=5)
 
     def test_model_runs_as_shipped(self):
@@ -369,7 +446,7 @@ class ShippedFigures(unittest.TestCase):
     def test_missing_or_non_positive_figure_fails(self):
         shipped = dict(self.FOUND)
         del shipped["decode_pj"]
-        for shipped, found in ((shipped, self.FOUND), (self.FOUND, dict(self.FOUND, output_pj=0.0))):
+        for shipped, found in ((shipped, self.FOUND), (self.FOUND, dict(self.FOUND, rise_pj=0.0))):
             with self.assertRaises(model.BenchError):
                 model.worst_drift(shipped, found)
 
@@ -448,8 +525,8 @@ class BlockNetlist(unittest.TestCase):
         text = model.block_netlist(top_netlist.netlist())
         instances = [line.split() for line in text.splitlines() if line.startswith("x")]
         self.assertFalse([words[0] for words in instances if "vddp" in words])
-        self.assertEqual([words[0] for words in instances if "vdd" in words], ["xsequencer", "xready_buffer", "xclamp_buffer"])
-        self.assertNotIn("xheader", [words[0] for words in instances])
+        self.assertEqual([words[0] for words in instances if "vdd" in words], ["xsequencer", "xready_buffer", "xclamp_buffer", "xheader"])
+        self.assertIn("xheader header_enable discharge vdd unloaded_vddp vss header", text)
         self.assertIn("supply_column15 supply_column15 vss read_column", text)
         self.assertIn("xoutput15 read_data15 sample sample_b clamp q15 supply_output15 supply_output15 vss data_out", text)
         self.assertIn("xpolarity15 sn15 clamp read_data15 supply_output15 vss polarity", text)
