@@ -174,8 +174,10 @@ Characteristics
 ---------------
 
 The rows below come from one run of ``.ci/run`` on a fresh clone of commit 522fb61 (``signoff run``
-on signoff/chroma_lb.toml, which ended in SIGNOFF OPEN with frames_energy open in signoff/pending,
-and on the five block configurations, which ended in SIGNOFF PASS). The macro benches simulate the
+on signoff/chroma_lb.toml, which ended in SIGNOFF OPEN with frames_energy then open in signoff/pending,
+and on the five block configurations, which ended in SIGNOFF PASS). In the CI run of commit a109128,
+after the model and its bench were changed, frames_energy was met and signoff/chroma_lb.toml ended
+in SIGNOFF PASS. The macro benches simulate the
 four extracted blocks (read column, write driver, wordline driver and predecoder) and the schematics
 of the rest. The value is
 the worst over the corners that the row names, and the margin is its distance from the limit. The
@@ -286,8 +288,8 @@ and temperature), with high resistance and capacitance at ss and low at ff.
      - decoder
    * - model_energy, model against the macro
      - at most 15%
-     - 4.29%
-     - 10.71%
+     - 2.20%
+     - 12.80%
      - tt
      - model against four extracted blocks
      - model
@@ -356,22 +358,36 @@ and temperature), with high resistance and capacitance at ss and low at ff.
      - energy
    * - frames_energy, mean read on the project's frames
      - at most 1.95 pJ
-     - 1.958 pJ
-     - missed by 0.008 pJ
+     - 1.915 pJ
+     - 0.035 pJ
      - tt
      - model, figures from the four extracted blocks
      - model
    * - model_figures_current, largest difference of a shipped energy figure from the block run
      - at most 0.5%
-     - 0.137%
-     - 0.363%
+     - 0.027%
+     - 0.473%
      - tt
      - model against its block run
      - model
    * - model_energy_shipped, model as shipped, worst of 19 reads of a written line
      - at most 15%
-     - 14.92%
-     - 0.08%
+     - 7.79%
+     - 7.21%
+     - tt
+     - model as shipped against four extracted blocks
+     - model
+   * - model_energy_after_write, model as shipped, worst of eight reads right after a write
+     - at most 15%
+     - 6.60%
+     - 8.40%
+     - tt
+     - model as shipped against four extracted blocks
+     - model
+   * - model_energy_after_complement, model as shipped, worst of two reads of 0x8080 right after 0x7F7F
+     - at most 15%
+     - 6.06%
+     - 8.94%
      - tt
      - model as shipped against four extracted blocks
      - model
@@ -440,22 +456,22 @@ and temperature), with high resistance and capacitance at ss and low at ff.
      - energy_code
    * - model_energy_code, model against the macro in code 1
      - at most 15%
-     - 4.24%
-     - 10.76%
+     - 1.82%
+     - 13.18%
      - tt
      - model against four extracted blocks
      - model
    * - frames_energy_code, mean read on the frames in code 1
      - at most 1.75 pJ
-     - 1.696 pJ
-     - 0.054 pJ
+     - 1.676 pJ
+     - 0.074 pJ
      - tt
      - model, figures from the four extracted blocks
      - model
    * - frames_energy_truncated, the same with truncation
      - at most 1.35 pJ
-     - 1.310 pJ
-     - 0.040 pJ
+     - 1.301 pJ
+     - 0.049 pJ
      - tt
      - model, figures from the four extracted blocks
      - model
@@ -502,9 +518,10 @@ and temperature), with high resistance and capacitance at ss and low at ff.
      - four extracted blocks
      - column
 
-The rows model_figures_current and model_energy_shipped came after that CI run. Their figures come
-from the CI run of commit e229936, which gave every other row of signoff/chroma_lb.toml the same
-figure as the run of 522fb61.
+The rows of the model bench (model_energy, frames_energy, model_figures_current, the three
+model_energy rows of the model as shipped and the model rows of the modes) come from the CI run of
+commit a109128, which changed the model and its bench. That run gave every other row of
+signoff/chroma_lb.toml the same figure as the run of 522fb61.
 
 The rows down to sequencer_hold are the specification's, with its limits, measured in code 0 with
 truncate at 0. The rows from vdd_dip on are the project's own rows of signoff/chroma_lb.toml for the
@@ -549,9 +566,9 @@ so the figures with clk running are low.
 The plot was drawn from the energy bench of the CI run of commit fa6bcfa, before the periphery was
 drawn, and its line is the model's FIXED_PJ + BIT_PJ k from the block run of that CI run.
 
-The model bench of the CI run of commit e229936 measured the energy of each block in one read, with
-the four extracted blocks, the header left out and every block on a supply of its own, for a steady
-read of 0x0F8F in code 0, which has nine non-probable bits.
+The model bench of the CI run of commit a109128 measured the energy of each block in one read, with
+the four extracted blocks, every block on a supply of its own and the sequencer and the header on
+the vdd pin, for a steady read of 0x0F8F in code 0, which has nine non-probable bits.
 
 .. list-table::
    :header-rows: 1
@@ -559,37 +576,40 @@ read of 0x0F8F in code 0, which has nine non-probable bits.
 
    * - Block
      - Energy
-   * - wake-up sequencer and its output buffers
-     - 0.042 pJ
+   * - wake-up sequencer, its output buffers and the header
+     - 0.041 pJ
    * - control
-     - 0.438 pJ
+     - 0.419 pJ
    * - row decoder
      - 0.149 pJ
    * - sixteen read columns
-     - 1.063 pJ
+     - 1.053 pJ
    * - sixteen write drivers and the two write coding cells
-     - 0.001 pJ
+     - 0.003 pJ
    * - sixteen output stages, fourteen decoders, the two polarity inverters and two select buffers
-     - 0.002 pJ
+     - 0.001 pJ
    * - truncation cells
-     - 0.002 pJ
+     - -0.002 pJ
    * - total
-     - 1.697 pJ
+     - 1.665 pJ
 
 A steady read moves no q bit, so the output stages draw almost nothing. From the same run the model
-bench derived a fixed part of 0.6339 pJ, 0.1181 pJ for each non-probable bit, 0.0289 pJ for each q
-bit that changes, 0.1713 pJ for each predecoder group whose address changes and 0.0656 pJ for an idle
-cycle. In code 1 each byte read with MSB 0 added 0.0867 pJ, and with truncation the fixed part was
-0.5744 pJ. These are the model's tt figures. Across the nine compared reads in code 0 the model was
-within 4.29% of the whole macro, and across the four in code 1 within 4.24%.
+bench derived a fixed part of 0.6087 pJ, 0.1174 pJ for each non-probable bit, 0.0474 pJ for each q
+bit that rises and 0.0126 pJ for each that falls, 0.1583 pJ for each predecoder group whose address
+changes, 0.2471 pJ for a read right after a write and 0.0620 pJ for an idle cycle. In code 1 each
+byte read with MSB 0 added 0.1040 pJ, and with truncation the fixed part was 0.5616 pJ. These are
+the model's tt figures. In every run of the model bench inputs move 1 ns before their edge and a
+read is charged from 1.2 ns before its own edge, so that its address and we changes fall in its
+window. Across the nine compared reads in code 0 the model was within 2.20% of the whole macro, and
+across the four in code 1 within 1.82%.
 
-On a line of eight words written after release and read back 19 times with address changes, each
-read charged from 1.2 ns before its own edge, the model as it ships was within 14.92% of the macro on
-every read, and 1.5% low on their sum. The worst read is the first after the writes, 14.9% low
-(2.300 against 2.703 pJ), because the model has no term for the switch from a write to a read.
-OUTPUT_PJ is the mean over a read in which eight q bits rise and eight fall, and in the block run an
-output stage whose q rose drew about 0.033 pJ where one whose q fell drew 0.013 pJ, so a read of
-0x8080 after 0x6D67, which lowers ten q bits and raises two, read 13.4% high.
+On a line of eight words written after release and read back 19 times with address changes, the
+model as it ships was within 7.79% of the macro on every read. On the eight reads of the same run
+that come right after a write it was within 6.60%, and on the two reads of 0x8080 right after
+0x7F7F within 6.06%. The sum of all 29 reads was 1.9% low. The model charges no change of d in a
+read. With d falling from the word written to 0 at a read right after a write, the macro drew about
+0.08 pJ more for each bit that changed, in a run of the compared cycles at tt outside CI, because
+the write drivers' data latches are open in a read.
 
 Mode figures
 ~~~~~~~~~~~~
@@ -679,8 +699,10 @@ With the figures above the model gives the mean read energy below at tt. A frame
 model's expected read energy from the statistics that it counted on every word of the six frames of
 tests/cases/frames, each frame row written to consecutive addresses, in the mode named. A stream is
 the first 16 words of row 10 of one frame, written to addresses 0 to 15 and read back in order in
-code 0, and its figure is the mean of the model's energy of those 16 reads. All come from the model
-bench of the CI run of commit e229936, and none is a transistor run.
+code 0, and its figure is the mean of the model's energy of those 16 reads. The frames figures
+take the words as read in the order written, with no read right after a write, and a line buffer
+that writes a word before every read pays TURN_PJ more on each (2.162 pJ on the frames in code 0).
+All come from the model bench of the CI run of commit a109128, and none is a transistor run.
 
 .. list-table::
    :header-rows: 1
@@ -690,19 +712,19 @@ bench of the CI run of commit e229936, and none is a transistor run.
      - Mean read energy
      - Limit
    * - six frames, code 0 (frames_energy)
-     - 1.958 pJ
+     - 1.915 pJ
      - at most 1.95 pJ
    * - six frames, code 1 (frames_energy_code)
-     - 1.696 pJ
+     - 1.676 pJ
      - at most 1.75 pJ
    * - six frames, code 1 with truncation (frames_energy_truncated)
-     - 1.310 pJ
+     - 1.301 pJ
      - at most 1.35 pJ
    * - portrait stream
-     - 1.981 pJ
+     - 1.962 pJ
      -
    * - foliage stream
-     - 2.323 pJ
+     - 2.302 pJ
      -
 
 Power-down current
@@ -841,16 +863,16 @@ the model's energy equation. The mean toggle count is 4.51 bits a word for every
      - Mean read energy
    * - built (0x8080)
      - 8.29
-     - 1.958 pJ
+     - 1.915 pJ
    * - 0x807F
      - 7.64
-     - 1.881 pJ
+     - 1.839 pJ
    * - all type-0 (0x0000)
      - 7.96
-     - 1.919 pJ
+     - 1.876 pJ
    * - best for these frames (0x6470)
      - 7.13
-     - 1.821 pJ
+     - 1.779 pJ
 
 The best map would save 0.14 pJ a read (7%) on these frames against the built one, in code 0.
 
@@ -891,17 +913,22 @@ is
 
 .. math::
 
-   E = E_{fixed} + E_{bit} k + E_{output} c + E_{group} g
+   E = E_{fixed} + E_{bit} k + E_{rise} r + E_{fall} f + E_{group} g + E_{turn} t
 
-with k the bits of the word read that differ from 0x8080, c the q bits that the read changes and g
-the predecoder groups (addr[1:0] and addr[3:2]) whose address changed since the access before. A
-clock cycle with ready high and en low costs IDLE_PJ. In code 1 each byte read whose stored MSB is
-0 adds DECODE_PJ, and k counts the bits as stored. With truncate at 1 the fixed part is
-FIXED_TRUNCATED_PJ, and the five truncated bits count neither in k nor in c. expected_read_energy_pj()
-gives the mean read energy from the probabilities that the model has counted on the words written,
-in the mode in force. A change of code or truncate that breaks the rule under Coding and truncation
-is printed and counted in violations, and spoils the accesses around it. Write energy is not
-modelled.
+with k the bits of the word read that differ from 0x8080, r and f the q bits that the read raises and
+lowers, g the predecoder groups (addr[1:0] and addr[3:2]) whose address changed since the access
+before, and t 1 for a read at the edge right after a write. A clock cycle with ready high and en low
+costs IDLE_PJ, and a read after one is not right after a write. In code 1 each byte read whose
+stored MSB is 0 adds DECODE_PJ, and k counts the bits as stored. With truncate at 1 the fixed part is
+FIXED_TRUNCATED_PJ, and the five truncated bits count neither in k nor in r and f. An unknown q bit
+counts at the larger of RISE_PJ and FALL_PJ. expected_read_energy_pj() gives the mean read energy
+from the probabilities that the model has counted on the words written, in the mode in force, with
+the words read in the order written, so that a q bit costs the mean of RISE_PJ and FALL_PJ. It adds
+TURN_PJ times the share of the reads counted so far that came right after a write, and nothing while
+no read has been counted. A change of code or truncate that breaks the rule under Coding and
+truncation is printed and counted in violations, and spoils the accesses around it. Write energy is
+not modelled, nor is a change of d in a read, and the figures hold for d held at the last word
+written.
 
 .. list-table::
    :header-rows: 1
@@ -926,43 +953,55 @@ modelled.
      - 1.0, 0.1
      - 1.0, 0.1
    * - FIXED_PJ
-     - 0.6339
+     - 0.6087
      - not characterised
      - not characterised
      - not characterised
      - not characterised
    * - BIT_PJ
-     - 0.1181
+     - 0.1174
      - not characterised
      - not characterised
      - not characterised
      - not characterised
-   * - OUTPUT_PJ
-     - 0.0289
+   * - RISE_PJ
+     - 0.0474
+     - not characterised
+     - not characterised
+     - not characterised
+     - not characterised
+   * - FALL_PJ
+     - 0.01257
      - not characterised
      - not characterised
      - not characterised
      - not characterised
    * - GROUP_PJ
-     - 0.1713
+     - 0.1583
+     - not characterised
+     - not characterised
+     - not characterised
+     - not characterised
+   * - TURN_PJ
+     - 0.2471
      - not characterised
      - not characterised
      - not characterised
      - not characterised
    * - IDLE_PJ
-     - 0.0656
+     - 0.0620
      - not characterised
      - not characterised
      - not characterised
      - not characterised
    * - DECODE_PJ
-     - 0.0867
+     - 0.1040
      - not characterised
      - not characterised
      - not characterised
      - not characterised
    * - FIXED_TRUNCATED_PJ
-     - 0.5744
+     - 0.5616
      - not characterised
      - not characterised
      - not characterised
@@ -973,7 +1012,7 @@ outside CI on the design of commit d7476e2 and, for rw_code at four corners, on 
 before the truncated columns' hold moved to vdd. The CI run of commit fa6bcfa gave the same to the
 picosecond except at sf_1v62_m40, where it gave 2.701 ns, so the model is 30 ps late there. The
 energy figures are those of the model bench's block run at tt, the same in the CI run of commit
-e229936 and in the run on commit 7bf72e6 outside CI that set them, and the row model_figures_current
+a109128 and in the run of the block deck outside CI that set them, and the row model_figures_current
 holds them within 0.5% of the block run of every CI run. The energy
 figures are measured at tt only. At the other corners the model
 prints that read energy is not characterised and returns NaN.
@@ -1118,16 +1157,17 @@ or is left out of the figures.
 - The read column, the write driver, the output stage, the wordline driver and the predecoder are
   drawn and extracted, and all but the output stage are simulated in the macro benches. The output
   stage's drawn rails and latch nodes miss the energy, code access and power-down rows
-  (doc/failures.rst), so it stays schematic there until it is drawn again. The predecoders' drawn
-  address tracks raise the frames energy to 1.958 pJ, over its 1.95 pJ budget. The control, the
+  (doc/failures.rst), so it stays schematic there until it is drawn again. The control, the
   header, the read path and coding cells, the truncation cells and the input latches are schematic
   with no wire load, and the select bus and the clk wire are not drawn. The macro has no assembled
   layout or LEF.
 - The clock's shortest phases and the held clock were not found: ``make clock`` is built, but its
   runs did not fit in this release's work.
 - The macro has no Liberty view. Its timing and energy view is the model.
-- The model's energy figures are measured at tt only, and write energy is not modelled. Its ready
-  follows the sequencer's RTL with no clock-to-ready delay.
+- The model's energy figures are measured at tt only, and write energy is not modelled. Nor is a
+  change of d in a read, which cost about 0.08 pJ a bit in a read right after a write in a run of
+  the model bench's compared cycles at tt outside CI. Its ready follows the sequencer's RTL with no
+  clock-to-ready delay.
 - The built column types do not suit the project's own frames, on which a map with no type-1 column
   would read 0.33 fewer non-probable bits a word and the best map 1.16 fewer.
 - The power-down current leaves out the 12 clock buffers that the flow adds to the sequencer, which
@@ -1142,7 +1182,7 @@ or is left out of the figures.
   and reads back the truncated bits, which the cells keep.
 - The model's DECODE_PJ is measured on a byte that discharges four of its seven decoded columns. On a
   byte that discharges none (0x7F, stored as 0x00) the energy_code bench gave 0.108 pJ, so the
-  model's code-1 figures can read low by up to 0.021 pJ for each decoded byte.
+  model's code-1 figures can read low by up to 0.004 pJ for each decoded byte.
 - When sample opens onto an output latch that holds the other value, a decoded bit's latch input
   dips while the decoder charges the latch node, to 0.41 V at sf_1v62_m40 in the column bench of
   the CI run of commit fa6bcfa, and q follows later. The rw_code access figures include that delay,
@@ -1150,7 +1190,8 @@ or is left out of the figures.
 - No row measures the latch input margin of a truncated bit in code 0. Its series cut adds about
   85 ps from sn to the latch input at ss in a deck of one byte's decode path run while the decoders
   were designed, against 0.759 ns of margin at sn there.
-- CI takes 161 CPU-minutes against the project's budget of 130, which stays open in signoff/pending.
+- CI took 239 CPU-minutes in the run of commit a109128 against the project's budget of 130, which
+  stays open in signoff/pending.
 - The frame and stream figures are the model's. No transistor run reads the frames or the streams,
   and no standard-cell register file was run here for comparison.
 - The header's sizing figures (peak current, drop, leakage and ramp) come from runs of the header

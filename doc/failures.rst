@@ -360,8 +360,9 @@ read changes the low address group, from 1.862 to 1.958 pJ against the 1.95 pJ b
 predecoders' schematic in place of their extraction, and the wordline drivers still extracted, the
 sleep bench at tt kept only 223 of 256 bits through power-down, where the extracted predecoders keep
 all of them, so the wake-up order of the row decoder is sensitive to the predecoders' delay and was
-not probed further. The extracted predecoders stay in the macro, and frames_energy stays open until
-the block is drawn again with shorter address tracks.
+not probed further. The extracted predecoders stay in the macro. Once the block run kept the header
+and charged each read from 1.2 ns before its own edge (below), GROUP_PJ came to 0.158 pJ and the
+frames energy to 1.915 pJ, within its budget.
 
 Shipped model figures out of date
 ---------------------------------
@@ -376,8 +377,8 @@ first read after the writes 22.8% low (2.087 against 2.703 pJ) in the model benc
 and its figures were up to 47% off the block run (GROUP_PJ 0.0906 against 0.1713 pJ). The tt figures
 are now those of the block run of the present design, the row model_figures_current holds them within
 0.5% of it, and the row model_energy_shipped compares the model as shipped on that line. There the
-worst read is the first after the writes, 14.9% low, since the model has no term for the switch from
-a write to a read.
+worst read was the first after the writes, 14.9% low, since the model then had no term for the
+switch from a write to a read (below).
 
 Model reads after a write and reads that lower q bits
 -----------------------------------------------------
