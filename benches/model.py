@@ -62,10 +62,11 @@ SEQUENCE_WRITES = ((0, 0x8677), (1, 0x936F), (2, 0x996B), (3, 0x8578), (4, 0x737
 SEQUENCE_READS = (0, 1, 2, 3, 4, 8, 12, 13, 13, 3, 0, 4, 2, 12, 1, 8, 8, 12, 12)
 
 # The sequence run then mixes writes, given as (address, word), with reads, given as an address: the
-# probable word read right after writes and right after reads of its complement, and reads of
-# other words right after writes.
+# probable word read right after writes and right after reads of its complement, reads of other
+# words right after writes, and the probable word read right after itself at addresses that flip
+# both address bits of one predecoder group or of both.
 SEQUENCE_MIXED = ((13, 0x7F7F), 12, 13, 12, (5, 0x8181), 12, (6, 0x7F7F), 1, (7, 0x8080), 7, (9, 0x8A79), 12,
-                  (10, 0x7B86), 0, (13, 0x7F7F), 13, 12)
+                  (10, 0x7B86), 0, (13, 0x7F7F), 13, 12, (15, 0x8080), (3, 0x8080), (0, 0x8080), 0, 3, 15, 0, 15)
 
 # words in each frame of tests/cases/frames
 FRAME_WORDS = 768
@@ -316,13 +317,29 @@ def sequence_cycles():
 
 
 def sequence_groups(cycles, measured):
-    """The sequence run's reads by row: the line's reads, the reads right after a write, and the
-    probable word read right after its complement."""
+    """The sequence run's reads by row: the line's reads, the reads right after a write, the
+    probable word read right after its complement, and the probable word read right after itself
+    where the address change flips both bits of both predecoder groups, or of one group while the
+    other keeps its line."""
     line = measured[:len(SEQUENCE_READS)]
     after_write = [index for index in measured if cycles[index - 1].en and cycles[index - 1].we]
-    after_complement = [index for index in measured if cycles[index].expect == generate.PROBABLE
-                        and cycles[index - 1].en and not cycles[index - 1].we and cycles[index - 1].expect == generate.COMPLEMENT]
-    return {"sequence": line, "after_write": after_write, "after_complement": after_complement}
+
+    def after_read_of(index, word):
+        return cycles[index].expect == generate.PROBABLE and cycles[index - 1].en and not cycles[index - 1].we \
+            and cycles[index - 1].expect == word
+
+    after_complement = [index for index in measured if after_read_of(index, generate.COMPLEMENT)]
+    flipped = {index: flipped_groups(cycles[index - 1].addr, cycles[index].addr) for index in measured
+               if after_read_of(index, generate.PROBABLE)}
+    return {"sequence": line, "after_write": after_write, "after_complement": after_complement,
+            "both_groups": [index for index, groups in flipped.items() if groups == (2, 2)],
+            "one_group": [index for index, groups in flipped.items() if sorted(groups) == [0, 2]]}
+
+
+def flipped_groups(previous, address):
+    """Address bits that flip in each predecoder group, addr[1:0] first."""
+    change = previous ^ address
+    return bin(change & 3).count("1"), bin(change >> 2 & 3).count("1")
 
 
 def sequence_deck(header, netlist, top, types):

@@ -389,8 +389,11 @@ class Sequence(unittest.TestCase):
         cycles, measured = model.sequence_cycles()
         groups = model.sequence_groups(cycles, measured)
         self.assertEqual(groups["sequence"], measured[:len(model.SEQUENCE_READS)])
-        self.assertEqual(groups["after_write"], [9, 29, 33, 35, 37, 39, 41, 43])
+        self.assertEqual(groups["after_write"], [9, 29, 33, 35, 37, 39, 41, 43, 48])
         self.assertEqual(groups["after_complement"], [31, 44])
+        self.assertEqual([(cycles[index - 1].addr, cycles[index].addr) for index in groups["both_groups"]], [(15, 0), (0, 15)])
+        self.assertEqual([(cycles[index - 1].addr, cycles[index].addr) for index in groups["one_group"]], [(0, 3), (3, 15)])
+        self.assertEqual({cycles[index].expect for index in groups["both_groups"] + groups["one_group"]}, {0x8080})
 
     def test_groups_tell_the_order_apart(self):
         read, write = model.generate.read, model.generate.write
@@ -398,6 +401,23 @@ class Sequence(unittest.TestCase):
         groups = model.sequence_groups(cycles, [2, 3, 4, 5])
         self.assertEqual(groups["after_write"], [2])
         self.assertEqual(groups["after_complement"], [4])
+
+    def test_groups_tell_the_flipped_bits_apart(self):
+        read, write = model.generate.read, model.generate.write
+        probable, complement = 0x8080, 0x7F7F
+        cycles = [model.generate.idle(), write(0, probable), read(0, probable), read(15, probable), read(12, probable),
+                  read(14, probable), read(2, probable), read(1, complement), read(14, probable), read(5, probable)]
+        groups = model.sequence_groups(cycles, list(range(2, 10)))
+        self.assertEqual(groups["both_groups"], [3])
+        self.assertEqual(groups["one_group"], [4, 6])
+
+    def test_flipped_groups(self):
+        self.assertEqual(model.flipped_groups(0, 3), (2, 0))
+        self.assertEqual(model.flipped_groups(3, 0), (2, 0))
+        self.assertEqual(model.flipped_groups(3, 15), (0, 2))
+        self.assertEqual(model.flipped_groups(0, 15), (2, 2))
+        self.assertEqual(model.flipped_groups(7, 6), (1, 0))
+        self.assertEqual(model.flipped_groups(10, 15), (1, 1))
 
     def test_inputs_move_before_their_edge_inside_the_window(self):
         lines = [".control"]
