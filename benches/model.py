@@ -28,16 +28,17 @@ SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 SETUP_NS = 1.0
 WINDOW_NS = 1.2
 
-# Block run: a steady read, a read of the same word at an address in the other line of both
-# predecoder groups, reads that only lower or only raise q bits, and a read right after a write
-# that leaves q as it was. Every measured address change flips one address bit in each group,
-# because a group whose two bits flip costs more than one whose single bit does.
+# Block run: a steady read, reads of the same word at an address that flips one address bit in
+# each predecoder group and then at one that flips both bits of each group, reads that only lower
+# or only raise q bits, and a read right after a write that leaves q as it was. The lowered and
+# raised reads flip one address bit in each group.
 BLOCK_WORD = 0x0F8F
 BLOCK_ADDRESS = 0
 CHANGED_ADDRESS = 5
+FLIPPED_ADDRESS = 10
 CHANGED_GROUPS = 2
 LOWERED_ADDRESS, LOWERED_WORD = 15, 0x0000
-RAISED_ADDRESS, RAISED_WORD = 10, 0xFFFF
+RAISED_ADDRESS, RAISED_WORD = 6, 0xFFFF
 
 # macro run: each word read three times, the middle read measured, then a write-and-read alternation
 # at one address in which every output bit changes, with d held at the word written
@@ -87,7 +88,8 @@ BIT_BLOCKS = {"xcolumn": "column", "xwrite": "write", "xoutput": "output", "xpol
 
 
 # the model's energy figures, each one parameter of chroma_lb_model in upper case
-FIGURES = ("fixed_pj", "bit_pj", "rise_pj", "fall_pj", "group_pj", "turn_pj", "idle_pj", "decode_pj", "fixed_truncated_pj")
+FIGURES = ("fixed_pj", "bit_pj", "rise_pj", "fall_pj", "group_pj", "group_both_pj", "turn_pj", "idle_pj", "decode_pj",
+           "fixed_truncated_pj")
 
 
 class BenchError(Exception):
@@ -172,7 +174,7 @@ def block_cycles():
     truncation, three reads of BLOCK_WORD as stored, the middle one measured."""
     read, write = generate.read, generate.write
     cycles = [generate.idle(), read(BLOCK_ADDRESS, BLOCK_WORD), read(BLOCK_ADDRESS, BLOCK_WORD), read(CHANGED_ADDRESS, BLOCK_WORD),
-              read(LOWERED_ADDRESS, LOWERED_WORD), read(LOWERED_ADDRESS, LOWERED_WORD),
+              read(FLIPPED_ADDRESS, BLOCK_WORD), read(LOWERED_ADDRESS, LOWERED_WORD), read(LOWERED_ADDRESS, LOWERED_WORD),
               read(RAISED_ADDRESS, RAISED_WORD), read(RAISED_ADDRESS, RAISED_WORD), write(RAISED_ADDRESS, RAISED_WORD),
               *[read(RAISED_ADDRESS, RAISED_WORD, data=RAISED_WORD)] * 2,
               *[generate.idle(addr=RAISED_ADDRESS, data=RAISED_WORD)] * 3, generate.idle()]
@@ -183,12 +185,12 @@ def block_cycles():
     return cycles, switches
 
 
-# Measured cycles: the steady read, the same word at the other address, the word that lowers q
-# bits and its steady read, the word that raises them and its steady read, the read right after a
-# write and the read after it, an idle cycle between idle cycles, and the steady read in code 1
+# Measured cycles: the steady read, the same word at the two other addresses, the word that lowers
+# q bits and its steady read, the word that raises them and its steady read, the read right after
+# a write and the read after it, an idle cycle between idle cycles, and the steady read in code 1
 # and in truncation.
-BLOCK_READS = {"steady": 2, "address": 3, "lowered": 4, "lowered_steady": 5, "raised": 6, "raised_steady": 7, "turn": 9,
-               "settled": 10, "idle": 12, "code": 16, "truncated": 21}
+BLOCK_READS = {"steady": 2, "address": 3, "flipped": 4, "lowered": 5, "lowered_steady": 6, "raised": 7, "raised_steady": 8,
+               "turn": 10, "settled": 11, "idle": 13, "code": 17, "truncated": 22}
 
 
 def coded(word, code=1):
@@ -219,7 +221,7 @@ def switch_modes(lines, times, switches):
 def block_deck(header, netlist, top, types, names):
     """The block run, in code 0 with the reads of BLOCK_READS, then in code 1 and in truncation."""
     contents = [generate.COMPLEMENT] * generate.WORDS
-    contents[BLOCK_ADDRESS] = contents[CHANGED_ADDRESS] = BLOCK_WORD
+    contents[BLOCK_ADDRESS] = contents[CHANGED_ADDRESS] = contents[FLIPPED_ADDRESS] = BLOCK_WORD
     contents[LOWERED_ADDRESS], contents[RAISED_ADDRESS] = LOWERED_WORD, RAISED_WORD
     cycles, switches = block_cycles()
     stop = generate.edges(cycles)[-1] + generate.PERIOD / 2
@@ -393,9 +395,9 @@ def bit_slice(values, read, bit, names):
 
 
 def parameters(values, types, names):
-    """FIXED_PJ, BIT_PJ, RISE_PJ, FALL_PJ, GROUP_PJ, TURN_PJ and IDLE_PJ of the model from the block
-    run's energies. Each read that changes q or the groups is taken against the steady read of its
-    own word."""
+    """FIXED_PJ, BIT_PJ, RISE_PJ, FALL_PJ, GROUP_PJ, GROUP_BOTH_PJ, TURN_PJ and IDLE_PJ of the model
+    from the block run's energies. Each read that changes q or the groups is taken against the
+    steady read of its own word."""
     discharging = [bit for bit in range(BITS) if (BLOCK_WORD >> bit & 1) != types[bit]]
     holding = [bit for bit in range(BITS) if bit not in discharging]
     if not discharging or not holding:
@@ -406,6 +408,7 @@ def parameters(values, types, names):
     total = {read: sum(block_energies(values, read, names).values()) for read in BLOCK_READS if read not in ("code", "truncated")}
     fixed_pj = total["steady"] - bit_pj * len(discharging)
     group_pj = (total["address"] - total["steady"]) / CHANGED_GROUPS
+    group_both_pj = (total["flipped"] - total["steady"]) / CHANGED_GROUPS
     falling = bin(BLOCK_WORD & ~LOWERED_WORD & 0xFFFF).count("1")
     rising = bin(RAISED_WORD & ~LOWERED_WORD & 0xFFFF).count("1")
     if not falling or not rising or LOWERED_WORD & ~BLOCK_WORD or LOWERED_WORD & ~RAISED_WORD:
@@ -413,7 +416,7 @@ def parameters(values, types, names):
     fall_pj = (total["lowered"] - total["lowered_steady"] - group_pj * CHANGED_GROUPS) / falling
     rise_pj = (total["raised"] - total["raised_steady"] - group_pj * CHANGED_GROUPS) / rising
     return {"fixed_pj": fixed_pj, "bit_pj": bit_pj, "rise_pj": rise_pj, "fall_pj": fall_pj, "group_pj": group_pj,
-            "turn_pj": total["turn"] - total["settled"], "idle_pj": total["idle"]}
+            "group_both_pj": group_both_pj, "turn_pj": total["turn"] - total["settled"], "idle_pj": total["idle"]}
 
 
 def mode_parameters(values, found, types, names):

@@ -407,3 +407,22 @@ With the compared reads of the macro run moved into the same window, the two rea
 write came out 21% and 25% low, because d fell from the word written to 0 at those reads, and a
 change of d costs about 0.08 pJ a bit in a read, where the data latches are open. Those reads now
 hold d at the word written, as the sequence run does, and were then within 1.5%.
+
+Model reads whose address change flips both bits of a group
+-----------------------------------------------------------
+
+The model charged GROUP_PJ for every predecoder group whose address changed, and the block run
+measured it on a change that flips one address bit in each group. A group whose two bits flip
+switches both bits' latches and true and complement tracks. With the model bench's sequence run
+extended by reads of 0x8080 right after 0x8080, in a run at tt outside CI, the macro drew 0.309 pJ
+over a steady read of it (0.608 pJ) for a read at 3 after 0, 0.233 pJ for 15 after 3 and 0.406 to
+0.473 pJ where all four bits flipped, against the model's 0.158 and 0.317 pJ. The model as it
+shipped then read 3 after 0 16.35% low and 15 after 0 14.41% low. The line's reads had passed,
+since their changes that flip both bits of a group all came with heavy words. The model has
+GROUP_BOTH_PJ for a group whose two bits flip, 0.2312 pJ from a read at 10 right after 5 in the
+block run, and counts an unknown address bit as flipped. The block run's raised read moved from 10
+to 6 so that it still flips one bit in each group, which took RISE_PJ from 0.0474 to 0.0468 pJ and
+FALL_PJ from 0.0126 to 0.0145 pJ. The rows model_energy_both_groups and model_energy_one_group hold
+the cases, and with the mended model the worst of them was 8.40% (3 after 0). Writes to consecutive
+addresses flip both bits of a group 0.625 times a write, so the model's mean read on the frames rose
+from 1.915 to 1.964 pJ, above the 1.95 pJ of frames_energy, which is open again.

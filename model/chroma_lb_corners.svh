@@ -26,9 +26,10 @@ function automatic real corner_figure(input logic [127:0] corner, input logic [2
   // model_figures_current holds them. The other corners have no block run.
   if (corner == "tt"          && figure == "FIXED_PJ")   return 0.6087;
   if (corner == "tt"          && figure == "BIT_PJ")     return 0.1174;
-  if (corner == "tt"          && figure == "RISE_PJ")    return 0.0474;
-  if (corner == "tt"          && figure == "FALL_PJ")    return 0.01257;
+  if (corner == "tt"          && figure == "RISE_PJ")    return 0.0468;
+  if (corner == "tt"          && figure == "FALL_PJ")    return 0.01451;
   if (corner == "tt"          && figure == "GROUP_PJ")   return 0.1583;
+  if (corner == "tt"          && figure == "GROUP_BOTH_PJ") return 0.2312;
   if (corner == "tt"          && figure == "TURN_PJ")    return 0.2471;
   if (corner == "tt"          && figure == "IDLE_PJ")    return 0.0620;
 
@@ -40,6 +41,7 @@ function automatic real corner_figure(input logic [127:0] corner, input logic [2
   if (corner == "ss_1v62_m40" && figure == "RISE_PJ")    return NOT_CHARACTERISED;
   if (corner == "ss_1v62_m40" && figure == "FALL_PJ")    return NOT_CHARACTERISED;
   if (corner == "ss_1v62_m40" && figure == "GROUP_PJ")   return NOT_CHARACTERISED;
+  if (corner == "ss_1v62_m40" && figure == "GROUP_BOTH_PJ") return NOT_CHARACTERISED;
   if (corner == "ss_1v62_m40" && figure == "TURN_PJ")    return NOT_CHARACTERISED;
   if (corner == "ss_1v62_m40" && figure == "IDLE_PJ")    return NOT_CHARACTERISED;
   if (corner == "ss_1v62_m40" && figure == "DECODE_PJ")  return NOT_CHARACTERISED;
@@ -49,6 +51,7 @@ function automatic real corner_figure(input logic [127:0] corner, input logic [2
   if (corner == "ff_1v98_125" && figure == "RISE_PJ")    return NOT_CHARACTERISED;
   if (corner == "ff_1v98_125" && figure == "FALL_PJ")    return NOT_CHARACTERISED;
   if (corner == "ff_1v98_125" && figure == "GROUP_PJ")   return NOT_CHARACTERISED;
+  if (corner == "ff_1v98_125" && figure == "GROUP_BOTH_PJ") return NOT_CHARACTERISED;
   if (corner == "ff_1v98_125" && figure == "TURN_PJ")    return NOT_CHARACTERISED;
   if (corner == "ff_1v98_125" && figure == "IDLE_PJ")    return NOT_CHARACTERISED;
   if (corner == "ff_1v98_125" && figure == "DECODE_PJ")  return NOT_CHARACTERISED;
@@ -58,6 +61,7 @@ function automatic real corner_figure(input logic [127:0] corner, input logic [2
   if (corner == "sf_1v62_m40" && figure == "RISE_PJ")    return NOT_CHARACTERISED;
   if (corner == "sf_1v62_m40" && figure == "FALL_PJ")    return NOT_CHARACTERISED;
   if (corner == "sf_1v62_m40" && figure == "GROUP_PJ")   return NOT_CHARACTERISED;
+  if (corner == "sf_1v62_m40" && figure == "GROUP_BOTH_PJ") return NOT_CHARACTERISED;
   if (corner == "sf_1v62_m40" && figure == "TURN_PJ")    return NOT_CHARACTERISED;
   if (corner == "sf_1v62_m40" && figure == "IDLE_PJ")    return NOT_CHARACTERISED;
   if (corner == "sf_1v62_m40" && figure == "DECODE_PJ")  return NOT_CHARACTERISED;
@@ -67,6 +71,7 @@ function automatic real corner_figure(input logic [127:0] corner, input logic [2
   if (corner == "fs_1v98_125" && figure == "RISE_PJ")    return NOT_CHARACTERISED;
   if (corner == "fs_1v98_125" && figure == "FALL_PJ")    return NOT_CHARACTERISED;
   if (corner == "fs_1v98_125" && figure == "GROUP_PJ")   return NOT_CHARACTERISED;
+  if (corner == "fs_1v98_125" && figure == "GROUP_BOTH_PJ") return NOT_CHARACTERISED;
   if (corner == "fs_1v98_125" && figure == "TURN_PJ")    return NOT_CHARACTERISED;
   if (corner == "fs_1v98_125" && figure == "IDLE_PJ")    return NOT_CHARACTERISED;
   if (corner == "fs_1v98_125" && figure == "DECODE_PJ")  return NOT_CHARACTERISED;

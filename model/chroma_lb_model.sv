@@ -18,6 +18,7 @@ module chroma_lb_model #(
   parameter real RISE_PJ   = corner_figure(CORNER, "RISE_PJ"),
   parameter real FALL_PJ   = corner_figure(CORNER, "FALL_PJ"),
   parameter real GROUP_PJ  = corner_figure(CORNER, "GROUP_PJ"),
+  parameter real GROUP_BOTH_PJ = corner_figure(CORNER, "GROUP_BOTH_PJ"),
   parameter real TURN_PJ   = corner_figure(CORNER, "TURN_PJ"),
   parameter real IDLE_PJ   = corner_figure(CORNER, "IDLE_PJ"),
   parameter real DECODE_PJ = corner_figure(CORNER, "DECODE_PJ"),
@@ -40,7 +41,7 @@ module chroma_lb_model #(
   `include "chroma_lb_corners.svh"
 
   localparam bit ENERGY_CHARACTERISED = FIXED_PJ >= 0 && BIT_PJ >= 0 && RISE_PJ >= 0 && FALL_PJ >= 0 && GROUP_PJ >= 0
-                                     && TURN_PJ >= 0 && IDLE_PJ >= 0;
+                                     && GROUP_BOTH_PJ >= 0 && TURN_PJ >= 0 && IDLE_PJ >= 0;
   localparam bit DECODE_CHARACTERISED = DECODE_PJ >= 0;
   localparam bit TRUNCATED_CHARACTERISED = FIXED_TRUNCATED_PJ >= 0;
   localparam int EN = 0, WE = 1, ADDRESS = 2, DATA = 3, POWER_DOWN = 4, INPUTS = 5, CODE = 5, TRUNCATE = 6;
@@ -70,9 +71,11 @@ module chroma_lb_model #(
 
   logic [3:0]  previous_address;
   bit          address_known;
-  int          changed_groups;
+  int          single_groups;
+  int          both_groups;
   int          accesses;
-  int          group_changes;
+  int          single_changes;
+  int          both_changes;
   bit          after_write;
   bit          last_write;
   int          counted_reads;
@@ -259,8 +262,8 @@ module chroma_lb_model #(
   endtask
 
   // power-down
-  // The address latches lose their state with vddp, so the next access counts both
-  // predecoder groups as changed.
+  // The address latches lose their state with vddp, so the next access counts every address
+  // bit as flipped.
   task automatic power_down();
     q = '0;
     q_settled = '0;
@@ -273,7 +276,8 @@ module chroma_lb_model #(
   task automatic reset();
     power_down();
     accesses = 0;
-    group_changes = 0;
+    single_changes = 0;
+    both_changes = 0;
     counted_reads = 0;
     turns = 0;
   endtask
@@ -298,7 +302,7 @@ module chroma_lb_model #(
                      + RISE_PJ * $countbits(word & ~q_settled & counted, 1'b1)
                      + FALL_PJ * $countbits(~word & q_settled & counted, 1'b1)
                      + (RISE_PJ > FALL_PJ ? RISE_PJ : FALL_PJ) * $countbits((word ^ q_settled) & counted, 1'bx)
-                     + GROUP_PJ * changed_groups
+                     + GROUP_PJ * single_groups + GROUP_BOTH_PJ * both_groups
                      + TURN_PJ * after_write
                      + (code ? DECODE_PJ * $countbits(~signs, 1'b1, 1'bx) : 0.0);
     else
@@ -331,10 +335,19 @@ module chroma_lb_model #(
     if (landing.launch > dropped) q = landing.launch == spoiled ? 'x : landing.word & ~truncated;
 
   // predecoder groups
+  // A group whose two address bits flip switches both bits' latches and tracks, and costs more
+  // than one whose single bit flips. An unknown address bit counts as flipped.
   task automatic count_groups(input logic [3:0] address);
-    changed_groups = address_known ? (address[1:0] != previous_address[1:0]) + (address[3:2] != previous_address[3:2]) : 2;
+    logic [3:0] flipped;
+    int flipped_low, flipped_high;
+    flipped = address_known ? address ^ previous_address : 'x;
+    flipped_low = $countbits(flipped[1:0], 1'b1, 1'bx);
+    flipped_high = $countbits(flipped[3:2], 1'b1, 1'bx);
+    single_groups = (flipped_low == 1) + (flipped_high == 1);
+    both_groups = (flipped_low == 2) + (flipped_high == 2);
     accesses++;
-    group_changes += changed_groups;
+    single_changes += single_groups;
+    both_changes += both_groups;
     previous_address = address;
     address_known = 1;
   endtask
@@ -356,7 +369,7 @@ module chroma_lb_model #(
     decoded = real'(2 * words - ones[15] - ones[7]) / words;
     turning = counted_reads ? real'(turns) / counted_reads : 0.0;
     return (truncate ? FIXED_TRUNCATED_PJ : FIXED_PJ) + BIT_PJ * non_probable + (RISE_PJ + FALL_PJ) / 2 * toggling
-         + GROUP_PJ * real'(group_changes) / accesses + TURN_PJ * turning + (code ? DECODE_PJ * decoded : 0.0);
+         + (GROUP_PJ * single_changes + GROUP_BOTH_PJ * both_changes) / accesses + TURN_PJ * turning + (code ? DECODE_PJ * decoded : 0.0);
   endfunction
 
 endmodule

@@ -208,7 +208,7 @@ module model_energy_tb;
   int          read_index;
 
   chroma_lb_model #(.CORNER("tt"), .FIXED_PJ(0.5), .BIT_PJ(0.125), .RISE_PJ(0.046875), .FALL_PJ(0.015625),
-                    .GROUP_PJ(0.25), .TURN_PJ(0.1875), .IDLE_PJ(0.0625)) dut (.*);
+                    .GROUP_PJ(0.25), .GROUP_BOTH_PJ(0.375), .TURN_PJ(0.1875), .IDLE_PJ(0.0625)) dut (.*);
   chroma_lb_model #(.CORNER("ss_1v62_m40")) slow (
     .clk, .en, .we, .addr, .d, .q(slow_q), .pd, .wake_cycles, .code, .truncate, .ready(slow_ready), .rst_n);
 
@@ -233,14 +233,14 @@ module model_energy_tb;
     #20 rst_n = 1;
     wait (ready);
     access(1, 1, 2, 16'h8081, 0);
-    access(1, 1, 6, 16'h7F8C, 0);
+    access(1, 1, 5, 16'h7F8C, 0);
     read(2);
-    read(6);
-    read(6);
+    read(5);
+    read(5);
     access(0, 0, 0, 16'h0, 1);
     access(0, 0, 0, 16'h0, 0);
     wait (ready);
-    read(6);
+    read(5);
     access(0, 0, 0, 16'h0, 0);
     $display("reads = %0d", dut.reads);
     $display("total_pj = %.9f", dut.read_energy_total_pj);
@@ -266,7 +266,7 @@ module model_expected_tb;
   logic        ready;
 
   chroma_lb_model #(.CORNER("tt"), .FIXED_PJ(0.5), .BIT_PJ(0.125), .RISE_PJ(0.046875), .FALL_PJ(0.015625),
-                    .GROUP_PJ(0.25), .TURN_PJ(0.1875)) dut (.*);
+                    .GROUP_PJ(0.25), .GROUP_BOTH_PJ(0.375), .TURN_PJ(0.1875)) dut (.*);
 
   always #5 clk = !clk;
   initial #100000 $fatal(1, "model_expected_tb ran past 100 us");
@@ -286,7 +286,7 @@ module model_expected_tb;
     $display("expected_one_pj = %f", dut.expected_read_energy_pj());
     access(1, 1, 1, 16'h0081);
     access(1, 1, 5, 16'h8001);
-    access(1, 1, 15, 16'h7F7F);
+    access(1, 1, 10, 16'h7F7F);
     access(0, 0, 0, 16'h0);
     $display("words = %0d", dut.words);
     $display("expected_pj = %.9f", dut.expected_read_energy_pj());
@@ -308,7 +308,7 @@ module model_turn_tb;
   logic        ready;
 
   chroma_lb_model #(.CORNER("tt"), .FIXED_PJ(0.5), .BIT_PJ(0.125), .RISE_PJ(0.046875), .FALL_PJ(0.015625),
-                    .GROUP_PJ(0.25), .TURN_PJ(0.1875)) dut (.*);
+                    .GROUP_PJ(0.25), .GROUP_BOTH_PJ(0.375), .TURN_PJ(0.1875)) dut (.*);
 
   always #5 clk = !clk;
   initial #100000 $fatal(1, "model_turn_tb ran past 100 us");
@@ -352,7 +352,7 @@ module model_code_tb;
   int          read_index;
 
   chroma_lb_model #(.CORNER("tt"), .FIXED_PJ(0.5), .BIT_PJ(0.125), .RISE_PJ(0.03125), .FALL_PJ(0.03125),
-                    .GROUP_PJ(0.25), .TURN_PJ(0.1875), .IDLE_PJ(0.0625), .DECODE_PJ(0.0078125),
+                    .GROUP_PJ(0.25), .GROUP_BOTH_PJ(0.375), .TURN_PJ(0.1875), .IDLE_PJ(0.0625), .DECODE_PJ(0.0078125),
                     .FIXED_TRUNCATED_PJ(0.375)) dut (.*);
 
   always #5 clk = !clk;
@@ -414,16 +414,16 @@ module model_mode_expected_tb;
   logic        plain_ready, coded_ready, truncated_ready, late_ready;
 
   chroma_lb_model #(.CORNER("tt"), .FIXED_PJ(0.5), .BIT_PJ(0.125), .RISE_PJ(0.046875), .FALL_PJ(0.015625),
-                    .GROUP_PJ(0.25), .TURN_PJ(0.1875), .DECODE_PJ(0.0078125), .FIXED_TRUNCATED_PJ(0.375)) plain (
+                    .GROUP_PJ(0.25), .GROUP_BOTH_PJ(0.375), .TURN_PJ(0.1875), .DECODE_PJ(0.0078125), .FIXED_TRUNCATED_PJ(0.375)) plain (
     .clk, .en, .we, .addr, .d, .q(plain_q), .pd, .wake_cycles, .code(low), .truncate(low), .ready(plain_ready), .rst_n);
   chroma_lb_model #(.CORNER("tt"), .FIXED_PJ(0.5), .BIT_PJ(0.125), .RISE_PJ(0.046875), .FALL_PJ(0.015625),
-                    .GROUP_PJ(0.25), .TURN_PJ(0.1875), .DECODE_PJ(0.0078125), .FIXED_TRUNCATED_PJ(0.375)) coded (
+                    .GROUP_PJ(0.25), .GROUP_BOTH_PJ(0.375), .TURN_PJ(0.1875), .DECODE_PJ(0.0078125), .FIXED_TRUNCATED_PJ(0.375)) coded (
     .clk, .en, .we, .addr, .d, .q(coded_q), .pd, .wake_cycles, .code(high), .truncate(low), .ready(coded_ready), .rst_n);
   chroma_lb_model #(.CORNER("tt"), .FIXED_PJ(0.5), .BIT_PJ(0.125), .RISE_PJ(0.046875), .FALL_PJ(0.015625),
-                    .GROUP_PJ(0.25), .TURN_PJ(0.1875), .DECODE_PJ(0.0078125), .FIXED_TRUNCATED_PJ(0.375)) truncated (
+                    .GROUP_PJ(0.25), .GROUP_BOTH_PJ(0.375), .TURN_PJ(0.1875), .DECODE_PJ(0.0078125), .FIXED_TRUNCATED_PJ(0.375)) truncated (
     .clk, .en, .we, .addr, .d, .q(truncated_q), .pd, .wake_cycles, .code(high), .truncate(high), .ready(truncated_ready), .rst_n);
   chroma_lb_model #(.CORNER("tt"), .FIXED_PJ(0.5), .BIT_PJ(0.125), .RISE_PJ(0.046875), .FALL_PJ(0.015625),
-                    .GROUP_PJ(0.25), .TURN_PJ(0.1875), .DECODE_PJ(0.0078125), .FIXED_TRUNCATED_PJ(0.375)) late_truncated (
+                    .GROUP_PJ(0.25), .GROUP_BOTH_PJ(0.375), .TURN_PJ(0.1875), .DECODE_PJ(0.0078125), .FIXED_TRUNCATED_PJ(0.375)) late_truncated (
     .clk, .en, .we, .addr, .d, .q(late_q), .pd, .wake_cycles, .code(high), .truncate(late), .ready(late_ready), .rst_n);
 
   always #5 clk = !clk;
@@ -441,7 +441,7 @@ module model_mode_expected_tb;
     access(1, 1, 0, 16'h8080);
     access(1, 1, 1, 16'h0081);
     access(1, 1, 5, 16'h8001);
-    access(1, 1, 15, 16'h7F7F);
+    access(1, 1, 10, 16'h7F7F);
     access(0, 0, 0, 16'h0);
     $display("plain_pj = %.9f", plain.expected_read_energy_pj());
     $display("coded_pj = %.9f", coded.expected_read_energy_pj());

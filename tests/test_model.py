@@ -14,7 +14,7 @@ import sequencer  # noqa: E402
 FIGURE_LINE = re.compile(r"(\w+) = (\S+)")
 
 # energy figures that model_energy_tb, model_expected_tb and model_turn_tb pass to the model
-FIXED_PJ, BIT_PJ, RISE_PJ, FALL_PJ, GROUP_PJ, TURN_PJ = 0.5, 0.125, 0.046875, 0.015625, 0.25, 0.1875
+FIXED_PJ, BIT_PJ, RISE_PJ, FALL_PJ, GROUP_PJ, GROUP_BOTH_PJ, TURN_PJ = 0.5, 0.125, 0.046875, 0.015625, 0.25, 0.375, 0.1875
 IDLE_PJ = 0.0625
 
 
@@ -29,12 +29,19 @@ def simulate(top):
     return figures, text
 
 
-def read_energy(non_probable, rises, falls, changed_groups, after_write=0):
-    return FIXED_PJ + BIT_PJ * non_probable + RISE_PJ * rises + FALL_PJ * falls + GROUP_PJ * changed_groups + TURN_PJ * after_write
+def read_energy(non_probable, rises, falls, single_groups, both_groups, after_write=0):
+    return (FIXED_PJ + BIT_PJ * non_probable + RISE_PJ * rises + FALL_PJ * falls + GROUP_PJ * single_groups
+            + GROUP_BOTH_PJ * both_groups + TURN_PJ * after_write)
 
 
-def expected_energy(non_probable, toggling, changed_groups, turning=0.0):
-    return FIXED_PJ + BIT_PJ * non_probable + (RISE_PJ + FALL_PJ) / 2 * toggling + GROUP_PJ * changed_groups + TURN_PJ * turning
+def group_energy(single_groups, both_groups, accesses):
+    """Mean energy of the predecoder groups over the accesses, from the groups whose one address
+    bit flipped and those whose both bits flipped."""
+    return (GROUP_PJ * single_groups + GROUP_BOTH_PJ * both_groups) / accesses
+
+
+def expected_energy(non_probable, toggling, groups_pj, turning=0.0):
+    return FIXED_PJ + BIT_PJ * non_probable + (RISE_PJ + FALL_PJ) / 2 * toggling + groups_pj + TURN_PJ * turning
 
 
 class AccessTime(unittest.TestCase):
@@ -133,14 +140,15 @@ class PowerDown(unittest.TestCase):
 
 
 class ReadEnergy(unittest.TestCase):
-    # Writes of 0x8081 to address 2 and 0x7F8C to address 6, reads of 2, 6 and 6, then a
-    # power-down and a read of 6. Counted by hand, as non-probable bits against 0x8080, q bits
-    # raised and lowered, predecoder groups changed and whether the edge before was a write:
-    #   0x8081 from 6 to 2, q from 0, after the write:  1, 3 (0x8081), 0, 1, 1
-    #   0x7F8C from 2 to 6:                             10, 9 (0x7F0C), 2 (0x8001), 1, 0
-    #   0x7F8C again:                                   10, 0, 0, 0, 0
-    #   0x7F8C after power-down, q from 0:              10, 10 (0x7F8C), 0, 2, 0
-    HAND_COUNTS = ((1, 3, 0, 1, 1), (10, 9, 2, 1, 0), (10, 0, 0, 0, 0), (10, 10, 0, 2, 0))
+    # Writes of 0x8081 to address 2 and 0x7F8C to address 5, reads of 2, 5 and 5, then a
+    # power-down and a read of 5. Counted by hand, as non-probable bits against 0x8080, q bits
+    # raised and lowered, predecoder groups with one and with both address bits flipped, and
+    # whether the edge before was a write:
+    #   0x8081 from 5 to 2, q from 0, after the write:  1, 3 (0x8081), 0, 1, 1, 1
+    #   0x7F8C from 2 to 5:                             10, 9 (0x7F0C), 2 (0x8001), 1, 1, 0
+    #   0x7F8C again:                                   10, 0, 0, 0, 0, 0
+    #   0x7F8C after power-down, q from 0, every bit:   10, 10 (0x7F8C), 0, 0, 2, 0
+    HAND_COUNTS = ((1, 3, 0, 1, 1, 1), (10, 9, 2, 1, 1, 0), (10, 0, 0, 0, 0, 0), (10, 10, 0, 0, 2, 0))
 
     @classmethod
     def setUpClass(cls):
@@ -172,12 +180,13 @@ class ReadEnergy(unittest.TestCase):
 
 
 class ExpectedEnergy(unittest.TestCase):
-    # Words 0x8080, 0x0081, 0x8001 and 0x7F7F written to addresses 0, 1, 5 and 15. Counted by
+    # Words 0x8080, 0x0081, 0x8001 and 0x7F7F written to addresses 0, 1, 5 and 10. Counted by
     # hand: non-probable bits 0, 2, 2 and 16; toggles between neighbours 2 (0x8001),
-    # 2 (0x8080) and 14 (0xFF7E); changed groups 2 (the first access after release), 1, 1 and 2.
+    # 2 (0x8080) and 14 (0xFF7E); groups with both address bits flipped 2 (the first access
+    # after release), 0, 0 and 2, and with one bit flipped 0, 1, 1 and 0.
     NON_PROBABLE = (0 + 2 + 2 + 16) / 4
     TOGGLING = (2 + 2 + 14) / 3
-    GROUPS = (2 + 1 + 1 + 2) / 4
+    GROUPS_PJ = group_energy(2, 4, 4)
 
     @classmethod
     def setUpClass(cls):
@@ -185,7 +194,7 @@ class ExpectedEnergy(unittest.TestCase):
 
     def test_known_answer(self):
         self.assertEqual(self.figures["words"], "4")
-        expected = expected_energy(self.NON_PROBABLE, self.TOGGLING, self.GROUPS)
+        expected = expected_energy(self.NON_PROBABLE, self.TOGGLING, self.GROUPS_PJ)
         self.assertAlmostEqual(float(self.figures["expected_pj"]), expected, delta=1e-6)
 
     def test_too_few_words(self):
@@ -197,20 +206,21 @@ class Turn(unittest.TestCase):
     # Writes of 0x8080 to 0 and 1, a read of 1 right after them, a write to 0, an idle cycle and a
     # read of 0. The first read raises the two q bits of 0x8080 from reset and changes no group,
     # and the second changes neither q nor a group. Over the five accesses, the first after
-    # release, the groups changed 2, 1, 0, 1 and 0 times, and one read of two followed a write.
+    # release counts both groups with both bits flipped, three more flip one bit of one group,
+    # and one read of two followed a write.
 
     @classmethod
     def setUpClass(cls):
         cls.figures, cls.text = simulate("model_turn_tb")
 
     def test_read_right_after_a_write(self):
-        self.assertAlmostEqual(float(self.figures["after_write_pj"]), read_energy(0, 2, 0, 0, 1), delta=1e-9)
+        self.assertAlmostEqual(float(self.figures["after_write_pj"]), read_energy(0, 2, 0, 0, 0, 1), delta=1e-9)
 
     def test_idle_cycle_between(self):
-        self.assertAlmostEqual(float(self.figures["after_idle_pj"]), read_energy(0, 0, 0, 0), delta=1e-9)
+        self.assertAlmostEqual(float(self.figures["after_idle_pj"]), read_energy(0, 0, 0, 0, 0), delta=1e-9)
 
     def test_expected_share(self):
-        expected = expected_energy(0, 0, 4 / 5, 1 / 2)
+        expected = expected_energy(0, 0, group_energy(2, 2, 5), 1 / 2)
         self.assertAlmostEqual(float(self.figures["expected_pj"]), expected, delta=1e-9)
 
     def test_no_violation(self):
@@ -223,22 +233,23 @@ DECODE_PJ, FIXED_TRUNCATED_PJ = 0.0078125, 0.375
 OUTPUT_PJ = (RISE_PJ + FALL_PJ) / 2
 
 
-def mode_energy(non_probable, changed_outputs, changed_groups, decoded_bytes, truncated=False):
+def mode_energy(non_probable, changed_outputs, groups_pj, decoded_bytes, truncated=False):
     fixed = FIXED_TRUNCATED_PJ if truncated else FIXED_PJ
-    return fixed + BIT_PJ * non_probable + OUTPUT_PJ * changed_outputs + GROUP_PJ * changed_groups + DECODE_PJ * decoded_bytes
+    return fixed + BIT_PJ * non_probable + OUTPUT_PJ * changed_outputs + groups_pj + DECODE_PJ * decoded_bytes
 
 
 class Coding(unittest.TestCase):
     # In code 1, 0x7D86, 0x8479, 0x7F7F and 0xFFFF are written to addresses 3, 4, 5 and 7 and
     # 3, 4 and 5 are read. Then truncate rises, 0x7D7D is written to 7, and 7 and 5 are read.
     # Counted by hand, as non-probable stored bits against 0x8080 (truncated bits left out), q
-    # bits changed, groups changed and bytes read with MSB 0:
-    #   3, stored 0x0286, q from 0 to 0x7D86:         4, 9, 1, 1
-    #   4, stored 0x8406, q 0x7D86 to 0x8479:         4, 14, 2, 1
-    #   5, stored 0x0000, q 0x8479 to 0x7F7F:         2, 9, 1, 2
-    #   7, stored 0x0307, q stays 0x7C78, truncated:  2, 0, 0, 2
-    #   5, stored 0x0000, q stays 0x7C78, truncated:  2, 0, 1, 2
-    HAND_COUNTS = ((4, 9, 1, 1, False), (4, 14, 2, 1, False), (2, 9, 1, 2, False), (2, 0, 0, 2, True), (2, 0, 1, 2, True))
+    # bits changed, groups with one and with both address bits flipped, and bytes read with MSB 0:
+    #   3, stored 0x0286, q from 0 to 0x7D86:         4, 9, 1, 0, 1
+    #   4, stored 0x8406, q 0x7D86 to 0x8479:         4, 14, 1, 1, 1
+    #   5, stored 0x0000, q 0x8479 to 0x7F7F:         2, 9, 1, 0, 2
+    #   7, stored 0x0307, q stays 0x7C78, truncated:  2, 0, 0, 0, 2
+    #   5, stored 0x0000, q stays 0x7C78, truncated:  2, 0, 1, 0, 2
+    HAND_COUNTS = ((4, 9, 1, 0, 1, False), (4, 14, 1, 1, 1, False), (2, 9, 1, 0, 2, False), (2, 0, 0, 0, 2, True),
+                   (2, 0, 1, 0, 2, True))
     READ_WORDS = ("7d86", "8479", "7f7f", "7c78", "7c78")
 
     @classmethod
@@ -266,7 +277,10 @@ class Coding(unittest.TestCase):
     def test_each_read(self):
         for index, counts in enumerate(self.HAND_COUNTS, 1):
             with self.subTest(read=index):
-                self.assertAlmostEqual(float(self.figures[f"read{index}_pj"]), mode_energy(*counts), delta=1e-9)
+                non_probable, changed_outputs, single, both, decoded, truncated = counts
+                self.assertAlmostEqual(float(self.figures[f"read{index}_pj"]),
+                                       mode_energy(non_probable, changed_outputs, group_energy(single, both, 1), decoded,
+                                                   truncated), delta=1e-9)
 
     def test_no_violation(self):
         self.assertEqual(self.figures["violations"], "0")
@@ -284,21 +298,21 @@ class ModeExpectedEnergy(unittest.TestCase):
         cls.figures, cls.text = simulate("model_mode_expected_tb")
 
     def test_code_zero_as_before(self):
-        expected = expected_energy(ExpectedEnergy.NON_PROBABLE, ExpectedEnergy.TOGGLING, ExpectedEnergy.GROUPS)
+        expected = expected_energy(ExpectedEnergy.NON_PROBABLE, ExpectedEnergy.TOGGLING, ExpectedEnergy.GROUPS_PJ)
         self.assertAlmostEqual(float(self.figures["plain_pj"]), expected, delta=1e-6)
 
     def test_code_one(self):
-        expected = mode_energy(18 / 4, ExpectedEnergy.TOGGLING, ExpectedEnergy.GROUPS, 4 / 4)
+        expected = mode_energy(18 / 4, ExpectedEnergy.TOGGLING, ExpectedEnergy.GROUPS_PJ, 4 / 4)
         self.assertAlmostEqual(float(self.figures["coded_pj"]), expected, delta=1e-6)
 
     def test_truncated(self):
-        expected = mode_energy(13 / 4, 13 / 3, ExpectedEnergy.GROUPS, 4 / 4, truncated=True)
+        expected = mode_energy(13 / 4, 13 / 3, ExpectedEnergy.GROUPS_PJ, 4 / 4, truncated=True)
         self.assertAlmostEqual(float(self.figures["truncated_pj"]), expected, delta=1e-6)
 
     def test_truncation_raised_after_writing(self):
         # The words were stored whole, and the truncated bits are left out of the count: the
         # same figure as the model that truncated them on writing.
-        expected = mode_energy(13 / 4, 13 / 3, ExpectedEnergy.GROUPS, 4 / 4, truncated=True)
+        expected = mode_energy(13 / 4, 13 / 3, ExpectedEnergy.GROUPS_PJ, 4 / 4, truncated=True)
         self.assertAlmostEqual(float(self.figures["late_pj"]), expected, delta=1e-6)
 
     def test_no_violation(self):

@@ -17,21 +17,24 @@ NAMES = model.supply_names(top_netlist.netlist())
 # energies that a block run would give for known parameters, in pJ
 PERIPHERY = {"control": 0.5, "decoder": 0.2, "sequencer": 0.05, "truncation": 0.004}
 SLICE = {"column": 0.01, "write": 0.002, "output": 0.003}
-BIT, RISE, FALL, GROUP, TURN = 0.15, 0.025, 0.0125, 0.03, 0.2
+BIT, RISE, FALL, GROUP, GROUP_BOTH, TURN = 0.15, 0.025, 0.0125, 0.03, 0.045, 0.2
 IDLE = {"control": 0.07, "decoder": 0.001, "sequencer": 0.04, "truncation": 0.0005}
 
 
-def block_values(bit=BIT, rise=RISE, fall=FALL, group=GROUP, turn=TURN, names=NAMES):
-    """Block energies of the measured reads, each as (word read, q before, changed groups, after a write)."""
+def block_values(bit=BIT, rise=RISE, fall=FALL, group=GROUP, group_both=GROUP_BOTH, turn=TURN, names=NAMES):
+    """Block energies of the measured reads, each as (word read, q before, groups with one address
+    bit flipped, groups with both flipped, after a write)."""
     block, lowered, raised = model.BLOCK_WORD, model.LOWERED_WORD, model.RAISED_WORD
-    words = {"steady": (block, block, 0, 0), "address": (block, block, 2, 0), "lowered": (lowered, block, 2, 0),
-             "lowered_steady": (lowered, lowered, 0, 0), "raised": (raised, lowered, 2, 0), "raised_steady": (raised, raised, 0, 0),
-             "turn": (raised, raised, 0, 1), "settled": (raised, raised, 0, 0)}
+    words = {"steady": (block, block, 0, 0, 0), "address": (block, block, 2, 0, 0), "flipped": (block, block, 0, 2, 0),
+             "lowered": (lowered, block, 2, 0, 0), "lowered_steady": (lowered, lowered, 0, 0, 0),
+             "raised": (raised, lowered, 2, 0, 0), "raised_steady": (raised, raised, 0, 0, 0),
+             "turn": (raised, raised, 0, 0, 1), "settled": (raised, raised, 0, 0, 0)}
     values = {f"idle_{name}_pj": energy for name, energy in IDLE.items()}
     values |= {f"idle_{name}_pj": 0.0001 for name in names if model.bit_of(name) is not None}
-    for read, (word, before, groups, after_write) in words.items():
+    for read, (word, before, single, both, after_write) in words.items():
         for name, energy in PERIPHERY.items():
-            values[f"{read}_{name}_pj"] = energy + (group * groups + turn * after_write if name == "control" else 0)
+            extra = group * single + group_both * both + turn * after_write
+            values[f"{read}_{name}_pj"] = energy + (extra if name == "control" else 0)
         for name in names:
             index = model.bit_of(name)
             if index is None:
@@ -65,6 +68,7 @@ class Parameters(unittest.TestCase):
         self.assertAlmostEqual(found["rise_pj"], RISE, places=9)
         self.assertAlmostEqual(found["fall_pj"], FALL, places=9)
         self.assertAlmostEqual(found["group_pj"], GROUP, places=9)
+        self.assertAlmostEqual(found["group_both_pj"], GROUP_BOTH, places=9)
         self.assertAlmostEqual(found["turn_pj"], TURN, places=9)
         per_bit = sum(model.bit_of(name) is not None for name in NAMES)
         self.assertAlmostEqual(found["idle_pj"], sum(IDLE.values()) + per_bit * 0.0001, places=9)
@@ -75,7 +79,17 @@ class Parameters(unittest.TestCase):
         self.assertAlmostEqual(doubled["rise_pj"], RISE, places=9)
         self.assertAlmostEqual(doubled["fall_pj"], FALL, places=9)
         self.assertAlmostEqual(doubled["group_pj"], GROUP, places=9)
+        self.assertAlmostEqual(doubled["group_both_pj"], GROUP_BOTH, places=9)
         self.assertAlmostEqual(doubled["turn_pj"], TURN, places=9)
+
+    def test_one_and_both_bits_in_both_orders(self):
+        for group, group_both in ((0.03, 0.05), (0.05, 0.03)):
+            with self.subTest(group=group, group_both=group_both):
+                found = model.parameters(block_values(group=group, group_both=group_both), TYPES, NAMES)
+                self.assertAlmostEqual(found["group_pj"], group, places=9)
+                self.assertAlmostEqual(found["group_both_pj"], group_both, places=9)
+                self.assertAlmostEqual(found["rise_pj"], RISE, places=9)
+                self.assertAlmostEqual(found["fall_pj"], FALL, places=9)
 
     def test_rise_and_fall_in_both_orders(self):
         for rise, fall in ((0.04, 0.01), (0.01, 0.04)):
@@ -162,7 +176,7 @@ class Coding(unittest.TestCase):
 
     def test_block_run_reads_in_each_mode(self):
         cycles, switches = model.block_cycles()
-        self.assertEqual(switches, [(14, "code", 1), (19, "truncate", 1)])
+        self.assertEqual(switches, [(15, "code", 1), (20, "truncate", 1)])
         for read, word in (("code", 0x708F), ("truncated", 0x708F & ~0x0307)):
             index = model.BLOCK_READS[read]
             self.assertEqual([cycles[index + step].expect for step in (-1, 0, 1)], [word] * 3)
@@ -171,16 +185,15 @@ class Coding(unittest.TestCase):
     def test_code_zero_reads(self):
         cycles, _ = model.block_cycles()
         reads = {read: index for read, index in model.BLOCK_READS.items() if read not in ("code", "truncated")}
-        self.assertEqual(reads, {"steady": 2, "address": 3, "lowered": 4, "lowered_steady": 5, "raised": 6, "raised_steady": 7,
-                                 "turn": 9, "settled": 10, "idle": 12})
-        words = [(cycles[index].addr, cycles[index].expect, cycles[index].we) for index in range(2, 11)]
-        self.assertEqual(words, [(0, 0x0F8F, 0), (5, 0x0F8F, 0), (15, 0x0000, 0), (15, 0x0000, 0), (10, 0xFFFF, 0),
-                                 (10, 0xFFFF, 0), (10, None, 1), (10, 0xFFFF, 0), (10, 0xFFFF, 0)])
-        for first, second in ((0, 5), (5, 15), (15, 10)):
-            changed = first ^ second
-            self.assertEqual((bin(changed & 3).count("1"), bin(changed >> 2).count("1")), (1, 1))
-        self.assertEqual(cycles[8].data, 0xFFFF)
-        self.assertEqual([cycles[index].en for index in range(11, 15)], [0] * 4)
+        self.assertEqual(reads, {"steady": 2, "address": 3, "flipped": 4, "lowered": 5, "lowered_steady": 6, "raised": 7,
+                                 "raised_steady": 8, "turn": 10, "settled": 11, "idle": 13})
+        words = [(cycles[index].addr, cycles[index].expect, cycles[index].we) for index in range(2, 12)]
+        self.assertEqual(words, [(0, 0x0F8F, 0), (5, 0x0F8F, 0), (10, 0x0F8F, 0), (15, 0x0000, 0), (15, 0x0000, 0),
+                                 (6, 0xFFFF, 0), (6, 0xFFFF, 0), (6, None, 1), (6, 0xFFFF, 0), (6, 0xFFFF, 0)])
+        flips = [model.flipped_groups(first, second) for first, second in ((0, 5), (5, 10), (10, 15), (15, 6))]
+        self.assertEqual(flips, [(1, 1), (2, 2), (1, 1), (1, 1)])
+        self.assertEqual(cycles[9].data, 0xFFFF)
+        self.assertEqual([cycles[index].en for index in range(12, 16)], [0] * 4)
 
     def test_block_run_inputs_move_before_their_edge_inside_the_window(self):
         lines = [".control", "vsource_code source_code 0 pwl(0 0)", "vsource_truncate source_truncate 0 pwl(0 0)"]
@@ -188,7 +201,7 @@ class Coding(unittest.TestCase):
         with mock.patch.object(model.generate, "harness", return_value=(lines, times, None)) as harness:
             deck = model.block_deck("header.spice", "cells.spice", "top.spice", TYPES, NAMES)
         self.assertEqual(harness.call_args.kwargs["hold"], 9.0)
-        self.assertIn(f"meas tran charge_turn_control integ i(vblock_control) from={times[9] - 1.2:.4f}n to={times[9] + 8.8:.4f}n", deck)
+        self.assertIn(f"meas tran charge_turn_control integ i(vblock_control) from={times[10] - 1.2:.4f}n to={times[10] + 8.8:.4f}n", deck)
 
 
 class ModeChanges(unittest.TestCase):
@@ -241,11 +254,11 @@ class MacroRun(unittest.TestCase):
         self.assertEqual(lines[2], "vsource_truncate source_truncate 0 pwl(0 0)")
 
     def test_block_run_switches_both_pins(self):
-        # after the edges of cycles 14 and 19
+        # after the edges of cycles 15 and 20
         _, lines, _ = self.harness_call(model.block_deck, NAMES)
         sources = {line.split()[0]: line for line in lines if line.startswith("vsource_")}
-        self.assertTrue(sources["vsource_code"].endswith("145.4000n {0} 145.5000n {vdd})"))
-        self.assertTrue(sources["vsource_truncate"].endswith("195.4000n {0} 195.5000n {vdd})"))
+        self.assertTrue(sources["vsource_code"].endswith("155.4000n {0} 155.5000n {vdd})"))
+        self.assertTrue(sources["vsource_truncate"].endswith("205.4000n {0} 205.5000n {vdd})"))
 
     def test_macro_run_inputs_move_before_their_edge_inside_the_window(self):
         call, lines, times = self.harness_call(model.macro_deck)
@@ -268,9 +281,13 @@ class MacroRun(unittest.TestCase):
             self.assertEqual([cycles[index + step].expect for step in (0, 1)], [word] * 2)
 
 
+# group energy a write of consecutive addresses, with group_pj 0.25 and group_both_pj 0.375
+GROUPS_PJ = 0.625 * 0.25 + 0.625 * 0.375
+
+
 class FramesEnergy(unittest.TestCase):
     PARAMETERS = {"fixed_pj": 0.5, "bit_pj": 0.125, "rise_pj": 0.046875, "fall_pj": 0.015625, "group_pj": 0.25,
-                  "turn_pj": 0.1875, "idle_pj": 0.0625, "decode_pj": 0.0078125, "fixed_truncated_pj": 0.375}
+                  "group_both_pj": 0.375, "turn_pj": 0.1875, "idle_pj": 0.0625, "decode_pj": 0.0078125, "fixed_truncated_pj": 0.375}
 
     def frames(self, folder, words):
         for index, word in enumerate(words):
@@ -278,13 +295,15 @@ class FramesEnergy(unittest.TestCase):
         return folder
 
     def test_probable_frames(self):
-        # consecutive addresses change addr[1:0] at every write and addr[3:2] at every fourth, 1.25 groups
+        # Consecutive addresses flip one bit of a group and both bits of a group 0.625 times a
+        # write each: addr[1:0] at every write, both bits at every second, and addr[3:2] at every
+        # fourth in the same way. The first write after release counts both groups with both bits.
         with tempfile.TemporaryDirectory() as folder:
             folder = Path(folder)
             (folder / "frames").mkdir()
             frames = self.frames(folder / "frames", [0x8080, 0x8080])
             found = model.frames_energy(folder, self.PARAMETERS, "tt", frames)
-        self.assertAlmostEqual(found, 0.5 + 1.25 * 0.25, places=5)
+        self.assertAlmostEqual(found, 0.5 + GROUPS_PJ, places=5)
 
     def test_complement_frames_add_every_bit(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -292,7 +311,7 @@ class FramesEnergy(unittest.TestCase):
             (folder / "frames").mkdir()
             frames = self.frames(folder / "frames", [0x7F7F, 0x7F7F])
             found = model.frames_energy(folder, self.PARAMETERS, "tt", frames)
-        self.assertAlmostEqual(found, 0.5 + 16 * 0.125 + 1.25 * 0.25, places=5)
+        self.assertAlmostEqual(found, 0.5 + 16 * 0.125 + GROUPS_PJ, places=5)
 
     def test_modes(self):
         # 0x7F7F is stored as 0x0000 in code 1: two non-probable bits and two decoded bytes, and
@@ -303,8 +322,8 @@ class FramesEnergy(unittest.TestCase):
             frames = self.frames(folder / "frames", [0x7F7F, 0x7F7F])
             coded = model.frames_energy(folder, self.PARAMETERS, "tt", frames, code=1, name="frames_code")
             truncated = model.frames_energy(folder, self.PARAMETERS, "tt", frames, code=1, truncate=1, name="frames_truncated")
-        self.assertAlmostEqual(coded, 0.5 + 2 * 0.125 + 1.25 * 0.25 + 2 * 0.0078125, places=5)
-        self.assertAlmostEqual(truncated, 0.375 + 2 * 0.125 + 1.25 * 0.25 + 2 * 0.0078125, places=5)
+        self.assertAlmostEqual(coded, 0.5 + 2 * 0.125 + GROUPS_PJ + 2 * 0.0078125, places=5)
+        self.assertAlmostEqual(truncated, 0.375 + 2 * 0.125 + GROUPS_PJ + 2 * 0.0078125, places=5)
 
     def test_truncation_drops_the_low_bits(self):
         # 0x8387 differs from 0x8080 only in truncated bits 9, 8, 2, 1 and 0
@@ -314,8 +333,8 @@ class FramesEnergy(unittest.TestCase):
             frames = self.frames(folder / "frames", [0x8387, 0x8387])
             plain = model.frames_energy(folder, self.PARAMETERS, "tt", frames)
             truncated = model.frames_energy(folder, self.PARAMETERS, "tt", frames, code=1, truncate=1, name="frames_truncated")
-        self.assertAlmostEqual(plain, 0.5 + 5 * 0.125 + 1.25 * 0.25, places=5)
-        self.assertAlmostEqual(truncated, 0.375 + 1.25 * 0.25, places=5)
+        self.assertAlmostEqual(plain, 0.5 + 5 * 0.125 + GROUPS_PJ, places=5)
+        self.assertAlmostEqual(truncated, 0.375 + GROUPS_PJ, places=5)
 
     def test_no_frames_fail(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -327,12 +346,12 @@ class StreamEnergy(unittest.TestCase):
     PARAMETERS = FramesEnergy.PARAMETERS
 
     def test_probable_stream(self):
-        # the reads of 0 to 15 change addr[1:0] each time and addr[3:2] every fourth, and the first
-        # read follows the write to 15, so 16 + 4 group changes and one turn in 16 reads. The first
-        # read raises the two q bits of 0x8080 from reset.
+        # The reads of 0 to 15 flip addr[1:0] each time and addr[3:2] every fourth, and the first
+        # read follows the write to 15, so ten groups with one bit flipped, ten with both and one
+        # turn in 16 reads. The first read raises the two q bits of 0x8080 from reset.
         with tempfile.TemporaryDirectory() as folder:
             found = model.stream_energy(Path(folder), self.PARAMETERS, "tt", [0x8080] * 16, "test")
-        self.assertAlmostEqual(found, 0.5 + 20 / 16 * 0.25 + 2 / 16 * 0.046875 + 0.1875 / 16, places=5)
+        self.assertAlmostEqual(found, 0.5 + (10 * 0.25 + 10 * 0.375) / 16 + 2 / 16 * 0.046875 + 0.1875 / 16, places=5)
 
     def test_bits_and_output_changes_count(self):
         # k = 8 in every word, the first read raises the six q bits of 0x7070 from reset, each of
@@ -342,7 +361,7 @@ class StreamEnergy(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             found = model.stream_energy(Path(folder), self.PARAMETERS, "tt", words, "test")
         outputs = ((6 + 8 * 10 + 7 * 6) * 0.046875 + (8 * 6 + 7 * 10) * 0.015625) / 16
-        self.assertAlmostEqual(found, 0.5 + 8 * 0.125 + outputs + 20 / 16 * 0.25 + 0.1875 / 16, places=5)
+        self.assertAlmostEqual(found, 0.5 + 8 * 0.125 + outputs + (10 * 0.25 + 10 * 0.375) / 16 + 0.1875 / 16, places=5)
 
     def test_first_words_of_row_ten(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -429,13 +448,14 @@ class Sequence(unittest.TestCase):
         self.assertIn(f"meas tran charge_read{first} integ i(vfeed) from={times[first] - 1.2:.4f}n to={times[first] + 8.8:.4f}n", deck)
 
     def test_known_energies(self):
-        # first read: 0x8677 has nine non-probable bits, raises nine q bits from reset, changes
-        # both groups and follows the write to 13; then 0x936F, ten bits, three q bits raised and
-        # two lowered, and addr[1:0]; the second read of 13 only its sixteen non-probable bits
+        # first read: 0x8677 has nine non-probable bits, raises nine q bits from reset, flips one
+        # bit of addr[1:0] and both of addr[3:2] and follows the write to 13; then 0x936F, ten
+        # bits, three q bits raised and two lowered, and one bit of addr[1:0]; the second read of
+        # 13 only its sixteen non-probable bits
         with tempfile.TemporaryDirectory() as folder:
             found = model.sequence_energies(Path(folder), self.PARAMETERS, "tt")
         self.assertEqual(len(found), len(model.sequence_cycles()[1]))
-        self.assertAlmostEqual(found[0], 0.5 + 9 * 0.125 + 9 * 0.046875 + 2 * 0.25 + 0.1875, places=5)
+        self.assertAlmostEqual(found[0], 0.5 + 9 * 0.125 + 9 * 0.046875 + 0.25 + 0.375 + 0.1875, places=5)
         self.assertAlmostEqual(found[1], 0.5 + 10 * 0.125 + 3 * 0.046875 + 2 * 0.015625 + 0.25, places=5)
         self.assertAlmostEqual(found[8], 0.5 + 16 * 0.125, places=5)
 
