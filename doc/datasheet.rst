@@ -175,9 +175,9 @@ Characteristics
 
 The rows below come from one run of ``.ci/run`` on a fresh clone of commit 522fb61 (``signoff run``
 on signoff/chroma_lb.toml, which ended in SIGNOFF OPEN with frames_energy then open in signoff/pending,
-and on the five block configurations, which ended in SIGNOFF PASS). In the CI run of commit a109128,
-after the model and its bench were changed, frames_energy was met and signoff/chroma_lb.toml ended
-in SIGNOFF PASS. The macro benches simulate the
+and on the five block configurations, which ended in SIGNOFF PASS). In the CI run of commit fda0ecd,
+after the model and its bench were changed, signoff/chroma_lb.toml again ended in SIGNOFF OPEN with
+only frames_energy failing, at 1.964 pJ. The macro benches simulate the
 four extracted blocks (read column, write driver, wordline driver and predecoder) and the schematics
 of the rest. The value is
 the worst over the corners that the row names, and the margin is its distance from the limit. The
@@ -356,28 +356,28 @@ and temperature), with high resistance and capacitance at ss and low at ff.
      - tt
      - four extracted blocks
      - energy
-   * - frames_energy, mean read on the project's frames
+   * - frames_energy, mean read on the project's frames, missed
      - at most 1.95 pJ
-     - 1.915 pJ
-     - 0.035 pJ
+     - 1.964 pJ
+     - -0.014 pJ
      - tt
      - model, figures from the four extracted blocks
      - model
    * - model_figures_current, largest difference of a shipped energy figure from the block run
      - at most 0.5%
-     - 0.027%
-     - 0.473%
+     - 0.036%
+     - 0.464%
      - tt
      - model against its block run
      - model
    * - model_energy_shipped, model as shipped, worst of 19 reads of a written line
      - at most 15%
-     - 7.79%
-     - 7.21%
+     - 3.00%
+     - 12.00%
      - tt
      - model as shipped against four extracted blocks
      - model
-   * - model_energy_after_write, model as shipped, worst of eight reads right after a write
+   * - model_energy_after_write, model as shipped, worst of nine reads right after a write
      - at most 15%
      - 6.60%
      - 8.40%
@@ -386,8 +386,22 @@ and temperature), with high resistance and capacitance at ss and low at ff.
      - model
    * - model_energy_after_complement, model as shipped, worst of two reads of 0x8080 right after 0x7F7F
      - at most 15%
-     - 6.06%
-     - 8.94%
+     - 3.71%
+     - 11.29%
+     - tt
+     - model as shipped against four extracted blocks
+     - model
+   * - model_energy_both_groups, model as shipped, worst of two reads of 0x8080 right after it where all four address bits flip
+     - at most 15%
+     - 5.63%
+     - 9.37%
+     - tt
+     - model as shipped against four extracted blocks
+     - model
+   * - model_energy_one_group, model as shipped, worst of two reads of 0x8080 right after it where both bits of one group flip
+     - at most 15%
+     - 8.40%
+     - 6.60%
      - tt
      - model as shipped against four extracted blocks
      - model
@@ -463,15 +477,15 @@ and temperature), with high resistance and capacitance at ss and low at ff.
      - model
    * - frames_energy_code, mean read on the frames in code 1
      - at most 1.75 pJ
-     - 1.676 pJ
-     - 0.074 pJ
+     - 1.725 pJ
+     - 0.025 pJ
      - tt
      - model, figures from the four extracted blocks
      - model
    * - frames_energy_truncated, the same with truncation
      - at most 1.35 pJ
-     - 1.301 pJ
-     - 0.049 pJ
+     - 1.348 pJ
+     - 0.002 pJ
      - tt
      - model, figures from the four extracted blocks
      - model
@@ -518,9 +532,9 @@ and temperature), with high resistance and capacitance at ss and low at ff.
      - four extracted blocks
      - column
 
-The rows of the model bench (model_energy, frames_energy, model_figures_current, the three
+The rows of the model bench (model_energy, frames_energy, model_figures_current, the five
 model_energy rows of the model as shipped and the model rows of the modes) come from the CI run of
-commit a109128, which changed the model and its bench. That run gave every other row of
+commit fda0ecd, which changed the model and its bench. That run gave every other row of
 signoff/chroma_lb.toml the same figure as the run of 522fb61.
 
 The rows down to sequencer_hold are the specification's, with its limits, measured in code 0 with
@@ -566,7 +580,7 @@ so the figures with clk running are low.
 The plot was drawn from the energy bench of the CI run of commit fa6bcfa, before the periphery was
 drawn, and its line is the model's FIXED_PJ + BIT_PJ k from the block run of that CI run.
 
-The model bench of the CI run of commit a109128 measured the energy of each block in one read, with
+The model bench of the CI run of commit fda0ecd measured the energy of each block in one read, with
 the four extracted blocks, every block on a supply of its own and the sequencer and the header on
 the vdd pin, for a steady read of 0x0F8F in code 0, which has nine non-probable bits.
 
@@ -594,9 +608,9 @@ the vdd pin, for a steady read of 0x0F8F in code 0, which has nine non-probable 
      - 1.665 pJ
 
 A steady read moves no q bit, so the output stages draw almost nothing. From the same run the model
-bench derived a fixed part of 0.6087 pJ, 0.1174 pJ for each non-probable bit, 0.0474 pJ for each q
-bit that rises and 0.0126 pJ for each that falls, 0.1583 pJ for each predecoder group whose address
-changes, 0.2471 pJ for a read right after a write and 0.0620 pJ for an idle cycle. In code 1 each
+bench derived a fixed part of 0.6087 pJ, 0.1174 pJ for each non-probable bit, 0.0468 pJ for each q
+bit that rises and 0.0145 pJ for each that falls, 0.1583 pJ for each predecoder group in which one
+address bit flips and 0.2312 pJ for each in which both flip, 0.2471 pJ for a read right after a write and 0.0620 pJ for an idle cycle. In code 1 each
 byte read with MSB 0 added 0.1040 pJ, and with truncation the fixed part was 0.5616 pJ. These are
 the model's tt figures. In every run of the model bench inputs move 1 ns before their edge and a
 read is charged from 1.2 ns before its own edge, so that its address and we changes fall in its
@@ -604,9 +618,11 @@ window. Across the nine compared reads in code 0 the model was within 2.20% of t
 across the four in code 1 within 1.82%.
 
 On a line of eight words written after release and read back 19 times with address changes, the
-model as it ships was within 7.79% of the macro on every read. On the eight reads of the same run
+model as it ships was within 3.00% of the macro on every read. On the nine reads of the same run
 that come right after a write it was within 6.60%, and on the two reads of 0x8080 right after
-0x7F7F within 6.06%. The sum of all 29 reads was 1.9% low. The model charges no change of d in a
+0x7F7F within 3.71%. On 0x8080 read right after itself it was within 5.63% where all four address
+bits flip (15 after 0 and 0 after 15) and within 8.40% where both bits of one group flip (3 after 0
+and 15 after 3). The sum of all 34 reads was 0.5% low. The model charges no change of d in a
 read. With d falling from the word written to 0 at a read right after a write, the macro drew about
 0.08 pJ more for each bit that changed, in a run of the compared cycles at tt outside CI, because
 the write drivers' data latches are open in a read.
@@ -701,8 +717,8 @@ tests/cases/frames, each frame row written to consecutive addresses, in the mode
 the first 16 words of row 10 of one frame, written to addresses 0 to 15 and read back in order in
 code 0, and its figure is the mean of the model's energy of those 16 reads. The frames figures
 take the words as read in the order written, with no read right after a write, and a line buffer
-that writes a word before every read pays TURN_PJ more on each (2.162 pJ on the frames in code 0).
-All come from the model bench of the CI run of commit a109128, and none is a transistor run.
+that writes a word before every read pays TURN_PJ more on each (2.211 pJ on the frames in code 0).
+All come from the model bench of the CI run of commit fda0ecd, and none is a transistor run.
 
 .. list-table::
    :header-rows: 1
@@ -712,19 +728,19 @@ All come from the model bench of the CI run of commit a109128, and none is a tra
      - Mean read energy
      - Limit
    * - six frames, code 0 (frames_energy)
-     - 1.915 pJ
+     - 1.964 pJ, missed
      - at most 1.95 pJ
    * - six frames, code 1 (frames_energy_code)
-     - 1.676 pJ
+     - 1.725 pJ
      - at most 1.75 pJ
    * - six frames, code 1 with truncation (frames_energy_truncated)
-     - 1.301 pJ
+     - 1.348 pJ
      - at most 1.35 pJ
    * - portrait stream
-     - 1.962 pJ
+     - 2.009 pJ
      -
    * - foliage stream
-     - 2.302 pJ
+     - 2.350 pJ
      -
 
 Power-down current
@@ -851,8 +867,8 @@ probability is that of a change from one word to the next within a frame.
      - 0
 
 With the model's tt figures, in code 0, and reads in the order of writing at consecutive addresses
-(1.25 predecoder groups changed a read), these probabilities give the mean read energies below, from
-the model's energy equation. The mean toggle count is 4.51 bits a word for every map.
+(0.625 predecoder groups a read in which one address bit flips and 0.625 in which both flip), these
+probabilities give the mean read energies below, from the model's energy equation. The mean toggle count is 4.51 bits a word for every map.
 
 .. list-table::
    :header-rows: 1
@@ -863,16 +879,16 @@ the model's energy equation. The mean toggle count is 4.51 bits a word for every
      - Mean read energy
    * - built (0x8080)
      - 8.29
-     - 1.915 pJ
+     - 1.964 pJ
    * - 0x807F
      - 7.64
-     - 1.839 pJ
+     - 1.887 pJ
    * - all type-0 (0x0000)
      - 7.96
-     - 1.876 pJ
+     - 1.925 pJ
    * - best for these frames (0x6470)
      - 7.13
-     - 1.779 pJ
+     - 1.827 pJ
 
 The best map would save 0.14 pJ a read (7%) on these frames against the built one, in code 0.
 
@@ -913,17 +929,19 @@ is
 
 .. math::
 
-   E = E_{fixed} + E_{bit} k + E_{rise} r + E_{fall} f + E_{group} g + E_{turn} t
+   E = E_{fixed} + E_{bit} k + E_{rise} r + E_{fall} f + E_{group} g + E_{both} b + E_{turn} t
 
 with k the bits of the word read that differ from 0x8080, r and f the q bits that the read raises and
-lowers, g the predecoder groups (addr[1:0] and addr[3:2]) whose address changed since the access
-before, and t 1 for a read at the edge right after a write. A clock cycle with ready high and en low
+lowers, g and b the predecoder groups (addr[1:0] and addr[3:2]) in which one address bit and both
+address bits flipped since the access before, and t 1 for a read at the edge right after a write.
+The first access after reset or power-down counts every address bit as flipped. A clock cycle with ready high and en low
 costs IDLE_PJ, and a read after one is not right after a write. In code 1 each byte read whose
 stored MSB is 0 adds DECODE_PJ, and k counts the bits as stored. With truncate at 1 the fixed part is
 FIXED_TRUNCATED_PJ, and the five truncated bits count neither in k nor in r and f. An unknown q bit
 counts at the larger of RISE_PJ and FALL_PJ. expected_read_energy_pj() gives the mean read energy
 from the probabilities that the model has counted on the words written, in the mode in force, with
-the words read in the order written, so that a q bit costs the mean of RISE_PJ and FALL_PJ. It adds
+the words read in the order written, so that a q bit costs the mean of RISE_PJ and FALL_PJ, and the
+predecoder groups charged as the addresses written change. It adds
 TURN_PJ times the share of the reads counted so far that came right after a write, and nothing while
 no read has been counted. A change of code or truncate that breaks the rule under Coding and
 truncation is printed and counted in violations, and spoils the accesses around it. Write energy is
@@ -965,19 +983,25 @@ written.
      - not characterised
      - not characterised
    * - RISE_PJ
-     - 0.0474
+     - 0.0468
      - not characterised
      - not characterised
      - not characterised
      - not characterised
    * - FALL_PJ
-     - 0.01257
+     - 0.01451
      - not characterised
      - not characterised
      - not characterised
      - not characterised
    * - GROUP_PJ
      - 0.1583
+     - not characterised
+     - not characterised
+     - not characterised
+     - not characterised
+   * - GROUP_BOTH_PJ
+     - 0.2312
      - not characterised
      - not characterised
      - not characterised
@@ -1012,7 +1036,7 @@ outside CI on the design of commit d7476e2 and, for rw_code at four corners, on 
 before the truncated columns' hold moved to vdd. The CI run of commit fa6bcfa gave the same to the
 picosecond except at sf_1v62_m40, where it gave 2.701 ns, so the model is 30 ps late there. The
 energy figures are those of the model bench's block run at tt, the same in the CI run of commit
-a109128 and in the run of the block deck outside CI that set them, and the row model_figures_current
+fda0ecd and in the run of the model bench outside CI that set them, and the row model_figures_current
 holds them within 0.5% of the block run of every CI run. The energy
 figures are measured at tt only. At the other corners the model
 prints that read energy is not characterised and returns NaN.
@@ -1151,8 +1175,16 @@ its right edge.
 Not built or not met
 --------------------
 
-Every row of the specification is run and met, and every part is built. What follows is not built
-or is left out of the figures.
+Every row of the specification is run and met, and every part is built. What follows is not built,
+not met or left out of the figures.
+
+- The project's row frames_energy is missed: the model gives 1.964 pJ on the frames against 1.95 pJ,
+  because writes to consecutive addresses flip both bits of a predecoder group 0.625 times a write,
+  at GROUP_BOTH_PJ. signoff/pending holds it with its attempts.
+- The model charges one GROUP_BOTH_PJ whichever group's two bits flip. In the model bench's
+  sequence run the macro drew 0.309 pJ more than a steady read of 0x8080 where both bits of
+  addr[1:0] flipped (3 after 0) and 0.233 pJ more where both bits of addr[3:2] flipped (15 after 3),
+  so the model reads the first 8.40% low.
 
 - The read column, the write driver, the output stage, the wordline driver and the predecoder are
   drawn and extracted, and all but the output stage are simulated in the macro benches. The output
@@ -1190,7 +1222,7 @@ or is left out of the figures.
 - No row measures the latch input margin of a truncated bit in code 0. Its series cut adds about
   85 ps from sn to the latch input at ss in a deck of one byte's decode path run while the decoders
   were designed, against 0.759 ns of margin at sn there.
-- CI took 239 CPU-minutes in the run of commit a109128 against the project's budget of 130, which
+- CI took 264 CPU-minutes in the run of commit fda0ecd against the project's budget of 130, which
   stays open in signoff/pending.
 - The frame and stream figures are the model's. No transistor run reads the frames or the streams,
   and no standard-cell register file was run here for comparison.

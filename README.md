@@ -56,9 +56,9 @@ the coding cells are on vddp, which the header gates.
 The figures below come from one run of `.ci/run` on a fresh clone of commit 522fb61, read from the
 tables that `signoff run` wrote (build/signoff/NAME/spec/values.csv) and from the run logs. Every block
 configuration ended in SIGNOFF PASS and signoff/chroma_lb.toml in SIGNOFF OPEN, with only
-frames_energy failing, which signoff/pending then held. In the CI run of commit a109128, after the
-model and its bench were changed, frames_energy was met and signoff/chroma_lb.toml ended in SIGNOFF
-PASS. In the rw, rw_code, truncation, energy, energy_code, sleep,
+frames_energy failing, which signoff/pending then held. In the CI run of commit fda0ecd, after the
+model and its bench were changed, signoff/chroma_lb.toml again ended in SIGNOFF OPEN with only
+frames_energy failing, at 1.964 pJ, and signoff/pending holds it. In the rw, rw_code, truncation, energy, energy_code, sleep,
 standby and model benches four drawn blocks are extracted with capacitance only: the sixteen read
 columns, the sixteen write drivers, the sixteen wordline drivers and the three predecoders ("four
 extracted blocks" below). The output stages, the control, the header, the coding and read path cells
@@ -91,14 +91,16 @@ truncate at 0. doc/datasheet.rst gives the same rows with their margins, and the
 | read_energy_probable, 0x8080 between reads of it | at most 0.70 pJ | 0.608 pJ | | | | | four extracted blocks | energy |
 | read_energy_bit, slope over k = 0 to 16 | at most 0.12 pJ | 0.1199 pJ | | | | | four extracted blocks | energy |
 | idle_energy, clk running and en low | at most 0.15 pJ | 0.065 pJ | | | | | four extracted blocks | energy |
-| frames_energy, mean read on the project's frames | at most 1.95 pJ | 1.915 pJ | | | | | model, figures from the four extracted blocks | model |
-| model_figures_current, largest difference of a shipped energy figure from the block run | at most 0.5% | 0.027% | | | | | model against its block run | model |
-| model_energy_shipped, model as shipped, worst of 19 reads of a written line | at most 15% | 7.79% | | | | | model as shipped against the four extracted blocks | model |
-| model_energy_after_write, model as shipped, worst of eight reads right after a write | at most 15% | 6.60% | | | | | model as shipped against the four extracted blocks | model |
-| model_energy_after_complement, model as shipped, worst of two reads of 0x8080 right after 0x7F7F | at most 15% | 6.06% | | | | | model as shipped against the four extracted blocks | model |
+| frames_energy, mean read on the project's frames | at most 1.95 pJ | 1.964 pJ, missed | | | | | model, figures from the four extracted blocks | model |
+| model_figures_current, largest difference of a shipped energy figure from the block run | at most 0.5% | 0.036% | | | | | model against its block run | model |
+| model_energy_shipped, model as shipped, worst of 19 reads of a written line | at most 15% | 3.00% | | | | | model as shipped against the four extracted blocks | model |
+| model_energy_after_write, model as shipped, worst of nine reads right after a write | at most 15% | 6.60% | | | | | model as shipped against the four extracted blocks | model |
+| model_energy_after_complement, model as shipped, worst of two reads of 0x8080 right after 0x7F7F | at most 15% | 3.71% | | | | | model as shipped against the four extracted blocks | model |
+| model_energy_both_groups, model as shipped, worst of two reads of 0x8080 right after it where all four address bits flip | at most 15% | 5.63% | | | | | model as shipped against the four extracted blocks | model |
+| model_energy_one_group, model as shipped, worst of two reads of 0x8080 right after it where both bits of one group flip | at most 15% | 8.40% | | | | | model as shipped against the four extracted blocks | model |
 
-The rows of the model bench (model_energy, frames_energy, model_figures_current and the three
-model_energy rows of the model as shipped) come from the CI run of commit a109128, which changed the
+The rows of the model bench (model_energy, frames_energy, model_figures_current and the five
+model_energy rows of the model as shipped) come from the CI run of commit fda0ecd, which changed the
 model and its bench. That run gave every other row of this table the same figure as the run of
 522fb61.
 
@@ -122,8 +124,8 @@ The rows of the two modes, all the project's own, come from the same run.
 | truncation_rbl, farthest truncated rbl from vss | at most 50 mV | 15.5 mV | | | 20.8 mV | | four extracted blocks | truncation |
 | decode_energy, a byte read with MSB 0 | at most 0.12 pJ | 0.108 pJ | | | | | four extracted blocks | energy_code |
 | model_energy_code, largest error of four words in code 1 | at most 15% | 1.82% | | | | | model against the four extracted blocks | model |
-| frames_energy_code, mean read on the frames in code 1 | at most 1.75 pJ | 1.676 pJ | | | | | model, figures from the four extracted blocks | model |
-| frames_energy_truncated, the same with truncation | at most 1.35 pJ | 1.301 pJ | | | | | model, figures from the four extracted blocks | model |
+| frames_energy_code, mean read on the frames in code 1 | at most 1.75 pJ | 1.725 pJ | | | | | model, figures from the four extracted blocks | model |
+| frames_energy_truncated, the same with truncation | at most 1.35 pJ | 1.348 pJ | | | | | model, figures from the four extracted blocks | model |
 
 The column bench of signoff/read_column.toml holds one extracted column with its control, row
 decoder, write driver and output stage, and draws 30 fixed-seed mismatch samples at each corner.
@@ -159,7 +161,7 @@ running are low. The first release took 0.915 pJ at k = 0 and 3.216 pJ at k = 16
 |---|---|---|---|---|---|
 | read energy | 0.608 pJ | 1.098 pJ | 1.583 pJ | 2.049 pJ | 2.530 pJ |
 
-The model bench of the CI run of commit a109128 split a steady read of 0x0F8F (nine non-probable
+The model bench of the CI run of commit fda0ecd split a steady read of 0x0F8F (nine non-probable
 bits) by block, each block on a supply of its own and the header on the vdd pin.
 
 | Block | Energy |
@@ -174,22 +176,23 @@ bits) by block, each block on a supply of its own and the header on the vdd pin.
 | total | 1.665 pJ |
 
 A steady read moves no q bit, so the output stages draw almost nothing. From the same run the model
-took FIXED_PJ 0.6087 pJ, BIT_PJ 0.1174 pJ, RISE_PJ 0.0474 pJ, FALL_PJ 0.0126 pJ, GROUP_PJ 0.1583 pJ,
-TURN_PJ 0.2471 pJ, IDLE_PJ 0.0620 pJ, DECODE_PJ 0.1040 pJ and FIXED_TRUNCATED_PJ 0.5616 pJ, which
-are the tt figures of model/chroma_lb_corners.svh. With these the model gives a mean read of
-1.915 pJ on the six frames of tests/cases/frames in code 0, 1.676 pJ in code 1 and 1.301 pJ in code 1
-with truncation, with the words read in the order written and no read right after a write. A line
-buffer that writes a word before every read pays TURN_PJ more on each, 2.162 pJ on these frames in
+took FIXED_PJ 0.6087 pJ, BIT_PJ 0.1174 pJ, RISE_PJ 0.0468 pJ, FALL_PJ 0.0145 pJ, GROUP_PJ 0.1583 pJ,
+GROUP_BOTH_PJ 0.2312 pJ, TURN_PJ 0.2471 pJ, IDLE_PJ 0.0620 pJ, DECODE_PJ 0.1040 pJ and
+FIXED_TRUNCATED_PJ 0.5616 pJ, which are the tt figures of model/chroma_lb_corners.svh. With these
+the model gives a mean read of 1.964 pJ on the six frames of tests/cases/frames in code 0, above
+the 1.95 pJ of frames_energy, 1.725 pJ in code 1 and 1.348 pJ in code 1 with truncation, with the
+words read in the order written and no read right after a write. A line buffer that writes a word before every read pays TURN_PJ more on each, 2.211 pJ on these frames in
 code 0. On the first 16 words of row 10 of a frame, written to addresses 0 to 15 and read back in
-order in code 0, the model gives 1.962 pJ a read for the portrait frame and 2.302 pJ for the foliage
+order in code 0, the model gives 2.009 pJ a read for the portrait frame and 2.350 pJ for the foliage
 frame. These frame and stream figures are the model's, and no transistor run of the frames or
 streams was made.
 
 In the sequence run of the same model bench, which writes a line after release, reads it back with
-address changes and then mixes writes with reads, the model as shipped was within 7.79% of the
-macro on each of the line's 19 reads, within 6.60% on the eight reads right after a write and
-within 6.06% on the probable word read right after its complement, and the sum of all 29 reads was
-1.9% low. The model charges no change of d in a read. With d falling from the word written to 0 at a
+address changes and then mixes writes with reads, the model as shipped was within 3.00% of the
+macro on each of the line's 19 reads, within 6.60% on the nine reads right after a write, within
+3.71% on the probable word read right after its complement, within 5.63% on the probable word read
+right after itself where all four address bits flip and within 8.40% where both bits of one group
+flip, and the sum of all 34 reads was 0.5% low. The model charges no change of d in a read. With d falling from the word written to 0 at a
 read right after a write, the macro drew about 0.08 pJ more a changed bit, in a run of the model
 bench's compared cycles at tt outside CI, because the write drivers' data latches are open in a
 read.
@@ -370,7 +373,8 @@ configuration, but the macro benches still simulate its schematic. With its extr
 macro missed five rows, because its sample, sample_b and clamp rails and its latch nodes carry 1.1 to
 4.2 fF of wiring a slice, which every read or the power-down entry swings sixteen times. The
 predecoders' address and complement tracks run the block's height and switch at every change of an
-address group, and the model's GROUP_PJ of 0.158 pJ holds their wiring. signoff/pending holds the
+address bit, and the model's GROUP_PJ (0.158 pJ, one bit of a group flipping) and GROUP_BOTH_PJ
+(0.231 pJ, both bits) hold their wiring. signoff/pending holds the
 output stage open with its figures and attempts, and doc/failures.rst gives the causes. The control, the header, the coding and read path cells, the truncation cells and
 the input latches are not drawn and stay schematic, with no wire load. The select bus between the
 predecoders and the wordline drivers and the clk wire are not drawn either, and the top netlist
@@ -423,12 +427,14 @@ from x or 1 to 0 after time zero, since the RTL's asynchronous reset acts on the
 
 Each read's energy is
 
-    E = FIXED_PJ + BIT_PJ k + RISE_PJ r + FALL_PJ f + GROUP_PJ g + TURN_PJ t
+    E = FIXED_PJ + BIT_PJ k + RISE_PJ r + FALL_PJ f + GROUP_PJ g + GROUP_BOTH_PJ b + TURN_PJ t
 
 where k is the number of bits of the word read that differ from the probable word 0x8080, r and f
-the numbers of q bits that the read raises and lowers, g the number of predecoder groups (addr[1:0]
-and addr[3:2]) whose address changed since the access before, and t is 1 for a read at the edge
-right after a write and 0 otherwise. A clock cycle with ready high and en low costs IDLE_PJ, and a
+the numbers of q bits that the read raises and lowers, g and b the numbers of predecoder groups
+(addr[1:0] and addr[3:2]) in which one address bit and both address bits flipped since the access
+before, and t is 1 for a read at the edge right after a write and 0 otherwise. The first access
+after reset or power-down counts every address bit as flipped, since the address latches then hold
+none. A clock cycle with ready high and en low costs IDLE_PJ, and a
 read after one is not right after a write. In code 1 each byte read whose stored MSB is 0 adds
 DECODE_PJ, and k counts the bits as stored. With truncate at 1 the fixed part is FIXED_TRUNCATED_PJ
 and the five truncated bits count neither in k nor in r and f. A q bit that is unknown counts at the
@@ -438,7 +444,8 @@ last read's energy (read_energy_pj), their sum, the number of reads, the number 
 their energy, and prints the totals at the end of the simulation. expected_read_energy_pj() gives
 the mean read energy from the 0/1 and toggle probabilities that it has counted on the words written,
 in the mode in force, with the words read in the order written, so that each q bit rises as often
-as it falls and costs the mean of RISE_PJ and FALL_PJ. It adds TURN_PJ times the share of the reads
+as it falls and costs the mean of RISE_PJ and FALL_PJ, and the predecoder groups charged as the
+addresses written change. It adds TURN_PJ times the share of the reads
 counted so far that came right after a write, and nothing while no read has been counted. Write
 energy is not modelled, nor is a change of d in a read, and the figures hold for d held at the last
 word written. Each timing and energy figure is a parameter, with per-corner values in
@@ -451,12 +458,13 @@ own edge to 1.2 ns before the next, so that the read's own address and we change
 window, as the model charges them. The block run simulates the macro with each block on a supply
 of its own (control, row decoder, each column, each write driver and each output stage) and the
 sequencer and the header on the vdd pin, the header's vddp output left unloaded, and reads the
-figures from reads of that run. FIXED_PJ and BIT_PJ come from a steady read of 0x0F8F, GROUP_PJ
-from the same word read at an address in the other line of both groups, FALL_PJ from 0x0000 read
+figures from reads of that run. FIXED_PJ and BIT_PJ come from a steady read of 0x0F8F at address 0,
+GROUP_PJ from the same word read at 5, where one bit of each group flips, GROUP_BOTH_PJ from it read
+next at 10, where both bits of each group flip, FALL_PJ from 0x0000 read
 right after 0x0F8F, RISE_PJ from 0xFFFF read right after 0x0000, each against the steady read of
 its own word, and TURN_PJ from a read right after a write that leaves q and the groups as they
-were, against the read after it. Every measured address change flips one address bit in each group,
-as GROUP_PJ is measured. IDLE_PJ is an idle cycle between idle cycles of the same run. The bench
+were, against the read after it. The lowered and raised reads flip one address bit in each group,
+whose energy is taken off at GROUP_PJ. IDLE_PJ is an idle cycle between idle cycles of the same run. The bench
 then runs nine reads through the model in Icarus with those figures and through the whole macro on
 one supply, and prints the largest difference as energy_error_pct. The compared reads are the middle
 one of three reads of the probable word, 0x8281, 0x8479, 0x807F, 0x7B86, 0x5555 and the
@@ -486,12 +494,16 @@ release (0x8677, 0x936F, 0x996B, 0x8578, 0x7370, 0x6D67, 0x8080 and 0x7F7F to ad
 4, 8, 12 and 13) and reads them back 19 times in a varied order (0, 1, 2, 3, 4, 8, 12, 13, 13, 3, 0,
 4, 2, 12, 1, 8, 8, 12, 12) with d held at the last word written. It then writes 0x7F7F to 13 and
 reads 12, 13 and 12, and writes 0x8181 to 5, 0x7F7F to 6, 0x8080 to 7, 0x8A79 to 9, 0x7B86 to 10
-and 0x7F7F to 13, each followed by a read of 12, 1, 7, 12, 0 and 13, and reads 12 last. The same
-cycles run through the model as it ships, with no figure overridden. The largest difference over the
-line's 19 reads is sequence_error_pct (row model_energy_shipped), over the eight reads right after a
-write after_write_error_pct (row model_energy_after_write), over the two reads of 0x8080 right after
-0x7F7F after_complement_error_pct (row model_energy_after_complement), and the difference of the
-sums of all 29 reads sequence_sum_error_pct.
+and 0x7F7F to 13, each followed by a read of 12, 1, 7, 12, 0 and 13, and reads 12. Last it writes
+0x8080 to 15, 3 and 0 and reads 0, 3, 15, 0 and 15. The same cycles run through the model as it
+ships, with no figure overridden. The largest difference over the line's 19 reads is
+sequence_error_pct (row model_energy_shipped), over the nine reads right after a write
+after_write_error_pct (row model_energy_after_write), over the two reads of 0x8080 right after
+0x7F7F after_complement_error_pct (row model_energy_after_complement), over the reads of 0x8080
+right after 0x8080 where all four address bits flip (15 after 0, 0 after 15) both_groups_error_pct
+(row model_energy_both_groups) and where both bits of one group flip (3 after 0, 15 after 3)
+one_group_error_pct (row model_energy_one_group), and the difference of the sums of all 34 reads
+sequence_sum_error_pct.
 
 ## Wake-up sequencer
 
@@ -534,7 +546,7 @@ the read energy that they imply.
 | energy_code | benches/energy_code.sp | decode_pj, read_decoded_pj, read_plain_pj, bit_errors | 2.0 min at tt |
 | decoder | benches/decoder.sp | wrong_lines, rwl_delay_ns | about 10 s |
 | hold | benches/hold.sp, benches/snm.py | snm_mv | under 1 s a sample |
-| model | benches/model.py | energy_error_pct, energy_code_error_pct, fixed_pj, bit_pj, rise_pj, fall_pj, group_pj, turn_pj, idle_pj, decode_pj, fixed_truncated_pj, shipped_fixed_pj to shipped_fixed_truncated_pj, figures_drift_pct, sequence_error_pct, after_write_error_pct, after_complement_error_pct, sequence_sum_error_pct, energy of each block group, frames_pj, frames_code_pj, frames_truncated_pj, stream_portrait_pj, stream_foliage_pj | 32.0 min at tt (see below) |
+| model | benches/model.py | energy_error_pct, energy_code_error_pct, fixed_pj, bit_pj, rise_pj, fall_pj, group_pj, group_both_pj, turn_pj, idle_pj, decode_pj, fixed_truncated_pj, shipped_fixed_pj to shipped_fixed_truncated_pj, figures_drift_pct, sequence_error_pct, after_write_error_pct, after_complement_error_pct, both_groups_error_pct, one_group_error_pct, sequence_sum_error_pct, energy of each block group, frames_pj, frames_code_pj, frames_truncated_pj, stream_portrait_pj, stream_foliage_pj | 40.7 min at tt (see below) |
 | sequencer | benches/sequencer.py | failures | a few seconds |
 | sequencer_reset | benches/sequencer_reset.py | unknown_outputs | a few seconds |
 | sequencer_flow | flow/sequencer_flow.py | violations, setup_slack_ns, hold_slack_ns | 1.3 min |
@@ -547,7 +559,7 @@ the read energy that they imply.
 
 Each ngspice run uses one thread, and the times are wall times in the CI run of commit fa6bcfa, with
 seven runs at once on this 8-core machine, except the model bench's, which is that of the CI run of
-commit a109128, with five runs at once. A macro-level run holds about 3 GB. The
+commit fda0ecd, with five runs at once. A macro-level run holds about 3 GB. The
 macro benches start from the array contents with `uic` and KLU and with every supply at its value,
 and each checks at the first clock edge that all 256 storage nodes hold their initial contents
 (start_errors), so that a start that loses a bit fails the run.
@@ -571,23 +583,24 @@ signoff/chroma_lb.toml, and prints signoff/pending. `make check` runs as many si
 than one for each 4 GB of free memory, since a macro run with the drawn blocks extracted holds about
 3.5 GB and seven at once ran out of the 23 GB of this machine.
 
-On a fresh clone of commit a109128 with an empty HOME, beside the shared folder so that the lock
-was compared, on this 8-core machine with five runs at once, `.ci/run` took 5468 s of wall time
-(91.1 minutes) and 14368 s of CPU time (239 minutes), and exited 0 with every block configuration
-and signoff/chroma_lb.toml in SIGNOFF PASS. The project's budget is 130 CPU-minutes, and it stays
-open in signoff/pending with its attempts. The run of commit e229936 took 273 CPU-minutes and 100.5
-minutes of wall time, the one of 522fb61 182 CPU-minutes and 55.2 minutes, the one of fa6bcfa,
+On a fresh clone of commit fda0ecd with an empty HOME, beside the shared folder so that the lock
+was compared, on this 8-core machine with five runs at once, `.ci/run` took 6630 s of wall time
+(110.5 minutes) and 15827 s of CPU time (264 minutes), and exited 0 with every block configuration
+in SIGNOFF PASS and signoff/chroma_lb.toml in SIGNOFF OPEN, with only frames_energy failing, which
+signoff/pending holds. The project's budget is 130 CPU-minutes, and it stays open in signoff/pending
+with its attempts. The run of commit a109128 took 239 CPU-minutes and 91.1 minutes of wall time,
+the one of e229936 273 CPU-minutes and 100.5 minutes, the one of 522fb61 182 CPU-minutes and 55.2 minutes, the one of fa6bcfa,
 before the periphery was drawn, 161 CPU-minutes, and the one of 307f669, before the coding and
-truncation benches, 134. Against 522fb61, the model bench's sequence run adds a macro run of 46
+truncation benches, 134. Against 522fb61, the model bench's sequence run adds a macro run of 54
 cycles to the model bench and to its planted fault, which reruns the whole bench after the rows.
 Each macro run also took longer than in the run of fa6bcfa whose times the benches table gives (rw
 at tt 7.0 against 6.2 minutes, the energy bench 8.4 against 7.0), which was not looked into. On a
-2-core machine 239 CPU-minutes need about 120 minutes of wall time at the least. The figures in this
-README and the datasheet come from the runs of a109128, e229936, 522fb61 and fa6bcfa where they name
+2-core machine 264 CPU-minutes need about 132 minutes of wall time at the least. The figures in this
+README and the datasheet come from the runs of fda0ecd, e229936, 522fb61 and fa6bcfa where they name
 them.
 
 The seven planted faults are patches that signoff applies to copies of the project, and the CI run
-of a109128 caught each one.
+of fda0ecd caught each one.
 
 | Fault | Slip | Caught by |
 |---|---|---|
